@@ -1,0 +1,28 @@
+* 32.768 kHz tuning-fork crystal and its board, for benches only
+
+* CRYSTAL
+* A sine burst in series with the motional arm pre-charges it: at resonance the
+* current grows by kick / (2 Lm fs) a cycle, so the burst is sized for im0 (A peak)
+* after kick_cycles cycles, and it ends on a zero crossing. Run it while the pins
+* are still held at VSS.
+.subckt crystal XIN XOUT fs=32768 esr=60k cm=2.5f c0=1p im0=0 kick_cycles=4
+.param lm={1/(4*3.14159265359**2*fs*fs*cm)}
+.param kick={im0*2*lm*fs/kick_cycles}
+Lm XIN m1 {lm}
+Cm m1 m2 {cm}
+Rm m2 m3 {esr}
+Bkick m3 XOUT V = (time < {kick_cycles/fs}) ? {kick}*sin(6.28318530718*{fs}*time) : 0
+C0 XIN XOUT {c0}
+.ends
+
+* BOARD
+* Package and board per pin, the pins' mutual capacitance and the kit's ESD pair.
+.subckt board XIN XOUT VDD VSS
+Cpad_in XIN VSS 0.3p
+Cpad_out XOUT VSS 0.3p
+Cmutual XIN XOUT 0.2p
+Xesd_in_p VDD XIN VSS diodevdd_2kv m=1
+Xesd_in_n VDD XIN VSS diodevss_2kv m=1
+Xesd_out_p VDD XOUT VSS diodevdd_2kv m=1
+Xesd_out_n VDD XOUT VSS diodevss_2kv m=1
+.ends

@@ -1,0 +1,66 @@
+# The crystal alone, kicked and left to ring down, must decay with 2 Lm / ESR
+# under the integration settings that the crystal benches include.
+
+set ringdown_dir [file join $root build tests ringdown]
+file mkdir $ringdown_dir
+
+proc ringdown_tau {settings cycles} {
+    global root ringdown_dir
+    set deck [file join $ringdown_dir ringdown.sp]
+    set handle [open $deck w]
+    puts $handle "crystal ring-down
+.include [file join $root benches crystal.spice]
+.include $settings
+xcrystal a 0 crystal im0=100n kick_cycles=4
+.tran {tmax} {(4 + $cycles)/32768} 0 {tmax}
+.control
+set num_threads=1
+run
+let motional = l.xcrystal.lm#branch
+meas tran first max motional from={9/32768} to={10/32768}
+meas tran last max motional from={($cycles + 3)/32768} to={($cycles + 4)/32768}
+let tau_ms = ($cycles - 6)/32768/ln(first/last)*1000
+let first_na = first*1e9
+echo \"tau_ms = \$&tau_ms\"
+echo \"first_na = \$&first_na\"
+.endc
+.end"
+    close $handle
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    return [list [figure $output tau_ms] [figure $output first_na]]
+}
+
+# 2 Lm / ESR with Lm = 1/(w^2 Cm)
+set expected_ms [expr {2.0 / (pow(2 * acos(-1) * 32768, 2) * 2.5e-15) / 60e3 * 1000}]
+
+test settings_hold {
+    lassign [ringdown_tau [file join $root benches timestep.inc] 300] tau first
+    near $tau $expected_ms [expr {0.02 * $expected_ms}]
+}
+
+# The burst is sized for 100 nA; the first peak after it is a few cycles of
+# ESR loss lower.
+test kick_sets_motional_current {
+    lassign [ringdown_tau [file join $root benches timestep.inc] 20] tau first
+    near $first 100 3
+}
+
+# The same test must see the damping of a coarse Gear step, or it proves nothing.
+test coarse_step_caught {
+    set coarse [file join $ringdown_dir coarse.inc]
+    set handle [open $coarse w]
+    puts $handle ".option method=gear reltol=1e-4\n.param tmax={1/(32768*300)}"
+    close $handle
+    lassign [ringdown_tau $coarse 300] tau first
+    expect {abs($tau - $expected_ms) > 0.05 * $expected_ms} {(tau $tau ms)}
+}
+
+test benches_use_settings {
+    foreach bench {benches/dal.sp benches/rest.sp benches/trip.tcl} {
+        set handle [open [file join $root $bench]]
+        set text [read $handle]
+        close $handle
+        expect {[string match *timestep.inc* $text]} {($bench)}
+        expect {![regexp -nocase {method\s*=\s*trap} $text]} {($bench)}
+    }
+}
