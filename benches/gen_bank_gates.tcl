@@ -11,7 +11,7 @@ foreach bank {in out} {
     for {set first 0} {$first < 64} {incr first 8} {
         set nodes {}
         for {set unit $first} {$unit < $first + 8} {incr unit} {
-            lappend nodes "v(xdut.xbank_$bank.xunit$unit.sw)"
+            lappend nodes "v(xdut.xbank_$bank.xunit$unit.close)"
         }
         puts $handle ".save [join $nodes]"
     }

@@ -56,7 +56,7 @@ test coarse_step_caught {
 }
 
 test benches_use_settings {
-    foreach bench {benches/dal.sp benches/rest.sp benches/trip.tcl} {
+    foreach bench {benches/dal.sp benches/rest.sp} {
         set handle [open [file join $root $bench]]
         set text [read $handle]
         close $handle

@@ -1,0 +1,100 @@
+KOMLET negative resistance and load capacitance at the crystal pins
+.include $ROOT/benches/crystal.spice
+.include $ROOT/spice/bank.spice
+
+.param closed=0
+
+* SUPPLY AND ENABLE
+Vsupply VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vload load 0 {vdd*(1-closed)}
+
+* OSCILLATOR BLOCKS
+Xbias VDD 0 EN vbp vbn en_i bias_ok xo_bias
+Xcore VDD 0 XIN XOUT vbp en_i xo_pierce
+Xsquarer VDD 0 XIN vbp vbn en_i CLK xo_squarer
+Xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
+
+* LOAD BANKS, ALL UNITS DRIVEN TOGETHER
+Xbank_in VDD 0 XIN
++ load load load load load load load load load load load load load load load load
++ load load load load load load load load load load load load load load load load
++ load load load load load load load load load load load load load load load load
++ load load load load load load load load load load load load load load load load
++ bank
+Xbank_out VDD 0 XOUT
++ load load load load load load load load load load load load load load load load
++ load load load load load load load load load load load load load load load load
++ load load load load load load load load load load load load load load load load
++ load load load load load load load load load load load load load load load load
++ bank
+
+* BOARD AND CRYSTAL SHUNT
+* Only C0 of the crystal is placed, so Z below is what the motional arm sees.
+Xboard XIN XOUT VDD 0 board
+Cshunt XIN XOUT 1p
+
+* TEST CURRENT INTO XIN, OUT OF XOUT
+Itest XOUT XIN dc 0 ac 1
+
+* The open bottom plates float at about 0.2 pS, and at ss 70 C the operating point then
+* fails to converge and falls back to a transient one that gives a wrong Z. A 1 Tohm shunt
+* on every node cures that for the core and banks, at a cost of about 5 kohm of |R_N| at
+* tt. With the squarer and detector in, the ss operating point still falls back, so read
+* run.log for "stepping failed" before trusting a figure.
+.option method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+let w = 2*pi*32768
+let failed = 0
+let rn_open = 0
+let rn_closed = 0
+let cl_open = 0
+let cl_closed = 0
+
+* ALL BRANCHES OPEN
+op
+ac lin 1 32768 32768
+let z = v(XIN) - v(XOUT)
+let rn_open = -real(z)
+let zload = 1/(1/z - j(w*1e-12))
+let cl_open = -1/(w*imag(zload))
+
+* ALL BRANCHES CLOSED
+alterparam closed=1
+reset
+op
+ac lin 1 32768 32768
+let z = v(XIN) - v(XOUT)
+let rn_closed = -real(z)
+let zload = 1/(1/z - j(w*1e-12))
+let cl_closed = -1/(w*imag(zload))
+
+* A negative or vanishing |R_N| means the core does not oscillate, so no figure is printed.
+if rn_open <= 1e3
+  echo "error: R_N with all branches open is $&rn_open ohm, not negative"
+  let failed = 1
+end
+if rn_closed <= 1e3
+  echo "error: R_N with all branches closed is $&rn_closed ohm, not negative"
+  let failed = 1
+end
+if cl_open <= 0 | cl_closed <= cl_open
+  echo "error: load $&cl_open F open and $&cl_closed F closed"
+  let failed = 1
+end
+if failed = 0
+  let rn_1p5_kohm = rn_open/1e3
+  let rn_3p7_kohm = rn_closed/1e3
+  let cl_start_pf = cl_open*1e12
+  let cl_final_pf = cl_closed*1e12
+  echo "rn_1p5_kohm = $&rn_1p5_kohm"
+  echo "rn_3p7_kohm = $&rn_3p7_kohm"
+  echo "cl_start_pf = $&cl_start_pf"
+  echo "cl_final_pf = $&cl_final_pf"
+else
+  quit 1
+end
+.endc
+.end

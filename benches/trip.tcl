@@ -1,0 +1,196 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts bisect.tcl]
+
+# SETTINGS
+set frequency 32768.0
+set period [expr {1.0 / $frequency}]
+set esr 60e3
+set bracket {0.05 0.4}               ;# drive amplitude search range, uA
+set steps 7
+set settle_cycles 2
+set measure_cycles 2
+set start_window 0.35e-3             ;# enable step, bias start and the blocks' start window
+set blank_cycles 16                  ;# drive held at the ramp start while vpk recovers from the search
+set early_cycles 3                   ;# a trip this soon after the ramp starts is no measurement
+set ramp_cycles 40
+set ramp_from 0.2
+set ramp_to 1.1
+
+proc fail {message} {
+    puts stderr "trip: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+
+# DECK
+# No crystal is simulated here, so the crystal's step limit does not apply.
+# The drive sees the pins' capacitive reactance, about 1.6 Mohm, which gear at
+# T/100 damps by a few hundred ohms against the 60 kohm being resolved.
+# The open banks stand in as kit MIMs: the fixed MIM of the bank, and one MIM
+# for the 64 open units, each about 4 fF in series with its off switch. The
+# rn bench measures the banks themselves, and 640 bank transistors would make
+# every run here, mismatch samples included, five times slower.
+proc deck {path options} {
+    global env root
+    set handle [open $path w]
+    puts $handle "KOMLET trip bench
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/benches/crystal.spice
+
+Vdd VDD 0 {vdd}
+Ven en_source 0 pwl(0 0 10u 0 10.1u {vdd})
+Ren en_source EN 10k
+Cen EN 0 1p
+xbias VDD 0 EN vbp vbn en_i bias_ok xo_bias
+xcore VDD 0 XIN XOUT vbp en_i xo_pierce
+xfixed_in XIN 0 cap_cmim w=35.0u l=35.0u m=1
+xopen_in XIN 0 cap_cmim w=13.0u l=13.0u m=1
+xfixed_out XOUT 0 cap_cmim w=35.0u l=35.0u m=1
+xopen_out XOUT 0 cap_cmim w=13.0u l=13.0u m=1
+xboard XIN XOUT VDD 0 board
+C0 XIN XOUT 1p
+xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
+xsquarer VDD 0 XIN vbp vbn en_i CLK xo_squarer
+Cclk CLK 0 20f
+xcomparator VDD 0 CLK vpk vth en_i trip xo_comparator
+
+* motional current from XOUT to XIN, amplitude in uA on node amp
+Vamp amp 0 dc 0
+Vslope slope 0 dc 0
+Vstart start 0 dc 1
+Bdrive XOUT XIN I = 1e-6 * (v(amp) + v(slope) * max(0, time - v(start))) * sin(6.28318530718 * 32768 * time)
+
+.option method=gear reltol=1e-4 $options
+.save v(XIN) v(XOUT) v(trip) v(CLK) v(vpk) v(vth)
+.end"
+    close $handle
+}
+
+# NGSPICE SESSION
+# ngspice runs interactively on a pipe, so that a bisection step continues the
+# transient of the step before it instead of starting the circuit again.
+proc session {path} {
+    set channel [open "|ngspice -p [file tail $path] 2>@1" r+]
+    fconfigure $channel -buffering line
+    return $channel
+}
+
+set marks 0
+proc send {channel text} {
+    global marks log
+    incr marks
+    set mark "@@mark$marks@@"
+    puts $channel $text
+    puts $channel "echo $mark"
+    flush $channel
+    set output ""
+    while {1} {
+        if {[gets $channel line] < 0} {
+            fail "ngspice ended during '$text'"
+        }
+        puts $log $line
+        if {[string first $mark $line] >= 0 && [string first "echo" $line] < 0} {
+            break
+        }
+        append output $line\n
+    }
+    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {^\s*Error} {interrupted due to error} {no such vector}} {
+        if {[regexp -line -nocase $pattern $output]} {
+            fail "ngspice failed during '$text', see [file join $::folder trip.log]"
+        }
+    }
+    return $output
+}
+
+# Runs the transient on to time and returns the table of XIN, XOUT and trip.
+proc run_to {channel time first} {
+    send $channel "stop when time = $time"
+    if {$first} {
+        send $channel "tran 10n [expr {$time + 1.0}] 0 [expr {$::period / 100.0}]"
+    } else {
+        send $channel "resume"
+    }
+    set table [file join $::folder trip_data.txt]
+    file delete -force $table
+    send $channel "wrdata $table v(XIN) v(XOUT) v(trip)"
+    return [trip::read_table $table 3]
+}
+
+cd $folder
+set log [open [file join $folder trip.log] w]
+
+# SETTLED AMPLITUDE
+# Bisection on the drive for |R_N| = ESR, each step after a few cycles of settling.
+# The tolerances are tight because with the defaults a comparator latch can
+# resolve inside one long step and report the wrong side, and the run can stop
+# on a timestep error at the first strobes.
+deck [file join $folder trip.sp] "chgtol=1e-16 trtol=1"
+set channel [session [file join $folder trip.sp]]
+send $channel "set num_threads=1"
+set time [expr {ceil($start_window / $period) * $period}]
+run_to $channel $time 1
+lassign $bracket low high
+set resistance ""
+for {set step 0} {$step < $steps} {incr step} {
+    set drive [trip::midpoint $low $high]
+    send $channel "alter vamp dc = $drive"
+    set from [expr {$time + $settle_cycles * $period}]
+    set time [expr {$from + $measure_cycles * $period}]
+    set rows [run_to $channel $time 0]
+    set resistance [trip::resistance $rows 1 2 $frequency [expr {$drive * 1e-6}] $from $time]
+    set amplitude [trip::amplitude $rows 1 $from $time]
+    puts stderr [format "trip: step %d drive %.4f uA  R %.1f kohm  XIN %.1f mV" $step $drive [expr {$resistance / 1e3}] [expr {$amplitude * 1e3}]]
+    lassign [trip::bisect_step $low $high [expr {-$resistance}] $esr] low high
+}
+set settled_ua [trip::midpoint $low $high]
+set settled $amplitude
+if {$settled_ua <= [lindex $bracket 0] * 1.01 || $settled_ua >= [lindex $bracket 1] / 1.01} {
+    fail "the settled drive $settled_ua uA lies at the end of the search range $bracket"
+}
+
+# TRIP RAMP
+# The same transient goes on: the drive drops to the ramp start, is held there
+# while vpk recovers, and then rises until trip does.
+set ramp_start [expr {$time + $blank_cycles * $period}]
+set ramp_stop [expr {$ramp_start + $ramp_cycles * $period}]
+set slope [expr {($ramp_to - $ramp_from) * $settled_ua / ($ramp_cycles * $period)}]
+send $channel "alter vamp dc = [expr {$ramp_from * $settled_ua}]"
+send $channel "alter vstart dc = $ramp_start"
+send $channel "alter vslope dc = $slope"
+set rows [run_to $channel $ramp_start 0]
+set level [expr {$vdd / 2.0}]
+set at_start [expr {[lindex $rows end 3] > $level}]
+send $channel "stop when v(trip) > $level"
+set rows [run_to $channel $ramp_stop 0]
+puts $channel quit
+catch {close $channel}
+close $log
+
+set early [trip::rising_edge $rows 3 $level $ramp_start]
+if {$at_start || ($early ne "" && $early < $ramp_start + $early_cycles * $period)} {
+    puts stderr "trip: trip was high at the start of the ramp, before it had run $early_cycles cycles"
+    puts "settled_mv = [format %.2f [expr {$settled * 1e3}]]"
+    puts "settled_ua = [format %.4f $settled_ua]"
+    puts "threshold_ratio = 0"
+    exit 0
+}
+set edge $early
+if {$edge eq ""} {
+    fail "trip never rose on the ramp to $ramp_to times the settled drive"
+}
+set threshold [trip::amplitude $rows 1 [expr {$edge - $period}] $edge]
+puts stderr "trip: trip at [format %.3f [expr {$edge * 1e3}]] ms"
+puts "settled_mv = [format %.2f [expr {$settled * 1e3}]]"
+puts "settled_ua = [format %.4f $settled_ua]"
+puts "threshold_mv = [format %.2f [expr {$threshold * 1e3}]]"
+puts "threshold_ratio = [format %.4f [expr {$threshold / $settled}]]"

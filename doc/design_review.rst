@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. They worked concrete cases through it by hand, and no simulation was run
+for the review itself. A second reading of the plan added findings 12 to 16.
+The table keeps each failing case, its severity, the fix and the test or run
+that covers it. A run named as "to come" is not built yet and is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With an rhigh bias resistor, gm reaches 3.7 uS at ff 70 C, above the
+       optimum for the 1.5 pF load, while |R_N| at 3.7 pF keeps rising. The
+       start-up ratio then lands between 0.83 and 0.91.
+     - serious
+     - The bias resistor is rppd, and the core device is a scaled copy of the
+       reference device at the same current density, so gm follows 1/R alone
+       and stays within about 2.0 to 2.45 uS.
+     - ``rn`` at ss and ff; ``model.startup_ratio`` (to come); the crossing
+       runs (to come)
+   * - 2
+     - An open bank unit is a 68.75 fF capacitor in series with an off switch.
+       Near 70 Mohm of off resistance at ff 70 C it is at its worst loss, and 64
+       of them cost up to 0.9 Mohm of |R_N| at 1.5 pF.
+     - serious
+     - The switch is sized so that its off resistance stays far above 70 Mohm
+       at ff 70 C; the open bank may cost at most 20 kohm a pin.
+     - ``rn.rn_1p5_kohm`` at ff; ``rn`` at the ff 1.08 V 70 C crossing (to
+       come)
+   * - 3
+     - A core in weak inversion compresses from about 70 mV, so |R_N| falls as
+       1/A over the last part of growth and the final approach tends to
+       2 Lm / ESR = 315 ms.
+     - serious
+     - The core runs in moderate inversion at 220 nA, so that 2 I / gm reaches
+       the drain's clip swing and the amplitude limit is sharp.
+     - describing-function tables of the model bench and
+       ``model.startup_ratio`` (both to come)
+   * - 4
+     - After a long power-down the detector's hold node and the threshold come
+       back at unrelated speeds, and the squarer turns noise into clock edges.
+       A trip at microvolt amplitude would close all 64 branches.
+     - serious
+     - The detector's hold node is preset to its no-signal level while
+       disabled, and the controller ignores trip for 16 divided cycles after
+       reset.
+     - ``rest``, cold case: no trip and no closed branch in 2 ms
+   * - 5
+     - With EN tied high during a supply ramp, the controller's flops can wake
+       up set: READY high before the crystal starts, or a ramp without a trip.
+     - serious
+     - xo_bias gives bias_ok, and the controller's reset is EN and bias_ok,
+       asserted at once and released through two flops.
+     - ``rest``, ramp case; a reset case of the logic bench (to come)
+   * - 6
+     - Gear integration damps the crystal by about 2.4e11/N^3 ohm at N steps a
+       cycle, 239 kohm at N = 100. A pre-charged crystal can decay below the
+       trip, and the growth rate reads 17% low.
+     - serious
+     - Every bench with the crystal includes one set of integration settings,
+       Gear at 800 steps a cycle, which the ring-down test proves.
+     - ``tests/test_ringdown.tcl``: the crystal alone decays with 315 ms
+       within 2%, and a coarse step is seen to fail
+   * - 7
+     - The whole-circuit run was budgeted at 180 cycles, but bias start-up,
+       detector settling, blanking, synchroniser and the 128 ramp cycles need
+       about 250.
+     - serious
+     - The ``dal`` bench stops at READY plus ten cycles, whatever that takes.
+     - ``dal`` bench; its CPU time is in the README
+   * - 8
+     - A threshold taken from the bias alone is PTAT while the settled
+       amplitude follows the supply. At 1.08 V 70 C and 1.32 V 0 C their ratio
+       moves by 1.29x and 0.82x, which the CI corners do not reach.
+     - moderate
+     - See finding 16: the threshold is a fixed amplitude set from the bias,
+       and the check spans all corners.
+     - ``trip`` at 1.08 V 70 C and 1.32 V 0 C (to come)
+   * - 9
+     - When EN falls after READY, the units open while the crystal still holds
+       its energy, and the pins try to swing 1.36 V peak on 3 pF, past the
+       rails.
+     - moderate
+     - While EN is low, xo_pierce holds XIN and XOUT at VSS.
+     - restart case of the ``dal`` bench (to come); the ``rest`` warm case
+       starts from held pins
+   * - 10
+     - The budgets left out Rf, the pins' mutual capacitance and the output
+       conductance, so the ss margin at 3.7 pF could fall below 1.3x.
+     - moderate
+     - The ``rn`` bench measures the whole circuit with all of them.
+     - ``rn`` at every corner
+   * - 11
+     - A reviewer expected the mismatch row to be judged at ss and ff.
+     - none
+     - Not a fault: signoff draws the samples of a row at tt only.
+     - none needed
+   * - 12
+     - The 0.2 pF between the pins was counted as crystal C0, so a bench built
+       from the budget reads 3.70 pF while the crystal sees 3.90 pF, 5.4% high
+       and about -11 ppm.
+     - serious
+     - All pin-to-pin capacitance outside the crystal counts in the load. The
+       ``rn`` bench takes only the crystal's own 1.0 pF out of the admittance
+       that the motional arm sees, and the bank is fitted to that figure.
+     - ``rn.cl_final_pf`` at tt
+   * - 13
+     - From rest, XIN stays near 0.1% of the trip amplitude for the 2 ms run,
+       so CLK never runs and the rest bench cannot show a false trip. A warm
+       restart, with the crystal still ringing at about 10% of the settled
+       swing and XIN starting from VSS, is never tested.
+     - serious
+     - The ``rest`` bench adds a warm case with the crystal pre-charged to 10%
+       of its settled motional current, which clocks the controller.
+     - ``rest`` case 3: no trip, no closed branch and at least 20 CLK edges
+       past the blanking, at every corner
+   * - 14
+     - The threshold rows only bound the trip from above, so a trip at almost
+       no amplitude, or the planted fault with swapped comparator inputs,
+       passes.
+     - serious
+     - A project row bounds threshold_ratio from below, and the ``trip`` bench
+       prints 0 for a trip at the start of its amplitude ramp.
+     - ``trip.threshold_ratio`` against the project minimum, at every corner
+       and in the mismatch samples
+   * - 15
+     - The ``dal`` bench pre-charges the crystal to the full 1.5 pF amplitude,
+       while a real ramp starts at the threshold, so the swing during the ramp
+       falls lower than the bench ever shows.
+     - moderate
+     - The ``dal`` bench pre-charges the crystal to about 0.75 of the settled
+       amplitude at tt. A start below the trip at each corner, with the trip
+       on a growing envelope, is still open.
+     - ``dal`` clock rows; the start below the trip is listed as open
+   * - 16
+     - The specification asks for one fixed threshold amplitude below 80% of
+       the smallest settled amplitude over all corners, while the plan made
+       the threshold track the settled amplitude corner by corner.
+     - moderate
+     - The detector's threshold is a fixed amplitude set by the bias. Two
+       project rows bound the threshold from above and the settled amplitude
+       from below at every corner, with limits in the ratio 0.8, which is the
+       check across all corners.
+     - ``trip.threshold_mv`` and ``trip.settled_mv`` at every corner

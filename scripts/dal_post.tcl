@@ -1,0 +1,91 @@
+#!/usr/bin/env tclsh
+# Run by signoff after the dal deck, with SIGNOFF_DIR and SIGNOFF_VDD set.
+# An event that never happened is written by the deck as a negative time.
+
+source [file join [file dirname [file normalize [info script]]] clock_levels.tcl]
+
+namespace eval post {}
+
+# EVENT FILES
+# Reads "name = value" lines into a dict and insists on every name in required.
+# Lines that start with * are comments, and names not asked for are kept.
+proc post::read_events {path required} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set events {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match {\**} [string trimleft $line]]} continue
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$path:$number: not a name = value line: $line"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$path:$number: $name is not a number: $value"
+        }
+        if {[dict exists $events $name]} {
+            error "$path:$number: $name given twice"
+        }
+        dict set events $name $value
+    }
+    foreach name $required {
+        if {![dict exists $events $name]} {
+            error "$path: no value for $name"
+        }
+    }
+    return $events
+}
+
+# A count must be a whole number from 0 to limit.
+proc post::count {events name limit} {
+    set value [dict get $events $name]
+    set whole [expr {round($value)}]
+    if {abs($value - $whole) > 1e-6 || $whole < 0 || $whole > $limit} {
+        error "$name must be a whole number from 0 to $limit, got $value"
+    }
+    return $whole
+}
+
+proc post::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# DAL FIGURES
+proc post::dal {} {
+    set folder [environment SIGNOFF_DIR]
+    set vdd [environment SIGNOFF_VDD]
+    set events [read_events [file join $folder dal_events.txt] {t_trip t_ramp_start t_ready branches_in branches_out}]
+
+    set tripped [expr {[dict get $events t_trip] >= 0}]
+    set closed [expr {min([count $events branches_in 64], [count $events branches_out 64])}]
+    puts "tripped = $tripped"
+    puts "branches_closed = $closed"
+
+    set start [dict get $events t_ramp_start]
+    set ready [dict get $events t_ready]
+    if {!$tripped || $start < 0 || $ready < 0} {
+        error "no complete ramp (t_trip [dict get $events t_trip], t_ramp_start $start, t_ready $ready), so the clock levels cannot be measured"
+    }
+    if {$ready <= $start || $start < [dict get $events t_trip]} {
+        error "events out of order: t_trip [dict get $events t_trip], t_ramp_start $start, t_ready $ready"
+    }
+
+    set levels [clock_levels::measure [clock_levels::read_wave [file join $folder dal_wave.txt]] $vdd $start $ready]
+    clock_levels::print $levels
+}
+
+# MAIN
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch post::dal message]} {
+        puts stderr "dal_post: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,99 @@
+# Post scripts of the dal and rest benches on prepared run folders.
+
+proc post_run {script_name folder {vdd 1.2}} {
+    set ::env(SIGNOFF_DIR) [case $folder]
+    set ::env(SIGNOFF_VDD) $vdd
+    set result [script $script_name]
+    unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
+    return $result
+}
+
+proc post_figures {script_name folder names} {
+    lassign [post_run $script_name $folder] status output
+    if {$status} {
+        error "$script_name failed: $output"
+    }
+    return [lmap name $names {figure $output $name}]
+}
+
+# DAL
+# The ramp holds a weak high of 1.02 V (85%), and a weak low of 0.6 V lies just
+# before the ramp, outside the measured window.
+test dal_complete {
+    lassign [post_figures dal_post.tcl post_dal_ok {tripped branches_closed clock_high_min_pct clock_low_max_pct}] tripped closed high low
+    expect {$tripped == 1}
+    expect {$closed == 64}
+    near $high 85.0 0.01
+    near $low 0.0 0.01
+}
+
+test dal_supply_scales {
+    lassign [post_run dal_post.tcl post_dal_ok 1.08] status output
+    expect {$status == 0} {($output)}
+    near [figure $output clock_high_min_pct] [expr {100 * 1.02 / 1.08}] 0.01
+}
+
+# Banks that disagree count as the smaller, in either order.
+test dal_input_bank_short {
+    lassign [post_figures dal_post.tcl post_dal_in_short {branches_closed}] closed
+    expect {$closed == 63}
+}
+
+test dal_output_bank_short {
+    lassign [post_figures dal_post.tcl post_dal_out_short {branches_closed}] closed
+    expect {$closed == 62}
+}
+
+test dal_no_trip {
+    lassign [post_run dal_post.tcl post_dal_no_trip] status output
+    expect {$status != 0} {($output)}
+    expect {[figure $output tripped] == 0}
+    expect {![regexp -line {^clock_high_min_pct = } $output]} {($output)}
+}
+
+foreach {name folder} {
+    dal_missing_value post_dal_missing
+    dal_garbled_value post_dal_garbled
+    dal_missing_wave post_dal_no_wave
+    dal_missing_folder post_dal_absent
+} {
+    test $name [list apply {{folder} {
+        lassign [post_run dal_post.tcl $folder] status output
+        expect {$status != 0} {($output)}
+        expect {![regexp -line {^clock_high_min_pct = } $output]} {($output)}
+    }} $folder]
+}
+
+test dal_no_environment {
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
+    lassign [script dal_post.tcl] status output
+    expect {$status != 0} {($output)}
+}
+
+# REST
+test rest_quiet {
+    lassign [post_figures rest_post.tcl post_rest_quiet {false_trips branches_closed clock_edges}] trips closed edges
+    expect {$trips == 0 && $closed == 0 && $edges == 30}
+}
+
+# The larger bank's count is taken, whichever bank it is.
+test rest_largest_first {
+    lassign [post_figures rest_post.tcl post_rest_first {false_trips branches_closed clock_edges}] trips closed edges
+    expect {$trips == 1 && $closed == 40 && $edges == 28}
+}
+
+test rest_largest_last {
+    lassign [post_figures rest_post.tcl post_rest_last {false_trips branches_closed clock_edges}] trips closed edges
+    expect {$trips == 0 && $closed == 33 && $edges == 12}
+}
+
+test rest_missing_value {
+    lassign [post_run rest_post.tcl post_rest_missing] status output
+    expect {$status != 0} {($output)}
+    expect {![regexp -line {^false_trips = } $output]} {($output)}
+}
+
+test rest_missing_file {
+    lassign [post_run rest_post.tcl post_dal_ok] status output
+    expect {$status != 0} {($output)}
+}
