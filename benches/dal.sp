@@ -39,7 +39,12 @@ set num_threads=1
 stop when v(READY) > 0.6
 run
 let t_stop = time[length(time) - 1]
-if t_stop < 19.9e-3
+let ready_wave = v(READY)
+let ready_now = ready_wave[length(ready_wave) - 1]
+* Resume only a run that stopped at READY. Resuming a run that ended or
+* aborted starts the controller's Icarus process a second time, which it
+* refuses, and ngspice then hangs.
+if ready_now > 0.6
   let t_end = t_stop + 10/32768
   delete all
   stop when time > $&t_end

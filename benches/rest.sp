@@ -29,7 +29,7 @@ xready_load ready_next READY VDD_LOADS 0 sg13g2_inv_1
 Cw_clk CLK 0 20f
 Cw_ready READY 0 20f
 
-.save v(CLK) v(READY) v(xdut.trip)
+.save v(XIN) v(CLK) v(READY) v(xdut.trip)
 .include $ROOT/benches/bank_gates.inc
 .option interp
 .tran {1/(fs*200)} 2m 0 {tmax}
@@ -39,7 +39,8 @@ set num_threads=1
 run
 
 * trip asserted at any time of the run
-let trips = vecmax(v(xdut.trip) > 0.6)
+let trip_high = v(xdut.trip) > 0.6
+let trips = vecmax(trip_high)
 
 * branches closed at any time, bank by bank
 let branches_in = 0
@@ -47,20 +48,15 @@ let branches_out = 0
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let gate_in = v(xdut.xbank_in.xunit{$unit}.close)
   let gate_out = v(xdut.xbank_out.xunit{$unit}.close)
-  let branches_in = branches_in + vecmax(gate_in > 0.6)
-  let branches_out = branches_out + vecmax(gate_out > 0.6)
+  let closed_in = gate_in > 0.6
+  let closed_out = gate_out > 0.6
+  let branches_in = branches_in + vecmax(closed_in)
+  let branches_out = branches_out + vecmax(closed_out)
 end
-
-* clock edges in the last 0.8 ms, well past the 16 blanked divided cycles
-let clk_high = v(CLK) > 0.6
-let samples = length(clk_high)
-let late = time[1, samples - 1] > 1.2e-3
-let rises = (clk_high[1, samples - 1] - clk_high[0, samples - 2]) > 0.5
-let clk_edges = mean(rises * late) * (samples - 1)
 
 echo "trips = $&trips" > rest_events.txt
 echo "branches_in = $&branches_in" >> rest_events.txt
 echo "branches_out = $&branches_out" >> rest_events.txt
-echo "clk_edges = $&clk_edges" >> rest_events.txt
+wrdata rest_wave.txt v(XIN) v(CLK)
 .endc
 .end

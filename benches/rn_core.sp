@@ -14,9 +14,9 @@ Xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
 * Each pin gets the fixed MIM of the bank and one MIM of the area of its 64
 * closed units, so the crystal sees the rated load without the bank switches.
 XC_fixed_in XIN 0 cap_cmim w=35.0u l=35.0u m=1
-XC_units_in XIN 0 cap_cmim w=57.12u l=57.12u m=1
+XC_units_in XIN 0 cap_cmim w=53.36u l=53.36u m=1
 XC_fixed_out XOUT 0 cap_cmim w=35.0u l=35.0u m=1
-XC_units_out XOUT 0 cap_cmim w=57.12u l=57.12u m=1
+XC_units_out XOUT 0 cap_cmim w=53.36u l=53.36u m=1
 
 * BOARD AND CRYSTAL SHUNT
 Xboard XIN XOUT VDD 0 board

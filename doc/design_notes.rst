@@ -29,3 +29,103 @@ Controller and its ngspice hook-up
   controller that kept every branch open and would have passed whatever the
   detector did. The rest bench now runs one case a deck, and signoff steps the
   case parameter.
+
+Bias and core
+-------------
+
+- **The planned bias resistor gives too little gm.** With the source of the
+  K = 8 device above its bulk, gm_ref R stayed near 1.3 over every W/L we
+  tried, so 1.4 Mohm gave either 110 nA or 1.1 uS, not both. The rppd
+  resistor is 1.12 Mohm, which gives 112 nA and 1.1 uS at tt.
+- **Pseudo-resistor blocking both ways.** The first Rf was two diode-connected
+  PMOS in series with their gates on the middle node, which blocks current in
+  both directions. XIN stayed at VSS and the core did not oscillate. Rf is now
+  an antiparallel pair.
+- **Rf far above its planned range.** The antiparallel pair reads 0.36 Gohm at
+  ff 70 C but 17.7 Gohm at tt and 641 Gohm at ss 0 C. XOUT then sits 83 to
+  148 mV above XIN at DC, and the DC level is still settling 4 ms after
+  enable. This is not fixed yet; a pseudo-resistor biased from the reference
+  would hold it near the planned range.
+- **bias_ok on a supply ramp.** A plain current comparator raised bias_ok at 2%
+  of the reference current. The sink now sits on the degeneration node, which
+  makes it a threshold on I_ref R, but with EN tied high bias_ok still rises at
+  a supply of about 0.41 V at tt. The ``rest`` bench's ramp case shows whether
+  the controller starts from reset there.
+- **Operating point of the rn bench.** The open bottom plates of the bank float
+  at about 0.2 pS, and ngspice fell back to a transient operating point with a
+  positive R_N at ss 70 C. The rn deck adds 1 Tohm from every node to ground,
+  which costs about 5 kohm of |R_N| at tt. With the squarer and detector on
+  XIN the operating point at ss still needs the transient fallback, which
+  signoff notes in its report.
+
+Load banks
+----------
+
+- **Plain bank switch at the worst-loss point.** An off NMOS measured 17 to
+  33 Mohm at ff 70 C for any length from 0.5 to 8 um, right at
+  1/(w C_u) = 70 Mohm. The switch's source is now lifted to VDD while the
+  branch is open, so the off switch sees a negative Vgs, and the open bank
+  costs less than 6 kohm of |R_N|.
+- **Bank leakage and simulation time.** Stacked pull-downs in the two local
+  inverters cut the ff leakage of the banks from 651 nA to about 136 nA, but
+  they made 896 bank transistors, and the whole-circuit run spent most of its
+  time in them. The stacks were replaced by long single pull-downs, which
+  leaves five transistors a unit.
+- **Load figure and gm.** With |R_N| close to the pins' reactance, the small-
+  signal admittance that the crystal sees depends on gm as well as on the
+  capacitors. The first bench took 1.0 pF off the series capacitance, which
+  mixes the crystal's C0 into the figure. It now takes C0 out of the
+  admittance and reads the series capacitance of what is left. The figure is
+  still the small-signal one, with the core at full gm, while the crystal at
+  its settled amplitude sees a core whose large-signal |R_N| has fallen to the
+  ESR. A describing-function reading of the load at the settled amplitude is
+  still to come.
+
+Squarer, detector and comparator
+--------------------------------
+
+- **Comparator decisions on slow clock edges.** trip was set at a falling CLK
+  edge against 65 mV of margin, because precharge began while the tail was
+  still on. A local clock buffer in the comparator and a three-inverter driver
+  in the squarer fixed it.
+- **Comparator resolving inside one time step.** The StrongARM latch decided
+  the wrong side in simulation, because it resolved in under 1 ns and the
+  default charge tolerance ignores femtocoulomb nodes. The tail is now weak
+  (0.3u/2u), and the trip bench runs with chgtol=1e-16.
+- **Squarer lingering in its linear region.** Three high-gain stages on a slow
+  sine stopped the runs with "timestep too small". A starved keeper on stage 2
+  gives it some hysteresis. Stage 2 is a copy of stage 1, so that it switches
+  at the bias point of stage 1's output.
+- **Squarer and detector dead after enable.** XIN rising from VSS pushed the
+  AC-coupled input by 0.3 V, and the pseudo-resistors slew at pA. A start
+  window of about 0.2 ms now ties the squarer's input to its output and the
+  detector's low-pass node to vbn, which equals the XIN bias level because the
+  core copies the reference device.
+- **False trips at enable.** vpk followed XIN up from VSS, and replica gate
+  leakage lifted the low-pass node while disabled. vpk is held at VDD with its
+  follower open during the start window, and the low-pass node is tied to vbn.
+- **Threshold above the settled amplitude.** A 9:1 replica put the trip near
+  150 mV against a settled amplitude near 100 mV. The replica ratio is 1.5 and
+  the followers run at 1.6 nA, which puts the trip at 55 mV against 93 mV at
+  tt.
+- **Whole-circuit run stalled at the end of the start window.** When the
+  detector releases vpk from VDD, the peak follower turns on hard and kicks
+  XIN through its gate capacitance, and the transient stopped with "timestep
+  too small" on the floating middle node of the low-pass pseudo-resistor. A
+  1 fF wire load estimate on that node lets the run go on. The kick itself is
+  a design fault that is not fixed yet: the hold node should be preset near
+  its no-signal level rather than at VDD.
+
+Benches
+-------
+
+- **Trapezoidal integration on the ESD diodes.** At 400 steps a cycle,
+  trapezoidal integration rang on the internal node of the ESD diodes' series
+  resistance (a time constant below 1 ps) and stopped the whole-circuit run.
+  Every bench with the crystal now uses Gear at 800 steps a cycle, which the
+  ring-down test proves.
+- **Simulation time of the whole circuit.** The whole-circuit run takes about
+  35 time points per microsecond and 12 ms of CPU per point, mostly in the
+  bank transistors, so the ``dal`` bench runs for most of an hour a corner.
+  The trip bench stands in kit MIMs for the open banks, which the rn bench
+  measures on their own.

@@ -71,26 +71,33 @@ test dal_no_environment {
 }
 
 # REST
+# 26 clock edges lie past 1.2 ms in the full wave, 13 in the halved one.
 test rest_quiet {
     lassign [post_figures rest_post.tcl post_rest_quiet {false_trips branches_closed clock_edges}] trips closed edges
-    expect {$trips == 0 && $closed == 0 && $edges == 30}
+    expect {$trips == 0 && $closed == 0 && $edges == 26}
 }
 
 # The larger bank's count is taken, whichever bank it is.
 test rest_largest_first {
     lassign [post_figures rest_post.tcl post_rest_first {false_trips branches_closed clock_edges}] trips closed edges
-    expect {$trips == 1 && $closed == 40 && $edges == 28}
+    expect {$trips == 1 && $closed == 40 && $edges == 26}
 }
 
 test rest_largest_last {
     lassign [post_figures rest_post.tcl post_rest_last {false_trips branches_closed clock_edges}] trips closed edges
-    expect {$trips == 0 && $closed == 33 && $edges == 12}
+    expect {$trips == 0 && $closed == 33 && $edges == 13}
 }
 
 test rest_missing_value {
     lassign [post_run rest_post.tcl post_rest_missing] status output
     expect {$status != 0} {($output)}
     expect {![regexp -line {^false_trips = } $output]} {($output)}
+}
+
+test rest_missing_wave {
+    lassign [post_run rest_post.tcl post_rest_no_wave] status output
+    expect {$status != 0} {($output)}
+    expect {![regexp -line {^clock_edges = } $output]} {($output)}
 }
 
 test rest_missing_file {

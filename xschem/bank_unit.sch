@@ -19,10 +19,10 @@ C {capa.sym} 420 0 0 0 {name=Cw_bottom value=1f m=1}
 C {lab_pin.sym} 420 -30 0 1 {name=p6 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 420 30 0 1 {name=p7 sig_type=std_logic lab=VSS}
 T {wire load estimate} 480 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=C_unit w=7.14u l=7.14u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=C_unit w=6.67u l=6.67u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 840 -30 0 1 {name=p8 sig_type=std_logic lab=PIN}
 C {lab_pin.sym} 840 30 0 1 {name=p9 sig_type=std_logic lab=bottom}
-T {unit MIM, top plate on the pin} 900 45 0 0 0.18 0.18 {}
+T {unit MIM of about 68 fF, top plate on the pin, fitted on the rn testbench so that the closed banks read 3.7 pF} 900 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M_switch w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=p10 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} -20 260 0 0 {name=p11 sig_type=std_logic lab=close}

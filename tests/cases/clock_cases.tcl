@@ -113,13 +113,26 @@ dal_case post_dal_no_wave 64 64
 file delete [file join $here post_dal_no_wave dal_wave.txt]
 
 # REST POST
-proc rest_case {name lines} {
+# The rest wave holds 66 cycles (2.01 ms) with a clock pulse in the middle half of
+# each, so 26 rising edges lie past 1.2 ms; the halved clock keeps every second.
+proc rest_case {name lines {wave full}} {
     global here
-    file mkdir [file join $here $name]
-    events [file join $here $name rest_events.txt] $lines "rest bench events"
+    set folder [file join $here $name]
+    file mkdir $folder
+    events [file join $folder rest_events.txt] $lines "rest bench events"
+    set highs {}
+    if {$wave eq "halved"} {
+        for {set cycle 1} {$cycle < 66} {incr cycle 2} {
+            dict set highs $cycle 0.0
+        }
+    }
+    if {$wave ne "none"} {
+        table [file join $folder rest_wave.txt] 66 $highs {} high 0 0.0
+    }
 }
 
-rest_case post_rest_quiet {trips 0 branches_in 0 branches_out 0 clk_edges 30}
-rest_case post_rest_first {trips 1 branches_in 40 branches_out 3 clk_edges 28}
-rest_case post_rest_last {trips 0 branches_in 2 branches_out 33 clk_edges 12}
-rest_case post_rest_missing {trips 0 branches_in 0 branches_out 0}
+rest_case post_rest_quiet {trips 0 branches_in 0 branches_out 0}
+rest_case post_rest_first {trips 1 branches_in 40 branches_out 3}
+rest_case post_rest_last {trips 0 branches_in 2 branches_out 33} halved
+rest_case post_rest_missing {trips 0 branches_in 0}
+rest_case post_rest_no_wave {trips 0 branches_in 0 branches_out 0} none
