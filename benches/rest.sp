@@ -39,7 +39,7 @@ set num_threads=1
 run
 
 * trip asserted at any time of the run
-let trip_high = v(xdut.trip) > 0.6
+let trip_high = v(xdut.trip) gt 0.6
 let trips = vecmax(trip_high)
 
 * branches closed at any time, bank by bank
@@ -48,8 +48,8 @@ let branches_out = 0
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let gate_in = v(xdut.xbank_in.xunit{$unit}.close)
   let gate_out = v(xdut.xbank_out.xunit{$unit}.close)
-  let closed_in = gate_in > 0.6
-  let closed_out = gate_out > 0.6
+  let closed_in = gate_in gt 0.6
+  let closed_out = gate_out gt 0.6
   let branches_in = branches_in + vecmax(closed_in)
   let branches_out = branches_out + vecmax(closed_out)
 end

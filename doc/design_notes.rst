@@ -129,3 +129,29 @@ Benches
   bank transistors, so the ``dal`` bench runs for most of an hour a corner.
   The trip bench stands in kit MIMs for the open banks, which the rn bench
   measures on their own.
+
+Open failures
+-------------
+
+- **Whole-circuit transient stops at switching events.** At tt the ``dal``
+  run trips at 0.38 ms and then stops with "timestep too small" at 1.23 ms,
+  when the first branch closes. At ss it stops at 2.03 ms and at ff at 0.31 ms,
+  when the squarer's start window ends. The error names the ESD diode on XIN,
+  but a run with the diodes taken out stops as well, so the cause lies in the
+  blocks: the start windows release through slow, long-channel inverters, and
+  the detector releases its hold node from VDD with a kick into XIN. Gear,
+  trapezoidal integration, tighter charge and current tolerances, KLU and
+  other pivoting were tried at tt without success. A node shunt of 10 Gohm
+  let the run pass but killed the oscillation, because it loads the crystal's
+  motional nodes, so it is not used. The start windows need clean, fast
+  edges, and the hold node a preset near its no-signal level.
+- **Settled amplitude spreads 3x over the corners.** The trip bench settles at
+  89 mV at tt, 141 mV at ss and about 48 mV at ff, where the comparator never
+  trips. No fixed threshold can sit below 0.8 of the smallest amplitude and
+  above 0.3 of the largest. The core's amplitude limit must be made to depend
+  less on the corner before the threshold can be fixed.
+- **Comparisons read as redirection.** In the rest deck, ``let trips =
+  v(xdut.trip) > 0.6`` wrote the vector to a file named 0.6 instead of
+  comparing, because ngspice's command line takes ``>`` as output
+  redirection. The post script then failed on non-integer counts. The deck
+  uses ``gt``, which ngspice evaluates as a comparison.

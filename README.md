@@ -42,26 +42,26 @@ the real-number model is not built yet. Rows that are not met are listed in
 
 | Row | Figure | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|---|
-| rn_3p7 | rn.rn_3p7_kohm | 564 | 410 | 687 | at least 300 kohm | met on the schematic |
-| rn_1p5 | rn.rn_1p5_kohm | 1061 | 1003 | 1383 | at least 600 kohm | met on the schematic |
-| load_final | rn.cl_final_pf | 3.675 | | | 3.626 to 3.774 pF at tt | met on the schematic (`signoff sim ... rn --corner tt` after the bank refit) |
+| rn_3p7 | rn.rn_3p7_kohm | 564 | 466 | 794 | at least 300 kohm | met on the schematic |
+| rn_1p5 | rn.rn_1p5_kohm | 1060 | 1003 | 1382 | at least 600 kohm | met on the schematic |
+| load_final | rn.cl_final_pf | 3.675 | | | 3.626 to 3.774 pF at tt | met on the schematic |
 | bias_startup | bias.start_us | 56.9 | 63.8 | 52.1 | at most 500 us | met |
 | bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | met |
 | threshold | trip.threshold_ratio | 0.608 | 0.319 | no trip | at most 0.8 | not met at ff |
 | threshold_mismatch | trip.threshold_ratio, 20 samples at tt | 0.468 to 0.759 | | | at most 0.8 | met |
 | threshold_floor (project) | trip.threshold_ratio | 0.608 | 0.319 | no trip | at least 0.3 | not met at ff |
 | threshold_fixed, settled_floor (project) | trip.threshold_mv, trip.settled_mv | 54.3, 89.4 | 44.9, 140.8 | no trip | at most 70, at least 87.5 mV | not met at ff |
-| main_function_typ, dal_* | dal bench | trips at 0.38 ms, stops at 1.23 ms | stops at 2.03 ms | stops at 0.31 ms | trip and 64 branches | not met: the transient stops with "timestep too small" |
-| idd_settled | dal.idd_settled_ua | not read | | | at most 1.5 uA at tt | not met (0.51 uA before the ramp at tt) |
-| rest rows (project) | rest bench | warm case stops at 0.84 ms | stops | stops | no trip, no branch | not met: the warm case stops with "timestep too small" |
+| main_function_typ, dal_* | dal bench | trips at 0.48 ms, stops at 0.53 ms | trips at 0.51 ms, stops at 1.11 ms | stops at 0.43 ms | trip and 64 branches | not met: the transient stops with "timestep too small" |
+| idd_settled | dal.idd_settled_ua | not read | | | at most 1.5 uA at tt | not met (about 0.5 uA before the ramp at tt in a design run) |
+| rest rows (project) | rest bench, warm case | stops at 0.32 ms | stops at 0.99 ms | stops at 1.29 ms | no trip, no branch, 20 CLK edges | not met: the warm case stops with "timestep too small" |
 | startup_ratio, growth_agreement | model bench | | | | | not built |
 | logic and flow rows | logic, flow benches | | | | | not built |
 
 The small-signal load figure depends on the core's gm, because |R_N| is close
 to the pins' reactance. See the design notes.
 
-CPU time: the whole CI run took 38 minutes on 8 cores (151 CPU minutes), with
-the whole-circuit runs stopping early. The `dal` bench runs at about 35 time
+CPU time: the whole CI run (`.ci/run` in a clean clone) took 19 minutes on 8
+cores (125 CPU minutes), with the whole-circuit runs stopping early. The `dal` bench runs at about 35 time
 points and 0.4 CPU seconds per simulated microsecond, so a full run to READY
 (about 5.5 ms) would take some 40 CPU minutes a corner.
 
