@@ -38,7 +38,9 @@ Every figure below is from the schematic netlists (xschem, with estimated wire
 loads), run by `signoff run signoff/komlet.toml` in a clean clone on
 2026-12-24, except where a row says otherwise. Nothing is extracted yet, and
 the real-number model is not built yet. Rows that are not met are listed in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons. Both configurations end with
+`SIGNOFF OPEN`: signoff/komlet.toml because every failing row is listed, and
+signoff/komlet_core.toml because its cells are not drawn yet.
 
 | Row | Figure | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|---|
