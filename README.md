@@ -55,6 +55,7 @@ signoff/komlet_core.toml because its cells are not drawn yet.
 | threshold_fixed, settled_floor (project) | trip.threshold_mv, trip.settled_mv | 54.3, 89.4 | 44.9, 140.8 | no trip | at most 70, at least 87.5 mV | not met at ff |
 | main_function_typ, dal_* | dal bench | trips at 0.48 ms, stops at 0.53 ms | trips at 0.51 ms, stops at 1.11 ms | stops at 0.43 ms | trip and 64 branches | not met: the transient stops with "timestep too small" |
 | idd_settled | dal.idd_settled_ua | not read | | | at most 1.5 uA at tt | not met (about 0.5 uA before the ramp at tt in a design run) |
+| rest rows (project) | rest bench, cold and ramp cases | no trip, no branch | trip on the ramp, no branch | no trip, no branch | no trip, no branch | held at tt and ff |
 | rest rows (project) | rest bench, warm case | stops at 0.32 ms | stops at 0.99 ms | stops at 1.29 ms | no trip, no branch, 20 CLK edges | not met: the warm case stops with "timestep too small" |
 | startup_ratio, growth_agreement | model bench | | | | | not built |
 | logic and flow rows | logic, flow benches | | | | | not built |
