@@ -15,14 +15,8 @@ Xcore VDD 0 XIN XOUT vbp en_i xo_pierce
 Xsquarer VDD 0 XIN vbp vbn en_i CLK xo_squarer
 Xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
 
-* LOAD BANKS, ALL UNITS DRIVEN TOGETHER
-Xbank_in VDD 0 XIN
-+ load load load load load load load load load load load load load load load load
-+ load load load load load load load load load load load load load load load load
-+ load load load load load load load load load load load load load load load load
-+ load load load load load load load load load load load load load load load load
-+ bank
-Xbank_out VDD 0 XOUT
+* LOAD BANK, ALL BRANCHES DRIVEN TOGETHER
+Xbank VDD 0 XIN XOUT
 + load load load load load load load load load load load load load load load load
 + load load load load load load load load load load load load load load load load
 + load load load load load load load load load load load load load load load load
@@ -37,11 +31,10 @@ Cshunt XIN XOUT 1p
 * TEST CURRENT INTO XIN, OUT OF XOUT
 Itest XOUT XIN dc 0 ac 1
 
-* The open bottom plates float at about 0.2 pS, and at ss 70 C the operating point then
-* fails to converge and falls back to a transient one that gives a wrong Z. A 1 Tohm shunt
-* on every node cures that for the core and banks, at a cost of about 5 kohm of |R_N| at
-* tt. With the squarer and detector in, the ss operating point still falls back, so read
-* run.log for "stepping failed" before trusting a figure.
+* Without a node shunt the operating point fails at tt and ss and falls back to a
+* transient one that gives a wrong Z. The squarer's self-bias node causes it: with
+* the squarer left out, the bank and core converge at every corner without one.
+* Read run.log for "stepping failed" before trusting a figure.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control

@@ -8,21 +8,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -30 80 -30 {}
-L 4 80 -30 80 30 {}
-L 4 80 30 -80 30 {}
-L 4 -80 30 -80 -30 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=VDD dir=inout}
-L 4 -100 -10 -80 -10 {}
-T {VDD} -75 -16 0 0 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=VSS dir=inout}
-L 4 -100 10 -80 10 {}
-T {VSS} -75 4 0 0 0.2 0.2 {}
-B 5 97.5 -12.5 102.5 -7.5 {name=PIN dir=inout}
-L 4 80 -10 100 -10 {}
-T {PIN} 75 -16 0 1 0.2 0.2 {}
-B 5 97.5 7.5 102.5 12.5 {name=load_n dir=in}
-L 4 80 10 100 10 {}
-T {load_n} 75 4 0 1 0.2 0.2 {}
-T {@symname} 0 35 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 -55 0 0 0.2 0.2 {hcenter=true}
+L 4 -80 -50 80 -50 {}
+L 4 80 -50 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -50 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=VDD dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {VDD} -75 -36 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+L 4 -100 30 -80 30 {}
+T {VSS} -75 24 0 0 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=XIN dir=inout}
+L 4 80 -30 100 -30 {}
+T {XIN} 75 -36 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=XOUT dir=inout}
+L 4 80 0 100 0 {}
+T {XOUT} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=load_n dir=in}
+L 4 80 30 100 30 {}
+T {load_n} 75 24 0 1 0.2 0.2 {}
+T {@symname} 0 55 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -75 0 0 0.2 0.2 {hcenter=true}
