@@ -62,7 +62,7 @@ C0 XIN XOUT 1p
 xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
 xsquarer VDD 0 XIN vbp vbn en_i CLK xo_squarer
 Cclk CLK 0 20f
-xcomparator VDD 0 CLK vpk vth en_i trip xo_comparator
+xcomparator VDD 0 CLK vpk vth vbp vbn en_i trip xo_comparator
 
 * motional current from XOUT to XIN, amplitude in uA on node amp
 Vamp amp 0 dc 0

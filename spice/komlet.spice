@@ -14,7 +14,7 @@ xsquarer VDD VSS XIN vbp vbn en_i CLK xo_squarer
 
 * AMPLITUDE
 xdetector VDD VSS XIN vbp vbn en_i vpk vth xo_detector
-xcomparator VDD VSS CLK vpk vth en_i trip xo_comparator
+xcomparator VDD VSS CLK vpk vth vbp vbn en_i trip xo_comparator
 
 * LOAD CONTROL
 xctrl VDD VSS CLK bias_ok trip READY

@@ -176,3 +176,11 @@ C {lab_pin.sym} -20 1820 0 0 {name=p108 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} 20 1790 0 1 {name=p109 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 20 1820 0 1 {name=p110 sig_type=std_logic lab=VDD}
 T {NOR} 60 1865 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=C_vbp model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 1 {name=p111 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 0 2630 0 1 {name=p112 sig_type=std_logic lab=VDD}
+T {1.35 pF to VDD, keeps the CLK edges' kick on vbp below 2 mV} 60 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2600 0 0 {name=C_vbn model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 1 {name=p113 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 2630 0 1 {name=p114 sig_type=std_logic lab=VSS}
+T {1.35 pF to VSS, keeps the CLK edges' kick on vbn below 2 mV} 480 2645 0 0 0.18 0.18 {}

@@ -27,6 +27,12 @@ T {vpk} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vth dir=in}
 L 4 -100 40 -80 40 {}
 T {vth} -75 34 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=vbp dir=in}
+L 4 80 -40 100 -40 {}
+T {vbp} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=vbn dir=in}
+L 4 80 -20 100 -20 {}
+T {vbn} 75 -26 0 1 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=en_i dir=in}
 L 4 80 0 100 0 {}
 T {en_i} 75 -6 0 1 0.2 0.2 {}
