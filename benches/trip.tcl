@@ -7,7 +7,7 @@ source [file join $root scripts bisect.tcl]
 set frequency 32768.0
 set period [expr {1.0 / $frequency}]
 set esr 60e3
-set bracket {0.05 0.4}               ;# drive amplitude search range, uA
+set bracket {0.2 1.6}                ;# drive amplitude search range, uA
 set steps 7
 set settle_cycles 2
 set measure_cycles 2

@@ -130,6 +130,81 @@ Benches
   The trip bench stands in kit MIMs for the open banks, which the rn bench
   measures on their own.
 
+Convergence of the clock path
+-----------------------------
+
+- **Gate current fed back into high-impedance nodes.** The clock-path bench
+  (bias, squarer, detector and comparator strobed by its own CLK, XIN from a
+  sine through 10 kohm) stopped with "timestep too small" within about 1 ms at
+  tt, also with the squarer alone and ideal bias sources. In a diagnostic copy
+  of the kit's lv model we switched the PSP gate-current terms off per device:
+  the runs ran clean with the channel gate current (IGINV) off and still
+  stopped with only the overlap gate current (IGOV) off. In a reduced deck of
+  two starved inverters (8 transistors) the stop went away when the channel
+  gate current of either input device of the second stage was off, and stayed
+  when it was off everywhere else. The cause is the input devices' channel
+  gate current, which depends on their drain and so feeds the stage's output
+  swing back into the high-impedance node that drives their gates. A
+  0.5u/0.5u PMOS at |Vgs| near 0.9 V passes about 10 pS of dIg/dVd, which
+  against a gigaohm node and a stage gain near 100 gives a loop gain near 1.
+  The squarer's starved stages now have their input devices at the rails and
+  the mirror devices next to the output, so the output swing never reaches an
+  input device, and the second stage's inputs are minimum size. The squarer
+  alone then ran 5 ms at 18 of 18 corner and amplitude cases (45 mV to 1 V,
+  design runs with ideal bias sources), against 5 of 9 before.
+- **StrongARM comparator.** Every clock edge made the dynamic latch
+  regenerate on its analog inputs, with floating stack nodes bootstrapped as
+  high as 1.65 V. The comparator is now a 10 nA preamplifier and a shielded
+  gain stage that compare continuously, and a static master-slave flip-flop
+  that samples on CLK's falling edge, so trip changes only then.
+- **Spontaneous flips of the static flip-flop.** In design runs of the whole
+  clock path the master latch of the new comparator flipped within one time
+  step while CLK was low and its input did not change, which put short pulses
+  on trip (2 to 20 a run). A physical latch does not flip there, so this is
+  the solver jumping between the latch's two solutions. 2 fF wire loads on the
+  latch nodes cut the count but did not end it. Not fixed yet.
+- **Still open.** With the shielded squarer, the continuous comparator and the
+  new detector, 10 of 12 clock-path design runs (tt, ss and ff at 45 mV,
+  70 mV, 0.5 V and 1 V) reached 5 ms with 33 CLK edges from 4 to 5 ms; tt and
+  ss at 0.5 V stopped at 1.7 and 1.2 ms. The clock rows stay open.
+
+Bank kick
+---------
+
+- **Open bottom plates cannot be held at VSS.** An open unit's bottom plate
+  follows its pin's swing through the unit MIM, because it has only about
+  1 fF to ground. Held near VSS on average it would dip to about -0.47 V,
+  where the open switch (gate at VSS) turns on and pumps it back up, so its
+  average settles near the pin amplitude (0.38 to 0.63 V in a full-bank design
+  run with 0.5 V sines on both pins). A 10 Gohm bleed still left 0.24 to
+  0.48 V, and a PMOS hold reached 0.08 to 0.12 V only by costing about 5 nS
+  a unit, far past the loss budget. The shared-driver bank therefore has no
+  hold path, and closing a branch still draws C_u times the plate level from
+  the pin. The other fix of the review, Rf lowered from the trip until READY,
+  is not built yet.
+
+Core amplitude
+--------------
+
+- **The drain swing sets the amplitude, but at 0.65 to 0.78 V.** With Rf's
+  current bounded both ways (a tail-limited pair, about 0.36 nA at tt), the
+  describing-function runs settled at 779, 738 and 651 mV (tt, ss, ff), a
+  spread of 1.20x. Runs with an ideal bounded element showed that this is the
+  core's own rail-to-rail drain swing, so a lower amplitude needs a limit on
+  the drain swing itself. Rf reads 91 Mohm at DC at ff 70 C, where its long
+  devices leak close to their bias current.
+
+Detector threshold
+------------------
+
+- **Threshold from a current-density ratio.** The peak follower runs about
+  130 times denser than the replica follower at the same current, which puts
+  vth about 0.15 V below vpk at zero signal and the trip between 0.21 and
+  0.27 V of XIN amplitude over tt, ss, ff and the two supply and temperature
+  crossings (tt models). The threshold is PTAT, so it does not follow the
+  supply-bound amplitude. XIN's level is tracked by a slew-limited follower in
+  place of the pseudo-resistor, whose middle node floated.
+
 Open failures
 -------------
 

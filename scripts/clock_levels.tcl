@@ -204,13 +204,31 @@ proc clock_levels::measure {rows vdd t_start t_stop} {
     set low_max [expr {max($low_max, 0.0)}]
 
     return [dict create \
+        clock_edges [rising_edges $rows [expr {$vdd / 2.0}] $t_start $t_stop] \
         clock_high_min_pct [expr {100.0 * $high_min / $vdd}] \
         clock_low_max_pct [expr {100.0 * $low_max / $vdd}] \
         clock_cycles $cycles \
         undershoot_pct [expr {100.0 * $undershoot / $vdd}]]
 }
 
+# CLOCK EDGES
+# Rising crossings of clk through level from t_start to t_stop, with no
+# hysteresis, so that a glitch through mid-rail counts as an edge.
+proc clock_levels::rising_edges {rows level t_start t_stop} {
+    set edges 0
+    set previous ""
+    foreach row $rows {
+        lassign $row time xin clk
+        if {$previous ne "" && $previous < $level && $clk >= $level && $time > $t_start && $time <= $t_stop} {
+            incr edges
+        }
+        set previous $clk
+    }
+    return $edges
+}
+
 proc clock_levels::print {levels} {
+    puts [format "clock_edges = %d" [dict get $levels clock_edges]]
     puts [format "clock_high_min_pct = %.3f" [dict get $levels clock_high_min_pct]]
     puts [format "clock_low_max_pct = %.3f" [dict get $levels clock_low_max_pct]]
     puts [format "clock_cycles = %d" [dict get $levels clock_cycles]]

@@ -142,3 +142,51 @@ test missing_argument {
     lassign [script clock_levels.tcl [case clock_highs.txt] 1.2 0] status output
     expect {$status != 0} {($output)}
 }
+
+# CLOCK EDGES
+# One rising clk edge a cycle, at a quarter of it: 5 edges from 0.5 to 5.5 cycles.
+test edges_every_cycle {
+    lassign [clock_run clock_glitch.txt 0.5 5.5] status output
+    expect {$status == 0} $output
+    expect {[figure $output clock_edges] == 5}
+}
+
+# The window decides which edges count: 1.5 to 5.05 cycles holds 3.
+test edges_window {
+    lassign [clock_run clock_highs.txt 1.5 5.05] status output
+    expect {$status == 0} $output
+    expect {[figure $output clock_edges] == 3}
+}
+
+# A glitch through mid-rail is an extra edge, and a pulse that stays below
+# mid-rail is a missing one.
+source [file join $root scripts clock_levels.tcl]
+proc square {pulses} {
+    set rows {}
+    set time 0.0
+    foreach level $pulses {
+        lappend rows [list $time 0 0.0] [list [expr {$time + 1.0}] 0 $level] [list [expr {$time + 2.0}] 0 0.0]
+        set time [expr {$time + 3.0}]
+    }
+    return $rows
+}
+
+test edges_double {
+    expect {[clock_levels::rising_edges [square {1.2 1.2 1.2 0.7 1.2}] 0.6 0 100] == 5}
+    expect {[clock_levels::rising_edges [concat [square {1.2 1.2}] {{6.5 0 1.2} {6.6 0 0.0} {6.7 0 1.2} {6.8 0 0.0}}] 0.6 0 100] == 4}
+}
+
+test edges_missing {
+    expect {[clock_levels::rising_edges [square {1.2 0.5 1.2 0.55}] 0.6 0 100] == 2}
+}
+
+# The clock bench's post script fails without its tables.
+test clock_post_missing {
+    set folder [file join $root build tests clock_post_empty]
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.2
+    lassign [script clock_post.tcl] status output
+    unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
+    expect {$status != 0} $output
+}
