@@ -151,3 +151,142 @@ that covers it. A run named as "to come" is not built yet and is listed in
        from below at every corner, with limits in the ratio 0.8, which is the
        check across all corners.
      - ``trip.threshold_mv`` and ``trip.settled_mv`` at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was read as at a design review, and its
+failures were traced in runs of the project's benches and block decks. This
+table has its own numbering, which follows that review. "Open" marks a run
+that is not built or not met yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The whole-circuit run stops with "timestep too small" in the squarer's
+       second stage as it snaps against its starved keeper.
+     - serious
+     - The keeper is gone. Both starved stages have their input devices at
+       the rails, shielded from the output by the mirror devices.
+     - ``clock`` bench at every corner and amplitude; ``dal`` to READY (open)
+   * - 13
+     - Closing a branch dumps C_u times the open bottom plate's level into
+       the pin.
+     - serious
+     - Open: an open plate rectifies its own swing through the off switch,
+       so no hold path within the loss budget keeps it near VSS. Rf lowered
+       from the trip until READY is the remaining fix.
+     - ``dal.bottom_open_mv`` and XIN's shift (open)
+   * - 14
+     - The diode-pair Rf sets the settled amplitude (92, 143 and 47 mV) and no
+       fixed threshold fits.
+     - serious
+     - Rf's current is bounded both ways by a tail-limited pair, and the
+       core's drain swing sets the amplitude (565, 559 and 537 mV at tt, ss
+       and ff in the ``trip`` bench).
+     - ``trip`` at every corner; ``threshold_ceiling`` and
+       ``settled_minimum`` replace the first cut's pair
+   * - 15
+     - The detector's zero-signal margin is 12.3 mV against about 7 mV of
+       mismatch sigma.
+     - serious
+     - A current-density ratio between the two followers sets the threshold
+       near 0.23 V, with about 150 mV of zero-signal margin.
+     - ``threshold_mismatch``; printing the margin and sigma in the ``trip``
+       log (open)
+   * - 16
+     - CLK edges kick the bias lines by 18 to 25 mV.
+     - serious
+     - 1.35 pF of kit MIM on each of vbp and vbn.
+     - ``dal.bias_ripple_mv`` (open)
+   * - 17
+     - trip pulses at CLK's rising edges, the controller's sampling edge.
+     - serious
+     - trip comes from a static flip-flop clocked on CLK's falling edge.
+     - ``trip_edges`` and ``trip_to_sample_us`` (open); the clock bench
+       prints trip's edges
+   * - 18
+     - The rest bench's cold and ramp cases cannot fail, because no clock
+       runs there.
+     - moderate
+     - They are kept as reset checks, and the warm case carries the false-trip
+       rows.
+     - ``rest`` cases 1 to 3
+   * - 19
+     - The whole-circuit run takes about 30 CPU minutes a corner, mostly in
+       640 bank transistors.
+     - moderate
+     - One driver per index serves both pins' units, 384 bank transistors.
+     - CPU time of ``dal`` (open until it runs to READY)
+   * - 20
+     - The plan booked the pins' mutual capacitance in C0.
+     - serious
+     - It counts in the load, and the bank unit is refitted.
+     - ``rn.cl_final_pf`` at tt
+   * - 21
+     - Rf cannot restore the bank kicks and keep its loss at 1.5 pF.
+     - serious
+     - Open, as in 13.
+     - ``dal`` XIN shift and ``rn_1p5`` at ff
+   * - 22
+     - The start-up ratio is thinnest at ff.
+     - serious
+     - The model decides.
+     - ``model.startup_ratio`` at ff (open)
+   * - 23
+     - A warm restart clamps the pins on the ESD diodes for milliseconds.
+     - serious
+     - A restart case that requires READY again.
+     - restart make target (open); the ``clock`` bench at 1 V with the ESD
+       pair
+   * - 24
+     - A restart case that first runs to READY costs about 17 CPU minutes.
+     - moderate
+     - The restart case starts with the crystal at the 3.7 pF amplitude.
+     - restart make target (open)
+   * - 25
+     - The clock path stops with "timestep too small" at every corner with
+       the kit's model, and runs clean with the PSP gate current off.
+     - serious
+     - Located in a diagnostic model copy: the channel gate current of input
+       devices fed from high-impedance nodes feeds the output swing back. The
+       squarer's stages are shielded and the StrongARM latch is replaced.
+       The clock path still stops in some cases.
+     - ``clock`` rows (open)
+   * - 26
+     - A trip_edges row over the whole dal run fails on a correct comparator.
+     - serious
+     - trip_edges counts from enable until branch 0 closes, and the ``trip``
+       bench carries the same rows.
+     - ``trip_edges`` rows (open)
+   * - 27
+     - XIN's DC shift mixes the core's self-bias with the bank kick.
+     - serious
+     - The kick is judged at the bottom plates; XIN's shift is printed only.
+     - ``dal.bottom_open_mv`` (open)
+   * - 28
+     - The clock bench at two amplitudes misses the warm case and the
+       restart, and a lower bound on edges passes a double-clocking squarer.
+     - serious
+     - Four amplitudes, 45 mV to 1 V with the ESD pair, and the edge count
+       must equal the sine's 32 or 33 cycles.
+     - ``clock_edges`` at every corner and amplitude
+   * - 29
+     - CI passes its CPU budget with the restart case inside it.
+     - serious
+     - The restart case is a make target.
+     - CPU times in the README
+   * - 30
+     - A 'tool:' row does not fit stops that come from this design on the
+       kit's model.
+     - moderate
+     - The clock and whole-circuit rows stay pending with the kit model's
+       best figures; diagnostic runs on a model copy are recorded apart.
+     - ``signoff/pending``; the diagnostic make target (open)

@@ -37,11 +37,11 @@ C {capa.sym} 2100 0 0 0 {name=Cw_lift value=2f m=1}
 C {lab_pin.sym} 2100 -30 0 1 {name=p15 sig_type=std_logic lab=lift}
 C {lab_pin.sym} 2100 30 0 1 {name=p16 sig_type=std_logic lab=VSS}
 T {wire load estimate, source line to both halves} 2160 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C_in w=6.75u l=6.75u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C_in w=7.0u l=7.0u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 230 0 1 {name=p17 sig_type=std_logic lab=XIN}
 C {lab_pin.sym} 0 290 0 1 {name=p18 sig_type=std_logic lab=bottom_in}
-T {unit MIM of about 68 fF, top plate on the pin, fitted on the rn testbench so that the closed bank reads 3.7 pF} 60 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=C_out w=6.75u l=6.75u model=cap_cmim spiceprefix=X m=1}
+T {unit MIM of about 75 fF, top plate on the pin, fitted on the rn testbench so that the closed bank reads 3.7 pF} 60 305 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=C_out w=7.0u l=7.0u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 420 230 0 1 {name=p19 sig_type=std_logic lab=XOUT}
 C {lab_pin.sym} 420 290 0 1 {name=p20 sig_type=std_logic lab=bottom_out}
 T {same unit on XOUT} 480 305 0 0 0.18 0.18 {}
