@@ -147,11 +147,19 @@ Convergence of the clock path
   swing back into the high-impedance node that drives their gates. A
   0.5u/0.5u PMOS at |Vgs| near 0.9 V passes about 10 pS of dIg/dVd, which
   against a gigaohm node and a stage gain near 100 gives a loop gain near 1.
-  The squarer's starved stages now have their input devices at the rails and
+  A squarer whose starved stages have their input devices at the rails and
   the mirror devices next to the output, so the output swing never reaches an
-  input device, and the second stage's inputs are minimum size. The squarer
-  alone then ran 5 ms at 18 of 18 corner and amplitude cases (45 mV to 1 V,
-  design runs with ideal bias sources), against 5 of 9 before.
+  input device, with minimum-size inputs on the second stage, ran 5 ms alone
+  at 18 of 18 corner and amplitude cases (45 mV to 1 V, design runs with
+  ideal bias sources), against 5 of 9 before.
+- **Shielded squarer without an operating point.** In the ``rn`` bench at tt
+  the operating-point search failed with that squarer (gmin and source
+  stepping, then the transient operating point), with a pseudo-resistor of
+  either kind and with node sets on its stages. Only a 10 Gohm node shunt
+  found it, which costs most of |R_N|. The committed squarer is still the
+  first cut's, whose operating point the ``rn`` bench finds in seconds, so
+  the ``rn`` rows keep holding. The shielded stages come back once their DC
+  loop is understood.
 - **StrongARM comparator.** Every clock edge made the dynamic latch
   regenerate on its analog inputs, with floating stack nodes bootstrapped as
   high as 1.65 V. The comparator is now a 10 nA preamplifier and a shielded
@@ -197,6 +205,11 @@ Core amplitude
 Detector threshold
 ------------------
 
+- **First-cut threshold pair retired.** The rows threshold_fixed (at most
+  70 mV) and settled_floor (at least 87.5 mV) were derived for the first
+  cut's threefold amplitude spread and were never met. They are replaced by
+  threshold_ceiling (at most 300 mV) and settled_minimum (at least 375 mV),
+  which keep the same 0.8 ratio for the amplitude that the drain swing sets.
 - **Threshold from a current-density ratio.** The peak follower runs about
   130 times denser than the replica follower at the same current, which puts
   vth about 0.15 V below vpk at zero signal and the trip between 0.21 and
