@@ -171,6 +171,11 @@ Convergence of the clock path
   on trip (2 to 20 a run). A physical latch does not flip there, so this is
   the solver jumping between the latch's two solutions. 2 fF wire loads on the
   latch nodes cut the count but did not end it. Not fixed yet.
+- **Comparator master latch not cleared.** The flip-flop clears only its
+  slave while disabled. With no clock after enable the slave follows the
+  master, whose power-up state is arbitrary, so the rest bench saw trip set
+  in its cold case at tt and ss. The master's feedback inverter must become a
+  NAND with en_i as well. Not fixed yet.
 - **Still open.** With the shielded squarer, the continuous comparator and the
   new detector, 10 of 12 clock-path design runs (tt, ss and ff at 45 mV,
   70 mV, 0.5 V and 1 V) reached 5 ms with 33 CLK edges from 4 to 5 ms; tt and

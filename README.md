@@ -35,38 +35,43 @@ XIN --+-- xo_pierce gate ---- Rf (pseudo-resistor) ---- xo_pierce drain --+-- XO
 ## Results
 
 Every figure below is from the schematic netlists (xschem, with estimated wire
-loads), run by `signoff run signoff/komlet.toml` in a clean clone on
-2026-12-24, except where a row says otherwise. Nothing is extracted yet, and
-the real-number model is not built yet. Rows that are not met are listed in
-`signoff/pending` with their reasons. Both configurations end with
-`SIGNOFF OPEN`: signoff/komlet.toml because every failing row is listed, and
-signoff/komlet_core.toml because its cells are not drawn yet.
+loads), run by `signoff sim signoff/komlet.toml BENCH --corner C` on the
+commit that carries this table, except where a row says otherwise. Nothing is
+extracted yet, and the real-number model is not built yet. Rows that are not
+met are listed in `signoff/pending` with their reasons. Both configurations
+end with `SIGNOFF OPEN`: signoff/komlet.toml because every failing row is
+listed, and signoff/komlet_core.toml because its cells are not drawn yet.
 
 | Row | Figure | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|---|
-| rn_3p7 | rn.rn_3p7_kohm | 564 | 466 | 794 | at least 300 kohm | met on the schematic |
-| rn_1p5 | rn.rn_1p5_kohm | 1060 | 1003 | 1382 | at least 600 kohm | met on the schematic |
-| load_final | rn.cl_final_pf | 3.675 | | | 3.626 to 3.774 pF at tt | met on the schematic |
-| bias_startup | bias.start_us | 56.9 | 63.8 | 52.1 | at most 500 us | met |
+| rn_3p7 | rn.rn_3p7_kohm | 498.9 | 424.6 | 557.5 | at least 300 kohm | met on the schematic |
+| rn_1p5 | rn.rn_1p5_kohm | 963.8 | 983.3 | 1129.8 | at least 600 kohm | met on the schematic |
+| load_final | rn.cl_final_pf | 3.720 | | | 3.626 to 3.774 pF at tt | met on the schematic |
+| bias_startup | bias.start_us | 118.4 | 150.9 | 75.6 | at most 500 us | met |
 | bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | met |
-| threshold | trip.threshold_ratio | 0.608 | 0.319 | no trip | at most 0.8 | not met at ff |
-| threshold_mismatch | trip.threshold_ratio, 20 samples at tt | 0.468 to 0.759 | | | at most 0.8 | met |
-| threshold_floor (project) | trip.threshold_ratio | 0.608 | 0.319 | no trip | at least 0.3 | not met at ff |
-| threshold_fixed, settled_floor (project) | trip.threshold_mv, trip.settled_mv | 54.3, 89.4 | 44.9, 140.8 | no trip | at most 70, at least 87.5 mV | not met at ff |
-| main_function_typ, dal_* | dal bench | trips at 0.48 ms, stops at 0.53 ms | trips at 0.51 ms, stops at 1.11 ms | stops at 0.43 ms | trip and 64 branches | not met: the transient stops with "timestep too small" |
-| idd_settled | dal.idd_settled_ua | not read | | | at most 1.5 uA at tt | not met (about 0.5 uA before the ramp at tt in a design run) |
-| rest rows (project) | rest bench, cold and ramp cases | no trip, no branch | trip on the ramp, no branch | no trip, no branch | no trip, no branch | held at tt and ff |
-| rest rows (project) | rest bench, warm case | stops at 0.32 ms | stops at 0.99 ms | stops at 1.29 ms | no trip, no branch, 20 CLK edges | not met: the warm case stops with "timestep too small" |
+| threshold | trip.threshold_ratio | 0.407 | 0.370 | 0.513 | at most 0.8 | met on the schematic |
+| threshold_floor (project) | trip.threshold_ratio | 0.407 | 0.370 | 0.513 | at least 0.3 | met on the schematic |
+| threshold_ceiling, settled_minimum (project) | trip.threshold_mv, trip.settled_mv | 230.2, 565.0 | 207.0, 559.3 | 275.0, 536.1 | at most 300, at least 375 mV | met on the schematic |
+| threshold_mismatch | trip.threshold_ratio, 20 samples at tt | 0.369 to 0.412 | | | at most 0.8 | met on the schematic |
+| clock_edges, clock_high, clock_low (project) | clock bench, 45 mV, 70 mV, 0.7 V, 1 V | stops at 0.31, 0.47, 0.06, 0.04 ms | stops at 0.39, 0.30, 0.01, 0.04 ms | stops at 0.35, 0.26, 0.05, 0.61 ms | 32 or 33 edges, 90% and 10% of VDD | not met: the first-cut squarer stops with "timestep too small" |
+| main_function_typ, dal_* | dal bench | trips at 0.15 ms, stops at 1.40 ms | trips at 0.15 ms, ramp from 1.69 ms, 26 branches closed, stops at 4.89 ms | stops at 0.38 ms | trip and 64 branches | not met: the transient stops with "timestep too small" |
+| idd_settled | dal.idd_settled_ua | not read | | | at most 1.5 uA at tt | not met (0.35 uA at ss over the last 0.24 ms before the stop, mid-ramp) |
+| rest rows (project) | rest bench, cold, ramp and warm cases | trips 1, 0, 1; no branch | trips 1, 1, 1 (warm stops at 1.78 ms); no branch | trips 0, 0, 0 (warm stops at 0.54 ms); no branch | no trip, no branch | not met: the comparator's master latch is not cleared while disabled |
 | startup_ratio, growth_agreement | model bench | | | | | not built |
 | logic and flow rows | logic, flow benches | | | | | not built |
+
+In design runs of the blocks alone (own decks, schematic), the core settled
+at 779, 738 and 651 mV at tt, ss and ff against the crystal's ESR, and the
+detector tripped at 234, 222 and 259 mV of XIN amplitude with a zero-signal
+margin of 149.7 mV (sigma 2.55 mV over 20 samples at tt).
 
 The small-signal load figure depends on the core's gm, because |R_N| is close
 to the pins' reactance. See the design notes.
 
-CPU time: the whole CI run (`.ci/run` in a clean clone) took 19 minutes on 8
-cores (125 CPU minutes), with the whole-circuit runs stopping early. The `dal` bench runs at about 35 time
-points and 0.4 CPU seconds per simulated microsecond, so a full run to READY
-(about 5.5 ms) would take some 40 CPU minutes a corner.
+CPU time: the whole CI run (`.ci/run` in a clean clone) took 26 minutes on 8
+cores (153 CPU minutes), with the whole-circuit runs stopping early. The
+longest bench was `dal` at ss, which ran 4.9 ms of circuit time in about
+25 minutes.
 
 ## Getting started
 
