@@ -65,6 +65,7 @@ meas tran t_ready when v(READY)=0.6 rise=1
 let branches_in = 0
 let branches_out = 0
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  * both pins' switches of a unit share this gate node
   let gate_in = v(xdut.xbank.xunit{$unit}.close)
   let gate_out = v(xdut.xbank.xunit{$unit}.close)
   if gate_in[length(gate_in) - 1] > 0.6

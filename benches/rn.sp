@@ -35,11 +35,6 @@ Itest XOUT XIN dc 0 ac 1
 * transient one that gives a wrong Z. The squarer's self-bias node causes it: with
 * the squarer left out, the bank and core converge at every corner without one.
 * Read run.log for "stepping failed" before trusting a figure.
-* The squarer's self-biased stages sit at a high-gain point that the
-* operating-point search misses at tt, so it starts from their bias levels.
-.nodeset v(Xsquarer.in1)=0.27 v(Xsquarer.out1)=0.27 v(Xsquarer.out2)=0.27
-+ v(Xsquarer.src1)=0.65 v(Xsquarer.sink1)=0.05 v(Xsquarer.src2)=0.65 v(Xsquarer.sink2)=0.05
-+ v(Xsquarer.fb_mid)=0.9
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
