@@ -6,7 +6,7 @@ CORNER ?= tt
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist bank rtl sim signoff test clean
+.PHONY: all netlist bank rtl flow rules sim signoff test clean
 
 all: netlist rtl
 
@@ -27,6 +27,10 @@ rtl: build/rtl/dal_ctrl.vvp
 build/rtl/dal_ctrl.vvp: rtl/dal_ctrl.sv rtl/dal_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# STOCK FLOW
+flow:
+	tclsh flow/run.tcl
 
 # SIMULATION
 sim: all

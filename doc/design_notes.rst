@@ -248,3 +248,24 @@ Open failures
   comparing, because ngspice's command line takes ``>`` as output
   redirection. The post script then failed on non-integer counts. The deck
   uses ``gt``, which ngspice evaluates as a comparison.
+
+Controller in the stock flow
+----------------------------
+
+- **No gate after the divider.** The clock tree builder stops on a generated
+  clock defined on a divider register's own output, and dal_ctrl clocks its
+  registers straight from the ``clk_half`` register. The flow therefore puts
+  one buffer (``clock_half_buffer``) between that register and the clocks of
+  the registers it drives, right after synthesis, and the SDC defines
+  ``clk_half`` on the buffer's output. The divider's own feedback stays on the
+  register's output. ``insert_buffer`` numbers the name that it is given, so
+  the buffer is renamed to the name the SDC uses.
+- **No clock tree behind the buffer.** In the first complete run the tree
+  builder skipped ``clk_half`` with CTS-0105, because the net's driver was a
+  buffer that a tool had inserted. All 81 registers then hung on one buffer,
+  and the run still routed clean with positive slack. The buffer is now marked
+  as part of the netlist, and the tree is built with 81 sinks.
+- **Root fanout of 16.** With 100 um between buffers the root buffer drove
+  all 16 leaf buffers of this small block, twice the Liberty fanout limit of
+  8. At 40 um the H-tree is buffered and the final report shows no fanout,
+  slew or capacitance violation.

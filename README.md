@@ -58,7 +58,8 @@ listed, and signoff/komlet_core.toml because its cells are not drawn yet.
 | idd_settled | dal.idd_settled_ua | not read | | | at most 1.5 uA at tt | not met (0.35 uA at ss over the last 0.24 ms before the stop, mid-ramp) |
 | rest rows (project) | rest bench, cold, ramp and warm cases | trips 1, 0, 1; no branch | trips 1, 1, 1 (warm stops at 1.78 ms); no branch | trips 0, 0, 0 (warm stops at 0.54 ms); no branch | no trip, no branch | not met: the comparator's master latch is not cleared while disabled |
 | startup_ratio, growth_agreement | model bench | | | | | not built |
-| logic and flow rows | logic, flow benches | | | | | not built |
+| logic rows | logic bench | | | | | not built |
+| flow_route, flow_setup, flow_hold | flow bench, slow and fast Liberty | 0, 12207.27 ns, 0.12 ns | | | 0 violations, slack at least 0 | met |
 
 In design runs of the blocks alone (own decks, schematic), the core settled
 at 779, 738 and 651 mV at tt, ss and ff against the crystal's ESR, and the
@@ -72,6 +73,27 @@ CPU time: the whole CI run (`.ci/run` in a clean clone) took 26 minutes on 8
 cores (153 CPU minutes), with the whole-circuit runs stopping early. The
 longest bench was `dal` at ss, which ran 4.9 ms of circuit time in about
 25 minutes.
+
+## Controller in the stock flow
+
+`make flow` (or `tclsh flow/run.tcl`) takes rtl/dal_ctrl.sv through the kit's
+stock OpenROAD flow in build/flow, with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) standard-cell Liberty and a 5% early and late derate on cells
+and nets. The SDC has the 32.768 kHz clock on `clk` and the divided clock
+`clk_half` generated on the buffer that the flow places after the divider's
+register. The figures below come from the flow bench, run by
+`signoff sim signoff/komlet.toml flow --corner tt --samples 0` on the commit
+that carries this section. The slacks are the worst over both corners, read
+from the extracted timing of the routed block.
+
+| Figure | Value | Limit |
+|---|---|---|
+| flow.route_violations | 0 | 0 |
+| flow.setup_slack_ns | 12207.27 | at least 0 |
+| flow.hold_slack_ns | 0.12 | at least 0 |
+
+The run took 1.9 minutes of wall time on two threads (2.0 CPU minutes of user
+time).
 
 ## Getting started
 
