@@ -32,6 +32,16 @@ build/rtl/dal_ctrl.vvp: rtl/dal_ctrl.sv rtl/dal_ctrl_cosim.sv
 flow:
 	tclsh flow/run.tcl
 
+# LAYOUT RULES
+# LU.b and the wide-line spacing rules, measured by our own script
+RULE_CELLS := xo_bias xo_pierce xo_detector
+
+rules:
+	@for cell in $(RULE_CELLS); do \
+	    test -f build/layout/$$cell.gds || { echo "rules: build/layout/$$cell.gds is missing, so $$cell is not drawn yet" >&2; exit 1; }; \
+	done
+	tclsh scripts/layout_rules.tcl $(RULE_CELLS:%=build/layout/%.gds)
+
 # SIMULATION
 sim: all
 	signoff sim signoff/komlet.toml $(BENCH) --corner $(CORNER)

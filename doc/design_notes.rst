@@ -269,3 +269,34 @@ Controller in the stock flow
   all 16 leaf buffers of this small block, twice the Liberty fanout limit of
   8. At 40 um the H-tree is buffered and the final report shows no fanout,
   slew or capacitance violation.
+
+Layout rule script
+------------------
+
+scripts/layout_rules.tcl reads a GDS in plain Tcl, flattens it and measures
+LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f on Metal2 to
+Metal5, TM2.bR) with the kit deck's layer derivations. ``make rules`` runs it
+on the three drawn cells.
+
+- **LU.b is read as worded.** The kit's deck grows the substrate ties by
+  20 um and flags only an N+ area that the grown ties do not touch, so a long
+  N+ strip with one end beside a tie passes there. Our script flags any part
+  of N+ in the P-well that lies farther than 20 um (Euclidean) from every tie,
+  and counts each N+ area once. The 1 nm ring that the deck cuts around
+  digital substrate is left out.
+- **Wide parts as in the deck.** A layer is sized down and up by half the
+  width, so a line exactly as wide as the limit is not wide. A facing edge
+  counts where the space is below the limit and the common run is above it.
+  A facing edge behind a nearer shape is not shielded, so the count can be
+  higher than the deck's, never lower.
+- **Only Manhattan shapes.** A non-Manhattan edge, a round path end or a
+  placement at an angle that is not a multiple of 90 degrees stops the script
+  with an error, so a cell with such shapes cannot pass unmeasured.
+- **Path ends of type 4.** The first run on the flow's routed dal_ctrl
+  stopped on paths with explicit end extensions, which the router writes. They
+  are read now.
+- **Run time.** On that routed block (839 kB of GDS, 26,000 Metal1 shapes)
+  the first version took 7 minutes, nearly all of it in pairing every wide
+  edge with every edge of the layer and every N+ piece with every tie. With
+  the edges sorted by position and the ties sorted into 20 um squares, the
+  block takes 28 seconds and reads no violation of either rule.

@@ -105,6 +105,9 @@ make test                      # the project's own tests
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make flow` takes the controller through the stock flow, and `make rules`
+measures LU.b and the wide-line spacing rules on the drawn cells in
+build/layout.
 
 The project needs these tools, which the machine image provides: ngspice 45
 with XSPICE d_cosim and Icarus Verilog, xschem, Tcl 8.6, GNU make and the IHP
