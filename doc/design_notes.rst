@@ -289,6 +289,13 @@ on the three drawn cells.
   counts where the space is below the limit and the common run is above it.
   A facing edge behind a nearer shape is not shielded, so the count can be
   higher than the deck's, never lower.
+- **Both lines wide.** The kit's deck, run by its own script on our test
+  layouts, flags a narrow line beside a wide one but nothing where both lines
+  are wide: two 12 um Metal2 plates 0.35 um apart, two 0.8 um Metal3 lines
+  0.12 um apart (only M3.b) and two 6 um TopMetal2 lines 3 um apart. The
+  rules' wording asks for one wide line, so our script flags these too. On
+  the other test layouts the two agree on every rule, except for the long N+
+  strip above.
 - **Only Manhattan shapes.** A non-Manhattan edge, a round path end or a
   placement at an angle that is not a multiple of 90 degrees stops the script
   with an error, so a cell with such shapes cannot pass unmeasured.

@@ -242,6 +242,16 @@ test metal2_plates_035_um_violate {
     expect {[dict get $result wide_spacing_violations] == 1} {$result}
 }
 
+test metal2_line_beside_plate_violates {
+    set result [draw::check m2_plate_and_line [list top {{box 10 0 0 0 12 12} {box 10 0 12.35 0 12.65 12}}]]
+    expect {[dict get $result wide_spacing_violations] == 1} {$result}
+}
+
+test metal3_two_wide_lines_violate {
+    set result [draw::check m3_two_wide [list top {{box 30 0 0 0 5 0.8} {box 30 0 0 0.92 5 1.72}}]]
+    expect {[dict get $result wide_spacing_violations] == 1} {$result}
+}
+
 test topmetal2_space_7_clean {
     set result [draw::check tm2_clean [list top {{box 134 0 0 0 60 6} {box 134 0 0 13 60 19}}]]
     expect {[dict get $result wide_spacing_violations] == 0} {$result}
@@ -249,6 +259,11 @@ test topmetal2_space_7_clean {
 
 test topmetal2_space_3_violates {
     set result [draw::check tm2_violating [list top {{box 134 0 0 0 60 6} {box 134 0 0 9 60 15}}]]
+    expect {[dict get $result wide_spacing_violations] == 1} {$result}
+}
+
+test topmetal2_narrow_beside_wide_violates {
+    set result [draw::check tm2_wide_and_narrow [list top {{box 134 0 0 0 60 6} {box 134 0 0 9 60 11}}]]
     expect {[dict get $result wide_spacing_violations] == 1} {$result}
 }
 
