@@ -7,6 +7,11 @@ source [file join $root scripts flow_report.tcl]
 set work [file join $root build flow]
 set design ihp-sg13g2/dal_ctrl/base
 
+if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
+    puts stderr "FLOW_HOME must name the OpenROAD-flow-scripts flow folder"
+    exit 1
+}
+
 # Yosys's abc hangs under a long TMPDIR.
 set env(TMPDIR) /tmp
 
