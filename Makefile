@@ -1,12 +1,14 @@
 LEAVES := xo_bias xo_pierce xo_squarer xo_detector xo_comparator bank_unit
+DRAWN := xo_pierce xo_bias xo_detector
 CONFIGS := signoff/komlet.toml signoff/komlet_core.toml
 BENCH ?= dal
 CORNER ?= tt
 
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist bank rtl sim signoff test clean
+.PHONY: all netlist bank rtl layout plots sim signoff test clean
 
 all: netlist rtl
 
@@ -20,6 +22,21 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist
 bank:
 	tclsh spice/gen_bank.tcl build/bank.spice
 	cmp build/bank.spice spice/bank.spice
+
+# LAYOUT
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	printf 'source layout/%s.tcl\ngds write %s\nquit -noprompt\n' $* $@ | \
+		magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/$*.log 2>&1
+	test -s $@
+
+# The LVS reference is the schematic netlist without its estimated wire loads
+# (Cw_*), which no layout can hold and extraction replaces.
+build/lvs/%.spice: build/netlist/%.spice
+	mkdir -p build/lvs
+	grep -v '^Cw_' $< > $@
 
 # LOGIC
 rtl: build/rtl/dal_ctrl.vvp
