@@ -6,11 +6,12 @@ CORNER ?= tt
 
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
+PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlist bank rtl layout plots sim signoff test clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # NETLISTS
 netlist: $(LEAVES:%=build/netlist/%.spice)
@@ -31,12 +32,19 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	printf 'source layout/%s.tcl\ngds write %s\nquit -noprompt\n' $* $@ | \
 		magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/$*.log 2>&1
 	test -s $@
+	$(PYTHON_EXE) scripts/add_extblock.py $@
 
 # The LVS reference is the schematic netlist without its estimated wire loads
 # (Cw_*), which no layout can hold and extraction replaces.
 build/lvs/%.spice: build/netlist/%.spice
 	mkdir -p build/lvs
 	grep -v '^Cw_' $< > $@
+
+# Pictures of the drawn cells for the documents
+plots: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # LOGIC
 rtl: build/rtl/dal_ctrl.vvp

@@ -6,6 +6,7 @@ set grid 0.005
 set track_pitch 0.6
 set track_width 0.3
 set drop_space 0.42
+set well_height 2.5
 
 proc snap {value} {
     return [expr {round($value / $::grid) * $::grid}]
@@ -131,11 +132,18 @@ proc tracks {channel {label_nets {}}} {
 # gate contact sits too close to the source and drain contacts, so each gate
 # is led up on Metal1 to a via of its own above the device. Gates shorter than
 # 0.3 um are also moved to the left there, clear of the source drop. Source
-# and drain pads are stretched down to the Metal1 minimum area.
+# and drain pads are stretched down to the Metal1 minimum area. On fingers
+# narrower than 0.16 um the generator puts the gate contact too close to the
+# widened source and drain contacts, so it is moved out further.
 proc row {channel x y devices {gap 1.0}} {
     foreach item $devices {
         lassign $item name model w l count drain gate source
-        set x [expr {[device $name $model $x $y w [expr {$w / $count}] l $l nf $count topc 1 botc 0 viagate 0] + $gap}]
+        set finger [expr {$w / $count}]
+        set options [list w $finger l $l nf $count topc 1 botc 0 viagate 0]
+        if {$finger < 0.16} {
+            lappend options gate_to_polycont 0.34
+        }
+        set x [expr {[device $name $model $x $y {*}$options] + $gap}]
         if {$count == 1} {
             set contacts [list D $drain S $source G $gate]
         } else {
@@ -230,3 +238,21 @@ proc strap {channel net x y} {
     rect metal2 [expr {$x - 0.15}] $y_track [expr {$x + 0.15}] [expr {$y + 0.15}]
     lappend ::span($channel.$net) $x
 }
+
+# An N-well over a group of PMOS placed by row, with its own N+ tie strip
+# under the devices, tied to net in channel.
+proc well {channel net x y devices} {
+    set x_end [row $channel [expr {$x + 1.5}] [expr {$y + 1.0}] $devices]
+    tap_strip n [expr {$x + 0.5}] $y [expr {$x_end - 0.5}] [expr {$y + 0.6}]
+    rect nwell $x [expr {$y - 0.4}] $x_end [expr {$y + 1.0 + $::well_height}]
+    tie $channel $net [expr {$x + 1.0}] [expr {$y + 0.3}]
+    return $x_end
+}
+
+# A tie from a tap strip to any track of its channel. Its landing runs up
+# over the strip, clear of the first track.
+proc tie {channel net x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    drop $channel $net $x $y up
+}
+

@@ -28,12 +28,12 @@ set nmos {
     {XM_w2_n     sg13_lv_nmos 0.3 0.13 1 win2     win1    VSS}
     {XM_w3_n     sg13_lv_nmos 0.3 0.13 1 win      win2    VSS}
 }
-set low_nets {VSS XIN XOUT rf_bias rf_tail rf_t1 rf_t2 rf_t3 rf_t4 rf_mir dis hold_src en_i win pre_mid timer win1 win2}
+set low_nets {VSS XIN rf_t1 rf_t2 rf_t3 rf_t4 rf_tail rf_mir rf_bias hold_src dis en_i win pre_mid timer win1 win2 XOUT}
 set y_nmos 11.6
 channel low [expr {$y_nmos - 0.6}] $low_nets
 set x_end [row low 2.0 [expr {$y_nmos + 1.0}] $nmos]
 tap_strip p 0 $y_nmos $x_end [expr {$y_nmos + 0.6}]
-foreach x {1.0} {strap low VSS $x [expr {$y_nmos + 0.3}]}
+strap low VSS 1.0 [expr {$y_nmos + 0.3}]
 
 # PMOS ROW AND TIMER CAPACITOR
 set pmos {
@@ -49,7 +49,7 @@ set pmos {
     {XM_w2_p     sg13_lv_pmos 0.6 0.13 1 win2     win1    VDD}
     {XM_w3_p     sg13_lv_pmos 0.6 0.13 1 win      win2    VDD}
 }
-set high_nets {VDD vbp XOUT XIN rf_bias rf_mir hold_src dis en_i pre_mid win timer win1 win2 VSS}
+set high_nets {VDD XIN vbp hold_src dis en_i pre_mid win timer win1 win2 rf_mir rf_bias VSS XOUT}
 set y_pmos [expr {$y_nmos + 5.0 + [llength $high_nets] * $track_pitch}]
 channel high [expr {$y_pmos - 0.6}] $high_nets
 set x_pmos_end [row high 2.0 [expr {$y_pmos + 1.0}] $pmos]
