@@ -1,7 +1,3 @@
-# Shared drawing steps for the KOMLET layout scripts. Devices come from the
-# kit's own Magic generators. Every terminal is taken down to a horizontal
-# Metal2 track of its net by a straight Metal3 drop.
-
 set grid 0.005
 set track_pitch 0.6
 set track_width 0.3
@@ -58,6 +54,8 @@ proc fingers {name count} {
 }
 
 # TRACKS AND DROPS
+# Every terminal is taken down to a horizontal Metal2 track of its net by a
+# straight Metal3 drop, so drops of one channel must never share an x.
 
 # Channel tracks are listed from the top down, starting just under y_top.
 proc channel {name y_top nets} {

@@ -1,5 +1,3 @@
-"""Add the EXTBlock layer over every rppd that Magic wrote, which it leaves out."""
-
 import sys
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""Render a drawn cell from its GDS to a PNG with the kit's layer colours."""
-
 import sys
 
 import klayout.db as db
