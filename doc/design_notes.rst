@@ -248,3 +248,90 @@ Open failures
   comparing, because ngspice's command line takes ``>`` as output
   redirection. The post script then failed on non-integer counts. The deck
   uses ``gt``, which ngspice evaluates as a comparison.
+
+Layout of the drawn core
+------------------------
+
+xo_pierce, xo_bias and xo_detector are placed in Magic by ``layout/CELL.tcl``
+from the kit's own generators, with the shared drawing steps in
+``layout/draw.tcl``. Each row of transistors sits on a substrate or well tie
+strip. Every source, drain and gate contact drops on Metal3 to a Metal2 track
+of its net in the channel under the row, and the channels are joined by
+Metal3 risers at the right-hand end. The MIM plates step down from Metal5 and
+TopMetal1 at the foot of each capacitor. In the bias the K = 8 device is split
+into two halves on either side of the reference device, and the PMOS mirror
+is split in the order dio, mir, mir, dio. In the detector the replica
+follower is split on either side of the peak follower, each follower in a well
+tied to its own source. The rppd resistor is a serpentine of 50 straight bars
+of 43.4 um (2170 um in all), joined on Metal1 at alternate ends.
+
+``signoff run signoff/komlet_core.toml`` ends in SIGNOFF PASS: zero DRC
+errors, LVS match on all three cells, the contact fault caught by LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+   * - xo_pierce
+     - 12739
+     - 466
+   * - xo_bias
+     - 15151
+     - 1033
+   * - xo_detector
+     - 25147
+     - 1438
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - rn_core.rn_3p7_kohm, extracted
+     - 570.1
+     - 470.6
+     - 668.9
+     - at least 300 kohm
+
+The same bench on the schematics, with their estimated wire loads, gives
+602.8 kohm at tt.
+
+Failures met while drawing:
+
+- **Generator vias on short gates.** With its gate via on, the kit's generator
+  puts Metal1, Metal2 and Via1 too close to the source and drain contacts (M1.b,
+  M2.b, V1.b at L = 0.13 um, M1.b at 0.5 um). Gates are now drawn without the
+  generator's via, and led up on Metal1 to a via of their own above the device.
+  Gates under 0.3 um are jogged left there, clear of the source drop.
+- **Minimum metal area.** The generator's source and drain pads on 0.3 um
+  fingers (0.063 um2) fail M1.d, which only the kit's maximal deck checks, and
+  a bare via landing fails M2.d and M4.d. Pads and landings are stretched to
+  the minimum area.
+- **Dogbone gate contacts.** On 0.15 um fingers the generator's gate contact
+  sits too close to the widened source and drain contacts (M1.b). Those
+  devices are generated with the gate contact 0.34 um from the gate.
+- **Gates shorted to VSS.** The first NMOS row's gate landings reached the
+  lowest track of the channel above, so LVS found every NMOS gate on VSS. The
+  rows are now 5 um further apart. Likewise a well tie's landing ran down to
+  within 0.13 um of the first track (M2.b), and now runs up over the strip.
+- **Estimated wire loads in LVS.** The schematic netlists carry the ideal
+  capacitors Cw_*, which signoff refuses in LVS ("the schematic holds ideal
+  elements, which can't be drawn"). The schematics are unchanged, and the LVS
+  reference (build/lvs/CELL.spice) is the schematic netlist without its Cw_
+  lines. Note that ``signoff sim --schematic`` on komlet_core then simulates
+  the schematics without wire loads (605.5 kohm at tt).
+- **rppd layers.** Magic writes rppd without EXTBlock, so
+  ``scripts/add_extblock.py`` adds it over each resistor's poly with 0.2 um of
+  margin, and the resistor is generated with ``bar 0`` to avoid CntB.h1. The
+  bars are single devices in series, which LVS merges into the schematic's
+  2170 um. The model adds 70 ohm at each bar end, so the 50 bars add 7 kohm,
+  0.6% of the resistor.
+- **Pin-to-pin coupling.** With XIN and XOUT on adjacent tracks the core's
+  extraction held 44 fF between the pins, and rn_core read 554.6 kohm at tt.
+  The tracks were reordered so that XOUT runs beside VSS and the timer lines,
+  which gives 570.1 kohm.
