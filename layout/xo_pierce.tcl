@@ -28,6 +28,8 @@ set nmos {
     {XM_w2_n     sg13_lv_nmos 0.3 0.13 1 win2     win1    VSS}
     {XM_w3_n     sg13_lv_nmos 0.3 0.13 1 win      win2    VSS}
 }
+# XIN and XOUT take tracks far apart, since coupling between the pins adds to
+# the crystal's shunt capacitance.
 set low_nets {VSS XIN rf_t1 rf_t2 rf_t3 rf_t4 rf_tail rf_mir rf_bias hold_src dis en_i win pre_mid timer win1 win2 XOUT}
 set y_nmos 11.6
 channel low [expr {$y_nmos - 0.6}] $low_nets
