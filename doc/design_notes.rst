@@ -335,3 +335,16 @@ Failures met while drawing:
   extraction held 44 fF between the pins, and rn_core read 554.6 kohm at tt.
   The tracks were reordered so that XOUT runs beside VSS and the timer lines,
   which gives 570.1 kohm.
+- **Whole-circuit rn bench on the extracted cells (open).** In design runs
+  with the three cells' layouts given to the rn bench of signoff/komlet.toml
+  (not committed there), the operating point is not found at tt: gmin and
+  source stepping fail, and the transient operating point stops with
+  "timestep too small". At ss the bench gives 408.9 kohm at 3.7 pF, 995.1 kohm
+  at 1.5 pF and a final load of 4.061 pF. At ff gmin and source stepping fail
+  too, and the transient operating point leaves R_N positive, so no figure is
+  printed. The extracted detector alone brings back the tt failure, while the
+  extracted bias alone gives 482.6 and 502.3 kohm and the extracted core alone
+  496.8 and 554.7 kohm at tt and ff (498.9 and 557.5 on the schematics). The
+  schematic run also needs dynamic gmin stepping, so the bench's operating
+  point is marginal. Dropping the extracted junction areas from the detector
+  did not help.
