@@ -1,14 +1,17 @@
 LEAVES := xo_bias xo_pierce xo_squarer xo_detector xo_comparator bank_unit
+DRAWN := xo_pierce xo_bias xo_detector
 CONFIGS := signoff/komlet.toml signoff/komlet_core.toml
 BENCH ?= dal
 CORNER ?= tt
 
-export PDK ?= ihp-sg13g2
+export PDK = ihp-sg13g2
 export TMPDIR ?= /tmp
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist bank rtl flow rules sim signoff test clean
+.PHONY: all netlist bank rtl layout plots flow rules sim signoff test clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # NETLISTS
 netlist: $(LEAVES:%=build/netlist/%.spice)
@@ -20,6 +23,28 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist
 bank:
 	tclsh spice/gen_bank.tcl build/bank.spice
 	cmp build/bank.spice spice/bank.spice
+
+# LAYOUT
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	printf 'source layout/%s.tcl\ngds write %s\nquit -noprompt\n' $* $@ | \
+		magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/$*.log 2>&1
+	test -s $@
+	$(PYTHON_EXE) scripts/add_extblock.py $@
+
+# The LVS reference is the schematic netlist without its estimated wire loads
+# (Cw_*), which no layout can hold and extraction replaces.
+build/lvs/%.spice: build/netlist/%.spice
+	mkdir -p build/lvs
+	grep -v '^Cw_' $< > $@
+
+# Pictures of the drawn cells for the documents
+plots: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # LOGIC
 rtl: build/rtl/dal_ctrl.vvp
