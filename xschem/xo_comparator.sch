@@ -17,6 +17,7 @@ C {opin.sym} -300 -80 0 0 {name=p8 lab=trip}
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} -300 -700 0 0 0.25 0.25 {}
 T {A low-current preamplifier and gain stage compare vpk with vth continuously, and a static master-slave flip-flop samples the result on the falling edge of CLK. trip is asserted when vpk is below vth and changes only just after a falling CLK edge.} -300 -660 0 0 0.25 0.25 {}
 T {No dynamic node and no regenerative latch decides on the analog input: the flip-flop sees a settled logic level in every cycle but the one in which the input crosses.} -300 -620 0 0 0.25 0.25 {}
+T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} -300 -540 0 0 0.25 0.25 {}
 T {Gates fed from the high-impedance nodes o1 and o2 are minimum size, because their gate current would otherwise feed the output swing back into those nodes.} -300 -580 0 0 0.25 0.25 {}
 
 C {capa.sym} 0 0 0 0 {name=Cw_o1 value=1f m=1}
@@ -196,13 +197,13 @@ C {lab_pin.sym} 20 2110 0 1 {name=p117 sig_type=std_logic lab=m3}
 C {lab_pin.sym} -20 2080 0 0 {name=p118 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 20 2050 0 1 {name=p119 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2080 0 1 {name=p120 sig_type=std_logic lab=VDD}
-T {master feedback} 60 2125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2080 0 0 {name=M_m2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND with en_i, clears the master while disabled} 60 2125 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2080 0 0 {name=M_m2n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2050 0 1 {name=p121 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 400 2080 0 0 {name=p122 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 440 2110 0 1 {name=p123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 2110 0 1 {name=p123 sig_type=std_logic lab=mm}
 C {lab_pin.sym} 440 2080 0 1 {name=p124 sig_type=std_logic lab=VSS}
-T {master feedback} 480 2125 0 0 0.18 0.18 {}
+T {NAND with en_i} 480 2125 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2080 0 0 {name=M_t2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2050 0 1 {name=p125 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 820 2080 0 0 {name=p126 sig_type=std_logic lab=ckb}
@@ -287,3 +288,39 @@ C {lab_pin.sym} 1240 2860 0 0 {name=p178 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1280 2890 0 1 {name=p179 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2860 0 1 {name=p180 sig_type=std_logic lab=VSS}
 T {output buffer} 1320 2905 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3160 0 0 {name=M_m2pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3190 0 1 {name=p301 sig_type=std_logic lab=m3}
+C {lab_pin.sym} -20 3160 0 0 {name=p302 sig_type=std_logic lab=en_i}
+C {lab_pin.sym} 20 3130 0 1 {name=p303 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3160 0 1 {name=p304 sig_type=std_logic lab=VDD}
+T {NAND with en_i} 60 3205 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3160 0 0 {name=M_m2nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3130 0 1 {name=p305 sig_type=std_logic lab=mm}
+C {lab_pin.sym} 400 3160 0 0 {name=p306 sig_type=std_logic lab=en_i}
+C {lab_pin.sym} 440 3190 0 1 {name=p307 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 3160 0 1 {name=p308 sig_type=std_logic lab=VSS}
+T {NAND with en_i} 480 3205 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 840 3160 0 0 {name=C_m1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 3130 0 1 {name=p309 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 840 3190 0 1 {name=p310 sig_type=std_logic lab=VSS}
+T {about 20 fF, holds the latch state} 900 3205 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 3160 0 0 {name=C_m2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3130 0 1 {name=p311 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1260 3190 0 1 {name=p312 sig_type=std_logic lab=VSS}
+T {about 20 fF, holds the latch state} 1320 3205 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3420 0 0 {name=C_m3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3390 0 1 {name=p313 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 0 3450 0 1 {name=p314 sig_type=std_logic lab=VSS}
+T {about 20 fF, holds the latch state} 60 3465 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3420 0 0 {name=C_s1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 3390 0 1 {name=p315 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 420 3450 0 1 {name=p316 sig_type=std_logic lab=VSS}
+T {about 20 fF, holds the latch state} 480 3465 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 840 3420 0 0 {name=C_s2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 3390 0 1 {name=p317 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 840 3450 0 1 {name=p318 sig_type=std_logic lab=VSS}
+T {about 20 fF, holds the latch state} 900 3465 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 3420 0 0 {name=C_s3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3390 0 1 {name=p319 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1260 3450 0 1 {name=p320 sig_type=std_logic lab=VSS}
+T {about 20 fF, holds the latch state} 1320 3465 0 0 0.18 0.18 {}
