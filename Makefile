@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist bank rtl layout plots flow rules sim signoff test clean
+.PHONY: all netlist bank rtl layout plots flow rules diagnostics sim signoff test clean
 
 all: netlist rtl layout
 
@@ -66,6 +66,12 @@ rules:
 	    test -f build/layout/$$cell.gds || { echo "rules: build/layout/$$cell.gds is missing, so $$cell is not drawn yet" >&2; exit 1; }; \
 	done
 	tclsh scripts/layout_rules.tcl $(RULE_CELLS:%=build/layout/%.gds)
+
+# DIAGNOSTICS
+# The clock and dal benches on a copy of the kit's models with SWIGATE = 0,
+# made in build/diag at run time; outside CI, for the design notes only.
+diagnostics: all
+	tclsh scripts/diagnostics.tcl -j 3
 
 # SIMULATION
 sim: all

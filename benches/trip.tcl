@@ -139,6 +139,15 @@ set channel [session [file join $folder trip.sp]]
 send $channel "set num_threads=1"
 set time [expr {ceil($start_window / $period) * $period}]
 run_to $channel $time 1
+
+# ZERO-SIGNAL MARGIN
+# vpk above vth by this much with no drive; trip needs vpk below vth.
+set table [file join $folder trip_levels.txt]
+file delete -force $table
+send $channel "wrdata $table v(vpk) v(vth)"
+set margin [trip::mean_difference [trip::read_table $table 2] 1 2 [expr {$time - $period}] $time]
+puts stderr [format "trip: zero-signal margin %.2f mV" [expr {$margin * 1e3}]]
+
 lassign $bracket low high
 set resistance ""
 for {set step 0} {$step < $steps} {incr step} {
@@ -181,6 +190,7 @@ if {$at_start || ($early ne "" && $early < $ramp_start + $early_cycles * $period
     puts stderr "trip: trip was high at the start of the ramp, before it had run $early_cycles cycles"
     puts "settled_mv = [format %.2f [expr {$settled * 1e3}]]"
     puts "settled_ua = [format %.4f $settled_ua]"
+    puts "zero_margin_mv = [format %.2f [expr {$margin * 1e3}]]"
     puts "threshold_ratio = 0"
     exit 0
 }
@@ -193,4 +203,5 @@ puts stderr "trip: trip at [format %.3f [expr {$edge * 1e3}]] ms"
 puts "settled_mv = [format %.2f [expr {$settled * 1e3}]]"
 puts "settled_ua = [format %.4f $settled_ua]"
 puts "threshold_mv = [format %.2f [expr {$threshold * 1e3}]]"
+puts "zero_margin_mv = [format %.2f [expr {$margin * 1e3}]]"
 puts "threshold_ratio = [format %.4f [expr {$threshold / $settled}]]"
