@@ -6,7 +6,7 @@ CORNER ?= tt
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist bank rtl sim signoff test clean
+.PHONY: all netlist bank rtl sim model logic signoff test clean
 
 all: netlist rtl
 
@@ -31,6 +31,13 @@ build/rtl/dal_ctrl.vvp: rtl/dal_ctrl.sv rtl/dal_ctrl_cosim.sv
 # SIMULATION
 sim: all
 	signoff sim signoff/komlet.toml $(BENCH) --corner $(CORNER)
+
+# The model bench at one corner, and the controller's bench with its reset test
+model: all
+	signoff sim signoff/komlet.toml model --corner $(CORNER)
+
+logic:
+	signoff sim signoff/komlet.toml logic
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -9,8 +9,8 @@ set frequency 32768.0
 set period [expr {1.0 / $frequency}]
 set esr 60e3
 set first_drive 0.02                 ;# uA, small-signal
-set coarse_step 1.6                  ;# drive ratio while |R_N| is above half its small-signal value
-set fine_step 1.15                   ;# drive ratio from there to the settled amplitude
+set coarse_step 2.0                  ;# drive ratio while |R_N| is above half its small-signal value
+set fine_step 1.25                   ;# drive ratio from there to the settled amplitude
 set coarse_settle 1                  ;# cycles before the measured one
 set fine_settle 3                    ;# the DC levels shift with amplitude through the slow Rf
 set most_steps 30
@@ -115,7 +115,10 @@ wrdata [file rootname $path].txt l.xcrystal.lm#branch
 # NGSPICE
 # Batch runs go to a log. The describing-function runs talk to ngspice on a
 # pipe, so that each drive step continues the transient before it.
-set failures {{Timestep too small} {simulation\(s\) aborted} {^\s*Error} {interrupted due to error} {no such vector} {gmin stepping failed}}
+# With every block off the operating point can need ngspice's transient
+# fallback (seen at ss). That is accepted, because the enable transient then
+# starts from the disabled state, which has no latch to leave undecided.
+set failures {{Timestep too small} {simulation\(s\) aborted} {^\s*Error} {interrupted due to error} {no such vector} {Transient op failed}}
 
 proc check_log {path} {
     global failures

@@ -248,3 +248,80 @@ Open failures
   comparing, because ngspice's command line takes ``>`` as output
   redirection. The post script then failed on non-integer counts. The deck
   uses ``gt``, which ngspice evaluates as a comparison.
+
+Real-number model
+-----------------
+
+The model (``model/komlet_model.sv``) advances the crystal's motional-current
+amplitude A once a cycle by dA/dt = A (|R_N(C_L, A)| - ESR) / (2 Lm), with
+Lm = 9.44 kH and ESR = 60 kohm. |R_N| is read from a table of five loads
+(0, 16, 32, 48 and 64 branches closed) against motional current, linear in
+ln(A) along a load and linear in the closed count between loads. The load
+code comes from the real ``rtl/dal_ctrl.sv``, clocked by the model's own
+32.768 kHz CLK, and trip rises on a falling CLK edge once the detector's
+margin (vth - vpk) read from the same table is positive. While EN is low the
+crystal rings down on its ESR alone, so a short power-down gives a warm
+restart.
+
+The ``model`` bench makes the table at its corner from transistors and then
+runs the model in Icarus twice, with the dynamic load and with all 64
+branches closed from enable:
+
+- Describing-function sweeps of xo_bias, xo_pierce, xo_detector, the bank
+  and the board, with the crystal's C0 across the pins and a sinusoidal
+  motional current drive. The drive steps up from 20 nA by 2.0 while |R_N|
+  is above half its small-signal value and by 1.25 after that, and the sweep
+  ends at the first point below the ESR.
+- The enable transient with the crystal at rest, at 1.5 pF and at 3.7 pF.
+  The motional current that it leaves 12 cycles after enable starts the
+  model. At 1.5 pF the same run goes on for 100 cycles and gives the
+  transistors' growth rate.
+- startup_ratio is the time from enable to 98% of the final amplitude with
+  the dynamic load over the same with the static load. growth_error_pct
+  compares the model's growth over its first 100 cycles with the
+  transistors'.
+
+Failures met while building it:
+
+- **Second operating point with EN high.** Started at its operating point
+  with EN high, the core settled at XIN = 1.43 V and XOUT = 0.014 V (tt),
+  a DC solution that the start window keeps the real circuit out of. A node
+  set did not move it. Every run of the bench now starts disabled, and the
+  sweep checks the pin levels at its first point.
+- **Offset from the drive step.** A sine drive switched on at a zero crossing
+  leaves an offset of the drive amplitude times the pins' reactance (27 mV
+  of XOUT at 10 nA), which then settles through the slow Rf for tens of
+  cycles and biased the small-signal |R_N| by 10%. The drive is a cosine and
+  steps only at cycle starts, where the pins' voltage does not jump.
+- **Continuous ramps read low.** A drive amplitude that grows by e every 23
+  cycles read |R_N| 3 to 4% low even at small signal, because the pins then
+  see a complex frequency. The sweep holds each amplitude for its settling
+  and measured cycles instead.
+- **Partial windows.** The in-phase part over one cycle took only the
+  samples inside the window, and with a time point missing at one end the
+  amplitude read 4% off. The ends are now interpolated onto the window.
+- **The enable step leaves a few pA.** Both pins start together, so the
+  crystal sees almost no step: 1.8 pA of motional current at 1.5 pF and
+  0.49 pA at 3.7 pF (tt). The crystal runs use abstol = 1e-16, and the
+  envelope is the fundamental of each cycle, because the peak picks up the
+  drift of the pins' DC level at this amplitude.
+- **Operating point of the disabled circuit at ss.** With every block off,
+  gmin and source stepping failed at ss and ngspice took its transient
+  operating point. The bench accepts that, because nothing in the disabled
+  circuit can be left undecided.
+- **Supply ramp in Icarus.** A reset input that starts at 0 gives no edge at
+  time zero, so the flops stayed unknown. The logic bench holds the supply-
+  ramp controller's reset input unknown until the supply is up (20 us), as
+  the silicon would, and its negative edge then clears the flops.
+
+Start-up ratio
+--------------
+
+Attempt 1 (the bench as committed, schematic cells of this commit). The
+model misses the 0.7 row at tt. The light load does what it should
+(|R_N| 934 kohm at 20 nA and 1.5 pF against 523 kohm at 3.7 pF), but the
+amplitude limit is soft: at 3.7 pF |R_N| falls from 448 kohm at 0.21 uA to
+the ESR at 1.19 uA, so both starts spend hundreds of milliseconds on the
+last part of the growth, and that part is the same in both. The trip comes
+at about 0.35 uA, half of the settled 1.5 pF current. A sharper limit or a
+later trip would lower the ratio, and both belong to the circuit cells.

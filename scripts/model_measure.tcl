@@ -6,7 +6,9 @@ namespace eval model {}
 # periods. Simulator time points rarely fall on the ends, so the ends are
 # interpolated; the data must reach past both.
 proc model::clip {rows column start stop} {
-    if {[lindex $rows 0 0] > $start || [lindex $rows end 0] < $stop} {
+    # Printed times carry about ten digits, so an end may read a hair short.
+    set slack [expr {1e-6 * ($stop - $start)}]
+    if {[lindex $rows 0 0] > $start + $slack || [lindex $rows end 0] < $stop - $slack} {
         error "data from [lindex $rows 0 0] to [lindex $rows end 0] s does not cover $start to $stop s"
     }
     set inside {}
@@ -17,15 +19,15 @@ proc model::clip {rows column start stop} {
         if {$previous ne ""} {
             lassign $previous last_time last_value
             foreach edge [list $start $stop] {
-                if {$last_time < $edge && $time > $edge} {
+                if {$last_time < $edge - $slack && $time > $edge + $slack} {
                     lappend inside [list $edge [expr {$last_value + ($value - $last_value) * ($edge - $last_time) / ($time - $last_time)}]]
                 }
             }
         }
-        if {$time >= $start && $time <= $stop} {
+        if {$time >= $start - $slack && $time <= $stop + $slack} {
             lappend inside [list $time $value]
         }
-        if {$time > $stop} {
+        if {$time > $stop + $slack} {
             break
         }
         set previous [list $time $value]

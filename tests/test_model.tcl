@@ -237,3 +237,21 @@ echo \"tau_ms = \$&tau_ms\"
     set tau [figure $output tau_ms]
     near $tau $expected [expr {0.02 * $expected}]
 }
+
+# BENCH
+test clip_takes_rounded_end {
+    set rows {}
+    for {set index 0} {$index <= 40} {incr index} {
+        lappend rows [list [expr {$index * 1e-6}] 1.0]
+    }
+    lset rows end 0 3.9999999999e-5
+    near [model::mean $rows 1 0 4e-5] 1.0 1e-9
+    expect {[catch {model::mean $rows 1 0 4.1e-5}]}
+}
+
+test bench_without_signoff_fails {
+    set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_VDD \
+        tclsh [file join $root benches model.tcl] 2>@1} output]
+    expect {$status != 0}
+    expect {[string match "*SIGNOFF_DIR is not set*" $output]} {$output}
+}
