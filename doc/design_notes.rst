@@ -317,11 +317,47 @@ Failures met while building it:
 Start-up ratio
 --------------
 
-Attempt 1 (the bench as committed, schematic cells of this commit). The
-model misses the 0.7 row at tt. The light load does what it should
-(|R_N| 934 kohm at 20 nA and 1.5 pF against 523 kohm at 3.7 pF), but the
-amplitude limit is soft: at 3.7 pF |R_N| falls from 448 kohm at 0.21 uA to
-the ESR at 1.19 uA, so both starts spend hundreds of milliseconds on the
-last part of the growth, and that part is the same in both. The trip comes
-at about 0.35 uA, half of the settled 1.5 pF current. A sharper limit or a
-later trip would lower the ratio, and both belong to the circuit cells.
+The figures below are model figures from the ``model`` bench on the
+schematic cells of this commit (``signoff sim signoff/komlet.toml model
+--corner C``).
+
+======  ===========  ==========  =============  =====================  ================
+Corner  Dynamic, ms  Static, ms  startup_ratio  Growth, model / MOS    growth_error_pct
+======  ===========  ==========  =============  =====================  ================
+tt      659.2        941.0       0.7006         46.30 / 47.50 per s    -2.53
+ss      836.5        1293.8      0.6466         47.79 / 49.09 per s    -2.65
+ff      603.2        655.3       0.9206         39.93 / 38.35 per s    +4.13
+======  ===========  ==========  =============  =====================  ================
+
+The times run from enable to 98% of the final amplitude.
+
+Attempt 1 is the circuit as it stands; no cell was changed for the row. The
+row is missed at tt by 0.0006 and at ff by 0.22, and met at ss:
+
+- The amplitude limit is soft. At 3.7 pF and tt, |R_N| falls from 491 kohm
+  at 0.16 uA to the ESR at 1.20 uA, so both starts spend hundreds of
+  milliseconds on the last part of the growth, which the light load does not
+  shorten.
+- The trip comes at about 0.35 uA at tt, 0.48 of the settled 1.5 pF current
+  (0.736 uA), in line with the trip bench's threshold_ratio of 0.407.
+- At ff the light load gains nothing: the small-signal |R_N| is 814 kohm at
+  1.5 pF against 1008 kohm with 16 branches closed, and |R_N| falls
+  from about 0.04 uA on. The enable step also leaves more motional current
+  on the full load (5.8 pA) than on the light one (3.6 pA).
+- The first tt run, with finer drive steps (1.6 and 1.15), gave 0.7115, so
+  the sweep's step size moves the tt figure by about 0.01.
+
+The figure at tt therefore sits on the limit, and ff needs a core whose
+|R_N| peaks at the light load, as the architecture's budget for gm_opt asks.
+
+The small-signal |R_N| at 1.5 pF from the sweeps agrees with the growth of
+the transistor transients (784 kohm from 38.35 /s at ff), but not with the
+``rn`` bench at ff (1129.8 kohm). The ``rn`` deck takes its figure from the
+operating point with EN high and a 1 Tohm node shunt, while the model bench
+starts from enable. The difference is not resolved yet.
+
+The bench takes 9.1 (tt), 16.8 (ss) and 8.7 (ff) CPU minutes, with two
+ngspice processes at a time (5.0, 8.7 and 4.9 minutes of wall time), against
+a budget of 5 CPU minutes a corner. The 384 bank transistors take about
+nine tenths of every time point, and the 100-cycle growth run at T/400 alone
+takes about four CPU minutes at tt.

@@ -37,7 +37,8 @@ XIN --+-- xo_pierce gate ---- Rf (pseudo-resistor) ---- xo_pierce drain --+-- XO
 Every figure below is from the schematic netlists (xschem, with estimated wire
 loads), run by `signoff sim signoff/komlet.toml BENCH --corner C` on the
 commit that carries this table, except where a row says otherwise. Nothing is
-extracted yet, and the real-number model is not built yet. Rows that are not
+extracted yet. The model rows are model figures, from describing-function
+tables of the schematic cells. Rows that are not
 met are listed in `signoff/pending` with their reasons. Both configurations
 end with `SIGNOFF OPEN`: signoff/komlet.toml because every failing row is
 listed, and signoff/komlet_core.toml because its cells are not drawn yet.
@@ -57,8 +58,11 @@ listed, and signoff/komlet_core.toml because its cells are not drawn yet.
 | main_function_typ, dal_* | dal bench | trips at 0.15 ms, stops at 1.40 ms | trips at 0.15 ms, ramp from 1.69 ms, 26 branches closed, stops at 4.89 ms | stops at 0.38 ms | trip and 64 branches | not met: the transient stops with "timestep too small" |
 | idd_settled | dal.idd_settled_ua | not read | | | at most 1.5 uA at tt | not met (0.35 uA at ss over the last 0.24 ms before the stop, mid-ramp) |
 | rest rows (project) | rest bench, cold, ramp and warm cases | trips 1, 0, 1; no branch | trips 1, 1, 1 (warm stops at 1.78 ms); no branch | trips 0, 0, 0 (warm stops at 0.54 ms); no branch | no trip, no branch | not met: the comparator's master latch is not cleared while disabled |
-| startup_ratio, growth_agreement | model bench | | | | | not built |
-| logic and flow rows | logic, flow benches | | | | | not built |
+| startup_ratio | model.startup_ratio | 0.7006 | 0.6466 | 0.9206 | at most 0.7 | not met at tt and ff (model) |
+| startup_ratio_stretch | model.startup_ratio | 0.7006 | | | at most 0.55 at tt, stretch | not met (model) |
+| growth_agreement | model.growth_error_pct | -2.53 | -2.65 | +4.13 | within 15% | met (model against schematic transistors) |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0, 0 | | | 0, 0, no corners | met |
+| flow rows | flow bench | | | | | not built |
 
 In design runs of the blocks alone (own decks, schematic), the core settled
 at 779, 738 and 651 mV at tt, ss and ff against the crystal's ESR, and the
@@ -73,13 +77,44 @@ cores (153 CPU minutes), with the whole-circuit runs stopping early. The
 longest bench was `dal` at ss, which ran 4.9 ms of circuit time in about
 25 minutes.
 
+### Model and controller
+
+The real-number model (`model/komlet_model.sv`) grows the crystal's
+motional-current envelope from |R_N| tables that the `model` bench measures
+at its own corner on the schematic cells, with the real controller
+(`rtl/dal_ctrl.sv`) stepping the load. The design notes describe how the
+tables are made. These are model figures from `signoff sim
+signoff/komlet.toml model --corner C` on this commit:
+
+| Corner | 98% with dynamic load | 98% with 3.7 pF static load | startup_ratio | Growth over 100 cycles at 1.5 pF, model / transistors | CPU time |
+|---|---|---|---|---|---|
+| tt | 659.2 ms | 941.0 ms | 0.7006 | 46.30 / 47.50 per s | 9.1 min |
+| ss | 836.5 ms | 1293.8 ms | 0.6466 | 47.79 / 49.09 per s | 16.8 min |
+| ff | 603.2 ms | 655.3 ms | 0.9206 | 39.93 / 38.35 per s | 8.7 min |
+
+The start-up ratio misses 0.7 at tt by 0.0006 and at ff by 0.22, because the
+core's amplitude limit is soft and, at ff, the light load gives less |R_N|
+than a slightly heavier one. The bench exceeds its budget of 5 CPU minutes a
+corner. Both are listed in `signoff/pending`.
+
+The `logic` bench (`signoff sim signoff/komlet.toml logic`, no corners) runs
+the controller's self-checking testbench around the model and the reset test
+in Icarus. It printed `failures = 0` and `unknown_outputs = 0`. Its planted
+fault (an off-by-one thermometer decode) gave 12 failures in a patched copy,
+and the bank's planted fault (a fixed MIM of 38 um in place of 35 um) moved
+rn.cl_final_pf to 3.895 pF at tt in a patched copy. The `faults` check of
+`signoff run` itself was not run, because it reruns the whole clean
+specification first.
+
 ## Getting started
 
-Two commands, from the repository root:
+From the repository root:
 
 ```
 make sim BENCH=dal CORNER=tt   # the whole circuit from enable at the typical corner
 make test                      # the project's own tests
+make model CORNER=ss           # the real-number model and its tables at one corner
+make logic                     # the controller's bench and reset test
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
@@ -98,6 +133,7 @@ listed in `signoff/pending`, which CI prints.
 | `xschem/` | leaf cells (schematics and symbols) |
 | `spice/` | the bank (typed out by `spice/gen_bank.tcl`), the controller's mixed-signal wrapper (typed out by `spice/gen_dal_ctrl.tcl`) and the top level `komlet` |
 | `rtl/` | the controller `dal_ctrl` in SystemVerilog |
+| `model/` | the real-number model of the oscillator's envelope |
 | `benches/` | ngspice testbenches and the crystal's bench model |
 | `scripts/` | netlisting and our own measurement scripts |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
