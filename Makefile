@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist bank rtl layout plots flow rules diagnostics sim signoff test clean
+.PHONY: all netlist bank rtl layout plots flow rules diagnostics sim model logic signoff test clean
 
 all: netlist rtl layout
 
@@ -76,6 +76,13 @@ diagnostics: all
 # SIMULATION
 sim: all
 	signoff sim signoff/komlet.toml $(BENCH) --corner $(CORNER)
+
+# The model bench at one corner, and the controller's bench with its reset test
+model: all
+	signoff sim signoff/komlet.toml model --corner $(CORNER)
+
+logic:
+	signoff sim signoff/komlet.toml logic
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -407,3 +407,116 @@ Failures met while drawing:
   schematic run also needs dynamic gmin stepping, so the bench's operating
   point is marginal. Dropping the extracted junction areas from the detector
   did not help.
+
+Real-number model
+-----------------
+
+The model (``model/komlet_model.sv``) advances the crystal's motional-current
+amplitude A once a cycle by dA/dt = A (|R_N(C_L, A)| - ESR) / (2 Lm), with
+Lm = 9.44 kH and ESR = 60 kohm. |R_N| is read from a table of five loads
+(0, 16, 32, 48 and 64 branches closed) against motional current, linear in
+ln(A) along a load and linear in the closed count between loads. The load
+code comes from the real ``rtl/dal_ctrl.sv``, clocked by the model's own
+32.768 kHz CLK, and trip rises on a falling CLK edge once the detector's
+margin (vth - vpk) read from the same table is positive. While EN is low the
+crystal rings down on its ESR alone, so a short power-down gives a warm
+restart.
+
+The ``model`` bench makes the table at its corner from transistors and then
+runs the model in Icarus twice, with the dynamic load and with all 64
+branches closed from enable:
+
+- Describing-function sweeps of xo_bias, xo_pierce, xo_detector, the bank
+  and the board, with the crystal's C0 across the pins and a sinusoidal
+  motional current drive. The drive steps up from 20 nA by 2.0 while |R_N|
+  is above half its small-signal value and by 1.25 after that, and the sweep
+  ends at the first point below the ESR.
+- The enable transient with the crystal at rest, at 1.5 pF and at 3.7 pF.
+  The motional current that it leaves 12 cycles after enable starts the
+  model. At 1.5 pF the same run goes on for 100 cycles and gives the
+  transistors' growth rate.
+- startup_ratio is the time from enable to 98% of the final amplitude with
+  the dynamic load over the same with the static load. growth_error_pct
+  compares the model's growth over its first 100 cycles with the
+  transistors'.
+
+Failures met while building it:
+
+- **Second operating point with EN high.** Started at its operating point
+  with EN high, the core settled at XIN = 1.43 V and XOUT = 0.014 V (tt),
+  a DC solution that the start window keeps the real circuit out of. A node
+  set did not move it. Every run of the bench now starts disabled, and the
+  sweep checks the pin levels at its first point.
+- **Offset from the drive step.** A sine drive switched on at a zero crossing
+  leaves an offset of the drive amplitude times the pins' reactance (27 mV
+  of XOUT at 10 nA), which then settles through the slow Rf for tens of
+  cycles and biased the small-signal |R_N| by 10%. The drive is a cosine and
+  steps only at cycle starts, where the pins' voltage does not jump.
+- **Continuous ramps read low.** A drive amplitude that grows by e every 23
+  cycles read |R_N| 3 to 4% low even at small signal, because the pins then
+  see a complex frequency. The sweep holds each amplitude for its settling
+  and measured cycles instead.
+- **Partial windows.** The in-phase part over one cycle took only the
+  samples inside the window, and with a time point missing at one end the
+  amplitude read 4% off. The ends are now interpolated onto the window.
+- **The enable step leaves a few pA.** Both pins start together, so the
+  crystal sees almost no step: 1.8 pA of motional current at 1.5 pF and
+  0.49 pA at 3.7 pF (tt). The crystal runs use abstol = 1e-16, and the
+  envelope is the fundamental of each cycle, because the peak picks up the
+  drift of the pins' DC level at this amplitude.
+- **Operating point of the disabled circuit at ss.** With every block off,
+  gmin and source stepping failed at ss and ngspice took its transient
+  operating point. The bench accepts that, because nothing in the disabled
+  circuit can be left undecided.
+- **Supply ramp in Icarus.** A reset input that starts at 0 gives no edge at
+  time zero, so the flops stayed unknown. The logic bench holds the supply-
+  ramp controller's reset input unknown until the supply is up (20 us), as
+  the silicon would, and its negative edge then clears the flops.
+
+Start-up ratio
+--------------
+
+The figures below are model figures from the ``model`` bench on the
+schematic cells of this commit (``signoff sim signoff/komlet.toml model
+--corner C``).
+
+======  ===========  ==========  =============  =====================  ================
+Corner  Dynamic, ms  Static, ms  startup_ratio  Growth, model / MOS    growth_error_pct
+======  ===========  ==========  =============  =====================  ================
+tt      659.2        941.0       0.7006         46.30 / 47.50 per s    -2.53
+ss      836.5        1293.8      0.6466         47.79 / 49.09 per s    -2.65
+ff      603.2        655.3       0.9206         39.93 / 38.35 per s    +4.13
+======  ===========  ==========  =============  =====================  ================
+
+The times run from enable to 98% of the final amplitude.
+
+Attempt 1 is the circuit as it stands; no cell was changed for the row. The
+row is missed at tt by 0.0006 and at ff by 0.22, and met at ss:
+
+- The amplitude limit is soft. At 3.7 pF and tt, |R_N| falls from 491 kohm
+  at 0.16 uA to the ESR at 1.20 uA, so both starts spend hundreds of
+  milliseconds on the last part of the growth, which the light load does not
+  shorten.
+- The trip comes at about 0.35 uA at tt, 0.48 of the settled 1.5 pF current
+  (0.736 uA), in line with the trip bench's threshold_ratio of 0.407.
+- At ff the light load gains nothing: the small-signal |R_N| is 814 kohm at
+  1.5 pF against 1008 kohm with 16 branches closed, and |R_N| falls
+  from about 0.04 uA on. The enable step also leaves more motional current
+  on the full load (5.8 pA) than on the light one (3.6 pA).
+- The first tt run, with finer drive steps (1.6 and 1.15), gave 0.7115, so
+  the sweep's step size moves the tt figure by about 0.01.
+
+The figure at tt therefore sits on the limit, and ff needs a core whose
+|R_N| peaks at the light load, as the architecture's budget for gm_opt asks.
+
+The small-signal |R_N| at 1.5 pF from the sweeps agrees with the growth of
+the transistor transients (784 kohm from 38.35 /s at ff), but not with the
+``rn`` bench at ff (1129.8 kohm). The ``rn`` deck takes its figure from the
+operating point with EN high and a 1 Tohm node shunt, while the model bench
+starts from enable. The difference is not resolved yet.
+
+The bench takes 9.1 (tt), 16.8 (ss) and 8.7 (ff) CPU minutes, with two
+ngspice processes at a time (5.0, 8.7 and 4.9 minutes of wall time), against
+a budget of 5 CPU minutes a corner. The 384 bank transistors take about
+nine tenths of every time point, and the 100-cycle growth run at T/400 alone
+takes about four CPU minutes at tt.
