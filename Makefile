@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist bank rtl layout plots flow rules diagnostics sim model logic signoff test clean
+.PHONY: all netlist bank rtl layout plots flow rules diagnostics curves sim model logic signoff test clean
 
 all: netlist rtl layout
 
@@ -45,6 +45,16 @@ plots: $(DRAWN:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# Curves of the datasheet, drawn from a sign-off run's folders (RUNS) and the
+# diagnostic whole-circuit run (DIAG)
+RUNS ?= build/signoff/komlet/spec
+DIAG ?= build/diag/runs/tt_dal
+
+curves:
+	tclsh scripts/plot.tcl envelope $(RUNS)/model/tt doc/model_envelope.png
+	tclsh scripts/plot.tcl rn doc/rn_load.png tt=$(RUNS)/model/tt ss=$(RUNS)/model/ss ff=$(RUNS)/model/ff
+	tclsh scripts/plot.tcl ramp $(DIAG) doc/dal_ramp_diagnostic.png "XIN and CLK, whole circuit at tt on the SWIGATE-free model copy (diagnostic)"
 
 # LOGIC
 rtl: build/rtl/dal_ctrl.vvp
