@@ -166,20 +166,50 @@ Convergence of the clock path
   gain stage that compare continuously, and a static master-slave flip-flop
   that samples on CLK's falling edge, so trip changes only then.
 - **Spontaneous flips of the static flip-flop.** In design runs of the whole
-  clock path the master latch of the new comparator flipped within one time
-  step while CLK was low and its input did not change, which put short pulses
-  on trip (2 to 20 a run). A physical latch does not flip there, so this is
-  the solver jumping between the latch's two solutions. 2 fF wire loads on the
-  latch nodes cut the count but did not end it. Not fixed yet.
-- **Comparator master latch not cleared.** The flip-flop clears only its
-  slave while disabled. With no clock after enable the slave follows the
+  clock path a latch of the new comparator flipped within one time step while
+  its clock phase held it and its input did not change, which put short
+  pulses on trip (13 rising edges at tt and 1 V in 5 ms). The flips sit where
+  the squarer's first stage slews, and they remained with the gate current
+  switched off in every comparator device, so they are the solver landing
+  in the latch's other state, not the gate-current loop. With only 2 fF of
+  wiring on each latch node the node's capacitance adds less than 1 uS to the
+  step's matrix against tens of microsiemens of device conductance. Each of
+  the six flip-flop nodes now carries about 20 fF of MIM, which took the same
+  run to one trip edge. Runs with the shielded squarer still showed 1 to 14
+  edges at some corners, so trip_edges stays a printed figure.
+- **Comparator master latch not cleared.** The flip-flop cleared only its
+  slave while disabled. With no clock after enable the slave followed the
   master, whose power-up state is arbitrary, so the rest bench saw trip set
-  in its cold case at tt and ss. The master's feedback inverter must become a
-  NAND with en_i as well. Not fixed yet.
-- **Still open.** With the shielded squarer, the continuous comparator and the
-  new detector, 10 of 12 clock-path design runs (tt, ss and ff at 45 mV,
-  70 mV, 0.5 V and 1 V) reached 5 ms with 33 CLK edges from 4 to 5 ms; tt and
-  ss at 0.5 V stopped at 1.7 and 1.2 ms. The clock rows stay open.
+  in its cold case at tt and ss. The master's feedback inverter is now a NAND
+  with en_i. The rest bench at tt then reads no trip, no branch and 26 warm
+  clock edges in its three cases. At ss the supply-ramp case still trips
+  once, and the warm case stops at 1.81 ms (ss) and 0.74 ms (ff).
+- **Attempt 4: shielded squarer with a body-tied pseudo-resistor.** With the
+  first cut's pseudo-resistor (the PMOS bodies tied to their middle node)
+  in the shielded squarer and the comparator above, 11 of 12 clock-path design
+  runs (tt, ss and ff at 45 mV, 70 mV, 0.5 V and 1 V) reached 5 ms with 33
+  CLK edges from 4 to 5 ms. tt at 1 V stopped at 2.29 ms. The ``rn`` bench
+  still found no operating point at tt with it, with and without the node
+  shunt, with node sets on the bias lines and the squarer's stages, and with
+  the transient operating point run for up to 3 ms with a supply ramp. The
+  failure does not depend on the squarer's start window or its output
+  buffers. It went away when the gate current was off in the squarer's four
+  current-source devices alone, whose gates sit on vbp and vbn and whose
+  drains, in the shielded order, are the stage outputs. The shielded order
+  thus moves the gate-current loop from the input devices onto the shared
+  bias lines. The squarer stays the first cut's.
+- **Diagnostic runs on a SWIGATE-free model copy.** ``make diagnostics``
+  copies the kit's ngspice models into build/diag, sets SWIGATE to 0 in the
+  lv parameters, and runs the clock bench at its four amplitudes and the dal
+  bench at tt, ss and ff on the committed cells. Its table is a diagnostic,
+  never a sign-off figure. On that copy the committed clock path gave 33 CLK
+  edges from 4 to 5 ms at 100% and 0% of VDD in all 12 cases, so the
+  first-cut squarer's stops are the gate-current loop alone. trip toggled 6
+  to 11 times at 45 and 70 mV and 66 to 87 times at 0.7 and 1 V in those
+  runs, so the comparator's decision is not clean on that copy either.
+- **Outcome.** After four recorded attempts the clock path does not run
+  clean with the kit's model as it is, so the whole-circuit rows stay listed
+  as unmet with the kit model's best figures, as the plan allows.
 
 Bank kick
 ---------
@@ -520,3 +550,15 @@ ngspice processes at a time (5.0, 8.7 and 4.9 minutes of wall time), against
 a budget of 5 CPU minutes a corner. The 384 bank transistors take about
 nine tenths of every time point, and the 100-cycle growth run at T/400 alone
 takes about four CPU minutes at tt.
+
+Attempt 2 takes most of the pins' mutual capacitance away with a VSS pin
+between XIN and XOUT, which the datasheet now requires: the board model has
+0.05 pF between the pins and 0.35 pF from each pin to ground, in place of
+0.2 pF and 0.3 pF. The mutual capacitance is multiplied by the core's gain
+at the pins, so it weighs most at the light load. Model figures from the
+``model`` bench with that board (``signoff sim``, schematic cells): the ratio
+is 0.6644 at tt (met) and 0.8591 at ff (missed). The ``rn`` bench with it
+gives rn_3p7 of 529.0, 448.1 and 588.5 kohm and rn_1p5 of 1176.2, 1179.7 and
+1394.7 kohm at tt, ss and ff, and cl_final of 3.658 pF at tt. ff still needs
+gm brought down toward the 1.5 pF optimum, which is attempt 3 and not made
+yet.

@@ -199,8 +199,9 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - serious
      - A current-density ratio between the two followers sets the threshold
        near 0.23 V, with about 150 mV of zero-signal margin.
-     - ``threshold_mismatch``; printing the margin and sigma in the ``trip``
-       log (open)
+     - ``threshold_mismatch``; ``zero_margin`` at every corner and
+       ``zero_margin_sigma`` (margin over its sigma in 20 samples) from the
+       ``trip`` bench
    * - 16
      - CLK edges kick the bias lines by 18 to 25 mV.
      - serious
@@ -238,8 +239,9 @@ that is not built or not met yet and is listed in ``signoff/pending``.
    * - 22
      - The start-up ratio is thinnest at ff.
      - serious
-     - The model decides.
-     - ``model.startup_ratio`` at ff (open)
+     - The model decides: 0.92 at ff and 0.70 at tt, so the ratio misses.
+       Bringing gm at ff toward the 1.5 pF optimum is the next step.
+     - ``model.startup_ratio`` at every corner (open)
    * - 23
      - A warm restart clamps the pins on the ESD diodes for milliseconds.
      - serious
@@ -257,9 +259,11 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - serious
      - Located in a diagnostic model copy: the channel gate current of input
        devices fed from high-impedance nodes feeds the output swing back. The
-       squarer's stages are shielded and the StrongARM latch is replaced.
-       The clock path still stops in some cases.
-     - ``clock`` rows (open)
+       StrongARM latch is replaced and the flip-flop's nodes hold 20 fF.
+       A shielded squarer ran 11 of 12 clock cases but moved the loop onto
+       the bias lines, where the ``rn`` bench finds no operating point, so
+       the first cut's squarer stays. Not fixed after four attempts.
+     - ``clock`` rows (open); ``make diagnostics`` on a SWIGATE-free copy
    * - 26
      - A trip_edges row over the whole dal run fails on a correct comparator.
      - serious
@@ -289,4 +293,5 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - moderate
      - The clock and whole-circuit rows stay pending with the kit model's
        best figures; diagnostic runs on a model copy are recorded apart.
-     - ``signoff/pending``; the diagnostic make target (open)
+     - ``signoff/pending``; ``make diagnostics``, whose runs are in the
+       design notes

@@ -1,0 +1,131 @@
+KOMLET datasheet
+================
+
+KOMLET is a 32.768 kHz Pierce crystal oscillator hard IP on IHP SG13G2 for the
+real-time clock of a wearable patch that is power-cycled often. It starts the
+crystal on a light 1.5 pF load, where the core's negative resistance is about
+ten times the crystal's ESR. Once a peak detector sees the amplitude pass a
+fixed threshold, a small controller closes one of 64 bank branches on each
+pin per divided clock cycle, until the crystal sees its rated 3.7 pF. Both
+starts were compared on the real-number model, which grows the envelope
+from |R_N| tables of the transistor circuit.
+
+Every figure below names its run and says whether it comes from the
+schematic, the extracted layout or the model. The whole circuit does not yet
+reach READY in ngspice with the kit's model, so the figures that need that
+run are missing. They are listed under "Not yet met".
+
+Block diagram
+-------------
+
+::
+
+    EN ---> xo_bias ---> vbp, vbn, en_i to every analog block, bias_ok to dal_ctrl
+
+    XIN --+-- xo_pierce gate ---- Rf (bounded pseudo-resistor) ---- xo_pierce drain --+-- XOUT
+          |                                                                           |
+          +-- bank, 64 units <--- load_n[63:0] ---+---> bank, 64 units ---------------+
+          |                                       |
+          +-- xo_squarer ---> CLK ----------------|--------------------------------------> CLK
+          |                    |                  |
+          |                    v                  |
+          +-- xo_detector --> vpk, vth --> xo_comparator --> trip --> dal_ctrl --+--> load_n[63:0]
+                                           (sampled on CLK's falling edge)       +--> READY
+
+xo_bias, xo_pierce and xo_detector are drawn in Magic. The banks, the squarer,
+the comparator and the controller are schematic or RTL.
+
+Ports
+-----
+
+========= ========= ===============================================================
+Port      Direction Description
+========= ========= ===============================================================
+VDD, VSS  supply    1.2 V nominal
+EN        input     enable, active high; low powers every block down, resets the
+                    controller and clamps both pins to VSS
+XIN, XOUT analog    crystal pins (core gate and drain)
+CLK       output    32.768 kHz rail-to-rail clock
+READY     output    high once all 64 branches of both banks are closed
+========= ========= ===============================================================
+
+Operating conditions
+--------------------
+
+============================ ======================================
+Supply                        1.08 to 1.32 V
+Temperature                   0 to 70 C
+Crystal                       32.768 kHz, ESR up to 60 kohm, motional
+                              capacitance 2.5 fF, shunt 1.0 pF,
+                              rated load 3.7 pF
+Board, each pin               0.3 pF of package and board, the kit's
+                              ESD diode pair
+Board, between the pins       0.2 pF
+============================ ======================================
+
+The signed-off corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors, MIM
+and HBT at their worst case) and ff (1.32 V, 70 C, best case).
+
+Electrical characteristics
+--------------------------
+
+From the CI run of ``signoff run signoff/komlet.toml`` and
+``signoff run signoff/komlet_core.toml`` on the commit that carries this
+page.
+
+.. include:: datasheet_table.rst
+
+Start-up
+--------
+
+The model integrates the motional-current envelope from enable, once with
+the dynamic load and once with a static 3.7 pF load. The curves below are
+from the ``model`` bench at tt.
+
+.. image:: model_envelope.png
+
+|R_N| at the lowest drive of the model's tables, against the number of
+branches closed, on the schematic at each corner:
+
+.. image:: rn_load.png
+
+Supply current
+--------------
+
+The settled current after READY is not read yet, because the whole-circuit
+run stops before READY. xo_bias and xo_pierce together draw 468 nA at tt in a
+design run of the schematic.
+
+Warm restart
+------------
+
+EN low powers every block down, clamps both pins to VSS and resets the
+controller, which opens every branch. After EN rises again, the controller
+blanks the trip for 16 divided cycles before it samples it. The rest bench
+checks, at tt, that the controller neither trips nor closes a branch from
+rest, after a supply ramp with EN tied high, and on a warm restart, and that
+CLK runs on the warm restart (26 edges from 1.2 to 2 ms, schematic). The
+restart from the settled 3.7 pF amplitude (about 1 V peak on XIN) until READY
+is not run yet.
+
+Drawn cells
+-----------
+
+.. image:: xo_pierce.png
+.. image:: xo_bias.png
+.. image:: xo_detector.png
+
+Not yet met
+-----------
+
+The list in ``signoff/pending`` is the authority. In short:
+
+- The clock path and the whole circuit stop with "timestep too small" in
+  ngspice with the kit's model, traced to the PSP gate current. The whole
+  circuit therefore has no READY, no branch count, no clock levels over the
+  ramp and no settled current at any corner. On a diagnostic model copy with
+  that current switched off the clock path runs clean.
+- The start-up ratio misses 0.7 at tt and ff on the model.
+- The rest rows miss at ss and ff.
+- The whole-circuit configuration still simulates the schematic of the drawn
+  cells.
