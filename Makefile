@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist bank rtl layout plots flow rules diagnostics curves sim model logic signoff test clean
+.PHONY: all netlist bank rtl layout plots flow rules diagnostics crossings curves sim model logic signoff test clean
 
 all: netlist rtl layout
 
@@ -82,6 +82,12 @@ rules:
 # made in build/diag at run time; outside CI, for the design notes only.
 diagnostics: all
 	tclsh scripts/diagnostics.tcl -j 3
+
+# CROSSED CORNERS
+# Supply and temperature ends crossed, with the passives opposite the MOS;
+# outside CI, and its table is committed as doc/crossings.rst.
+crossings: all
+	tclsh scripts/crossings.tcl -j 1
 
 # SIMULATION
 sim: all

@@ -17,12 +17,10 @@ C0 XIN XOUT {c0}
 
 * BOARD
 * Package and board per pin, the pins' mutual capacitance and the kit's ESD pair.
-* A VSS pin between XIN and XOUT takes 0.15 pF of the 0.2 pF that the pins
-* would share side by side, and hands it to each pin's capacitance to ground.
 .subckt board XIN XOUT VDD VSS
-Cpad_in XIN VSS 0.35p
-Cpad_out XOUT VSS 0.35p
-Cmutual XIN XOUT 0.05p
+Cpad_in XIN VSS 0.3p
+Cpad_out XOUT VSS 0.3p
+Cmutual XIN XOUT 0.2p
 Xesd_in_p VDD XIN VSS diodevdd_2kv m=1
 Xesd_in_n VDD XIN VSS diodevss_2kv m=1
 Xesd_out_p VDD XOUT VSS diodevdd_2kv m=1

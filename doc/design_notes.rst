@@ -207,6 +207,12 @@ Convergence of the clock path
   first-cut squarer's stops are the gate-current loop alone. trip toggled 6
   to 11 times at 45 and 70 mV and 66 to 87 times at 0.7 and 1 V in those
   runs, so the comparator's decision is not clean on that copy either.
+  The dal bench at tt on that copy ran 16.1 ms and then stopped with
+  "timestep too small" at XIN. It never tripped: the deck's pre-charge of
+  100 nA of motional current puts only about 85 mV on XIN, and the envelope
+  grew to about 115 mV by the stop, short of the 230 mV threshold. The dal
+  runs at ss and ff on the copy were stopped after about an hour of CPU time
+  each to free the machine for CI, with no figure.
 - **Outcome.** After four recorded attempts the clock path does not run
   clean with the kit's model as it is, so the whole-circuit rows stay listed
   as unmet with the kit model's best figures, as the plan allows.
@@ -559,6 +565,9 @@ at the pins, so it weighs most at the light load. Model figures from the
 ``model`` bench with that board (``signoff sim``, schematic cells): the ratio
 is 0.6644 at tt (met) and 0.8591 at ff (missed). The ``rn`` bench with it
 gives rn_3p7 of 529.0, 448.1 and 588.5 kohm and rn_1p5 of 1176.2, 1179.7 and
-1394.7 kohm at tt, ss and ff, and cl_final of 3.658 pF at tt. ff still needs
-gm brought down toward the 1.5 pF optimum, which is attempt 3 and not made
-yet.
+1394.7 kohm at tt, ss and ff, and cl_final of 3.658 pF at tt. The board change was reverted after CI: with it the
+trip bench at ss found trip still set when its slow ramp began (the
+detector's zero-signal margin read 8.27 mV at ss after the start window),
+so threshold_floor read 0 at ss. With the 0.2 pF board restored the same
+bench at ss reads a threshold ratio of 0.3701 (``signoff sim``, schematic).
+Attempt 3, gm at ff brought down toward the 1.5 pF optimum, is not made yet.

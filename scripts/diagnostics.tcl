@@ -191,7 +191,7 @@ while {[llength $queue] > 0 || [dict size $running] > 0} {
         set post [expr {$bench eq "clock" ? "clock_post.tcl" : "dal_post.tcl"}]
         set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$vdd tclsh $root/scripts/$post 2>@1} output]
         set figures [dict merge $figures [figures_of $output]]
-        if {$status} {dict set figures post_error [lindex [split $output \n] 0]}
+        if {$status} {dict set figures post_error [lindex [split [string trim $output] \n] end]}
         if {$stop ne ""} {dict set figures stopped_at_s $stop}
         lappend finished [list $corner $bench $amplitude $figures]
         puts "$corner $bench $amplitude: $figures"
