@@ -7,6 +7,10 @@ schematic cells for the rn, bias, clock and trip benches. The corners cross
 the supply and temperature ends, and put the MIM and resistors at the
 opposite end from the MOS (bcs with ss, wcs with ff). Every failure is kept.
 
+This run was made with the board model's pin-to-pin capacitance at 0.05 pF
+(a VSS pin between the crystal pins), which was reverted to 0.2 pF after it;
+the table has not been made again on the reverted board.
+
 .. list-table::
    :header-rows: 1
 
