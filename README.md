@@ -34,102 +34,48 @@ XIN --+-- xo_pierce gate ---- Rf (pseudo-resistor) ---- xo_pierce drain --+-- XO
 
 ## Results
 
-Every figure below is from the schematic netlists (xschem, with estimated wire
-loads), run by `signoff sim signoff/komlet.toml BENCH --corner C` on the
-commit that carries this table, except where a row says otherwise. Nothing is
-extracted yet. The model rows are model figures, from describing-function
-tables of the schematic cells. Rows that are not
-met are listed in `signoff/pending` with their reasons. Both configurations
-end with `SIGNOFF OPEN`: signoff/komlet.toml because every failing row is
-listed, and signoff/komlet_core.toml because its cells are not drawn yet.
+The figures come from the schematic netlists (xschem, with estimated wire
+loads) unless a row says extracted or model. Each names its run: "CI" is
+`.ci/run` in a clean clone, and "sim" is `signoff sim signoff/komlet.toml
+BENCH --corner C` on the committed cells. Rows that are not met are listed in
+`signoff/pending` with their reasons.
 
-| Row | Figure | tt | ss | ff | Limit | State |
+| Row | Figure | tt | ss | ff | Limit | Run, state |
 |---|---|---|---|---|---|---|
-| rn_3p7 | rn.rn_3p7_kohm | 498.9 | 424.6 | 557.5 | at least 300 kohm | met on the schematic |
-| rn_1p5 | rn.rn_1p5_kohm | 963.8 | 983.3 | 1129.8 | at least 600 kohm | met on the schematic |
-| load_final | rn.cl_final_pf | 3.720 | | | 3.626 to 3.774 pF at tt | met on the schematic |
-| bias_startup | bias.start_us | 118.4 | 150.9 | 75.6 | at most 500 us | met |
-| bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | met |
-| threshold | trip.threshold_ratio | 0.407 | 0.370 | 0.513 | at most 0.8 | met on the schematic |
-| threshold_floor (project) | trip.threshold_ratio | 0.407 | 0.370 | 0.513 | at least 0.3 | met on the schematic |
-| threshold_ceiling, settled_minimum (project) | trip.threshold_mv, trip.settled_mv | 230.2, 565.0 | 207.0, 559.3 | 275.0, 536.1 | at most 300, at least 375 mV | met on the schematic |
-| threshold_mismatch | trip.threshold_ratio, 20 samples at tt | 0.369 to 0.412 | | | at most 0.8 | met on the schematic |
-| clock_edges, clock_high, clock_low (project) | clock bench, 45 mV, 70 mV, 0.7 V, 1 V | stops at 0.31, 0.47, 0.06, 0.04 ms | stops at 0.39, 0.30, 0.01, 0.04 ms | stops at 0.35, 0.26, 0.05, 0.61 ms | 32 or 33 edges, 90% and 10% of VDD | not met: the first-cut squarer stops with "timestep too small" |
-| main_function_typ, dal_* | dal bench | trips at 0.15 ms, stops at 1.40 ms | trips at 0.15 ms, ramp from 1.69 ms, 26 branches closed, stops at 4.89 ms | stops at 0.38 ms | trip and 64 branches | not met: the transient stops with "timestep too small" |
-| idd_settled | dal.idd_settled_ua | not read | | | at most 1.5 uA at tt | not met (0.35 uA at ss over the last 0.24 ms before the stop, mid-ramp) |
-| rest rows (project) | rest bench, cold, ramp and warm cases | trips 1, 0, 1; no branch | trips 1, 1, 1 (warm stops at 1.78 ms); no branch | trips 0, 0, 0 (warm stops at 0.54 ms); no branch | no trip, no branch | not met: the comparator's master latch is not cleared while disabled |
-| startup_ratio, growth_agreement | model bench | | | | | not built |
-| logic rows | logic bench | | | | | not built |
-| flow_route, flow_setup, flow_hold | flow bench, slow and fast Liberty | 0, 12207.27 ns, 0.12 ns | | | 0 violations, slack at least 0 | met |
+| rn_3p7 | rn.rn_3p7_kohm | 498.9 | 424.6 | 557.5 | at least 300 kohm | CI of the previous session (same cells and board), met |
+| rn_1p5 | rn.rn_1p5_kohm | 963.8 | 983.3 | 1129.8 | at least 600 kohm | same CI, met |
+| load_final | rn.cl_final_pf | 3.720 | | | 3.626 to 3.774 pF at tt | same CI, met |
+| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 570.1 | 470.6 | 668.9 | at least 300 kohm | `signoff run signoff/komlet_core.toml`, met, SIGNOFF PASS |
+| bias_startup | bias.start_us | 118.4 | 150.9 | 75.6 | at most 500 us | CI, met |
+| bias_loop | bias.loop_gain | 0.494 to 0.509 over the corners | | | at most 0.7 | CI, met |
+| threshold, threshold_floor | trip.threshold_ratio | 0.4075 | 0.3701 | 0.513 | 0.3 to 0.8 | sim at tt and ss; ff from the previous session's CI, before the comparator change |
+| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 230.2, 564.9 | 207.0, 559.3 | 275.0, 536.1 | at most 300, at least 375 mV | as above, met |
+| zero_margin | trip.zero_margin_mv | 164.9 | | | at least 0 mV | sim at tt, met |
+| threshold_mismatch, zero_margin_sigma | 20 samples at tt | | | | | CI with the board variant below: ratio 0.351 to 0.389, sigma/mean 0.026 (at most 0.2), met |
+| startup_ratio | model.startup_ratio | 0.7006 | 0.6466 | 0.9206 | at most 0.7 | model, sim; not met at tt and ff |
+| growth_agreement | model.growth_error_pct | -2.53 | -2.65 | +4.13 | within 15% | model against transistors, sim; met |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0, 0 | | | 0, 0 | CI, met |
+| flow rows | route violations, setup and hold slack | 0, 12207.27 ns, 0.12 ns | | | 0, at least 0, at least 0 | CI, met |
+| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | stops | stops | stops | 32 or 33 edges, 90% and 10% of VDD | CI, not met: "timestep too small" within about 1 ms |
+| main_function_typ, dal rows | dal bench | stops before READY | stops | stops | trip and 64 branches | CI, not met |
+| rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | ramp case trips once, warm case stops at 1.81 ms | warm case stops at 0.74 ms | no trip, no branch, 20 edges | sim, not met at ss and ff |
 
-| startup_ratio | model.startup_ratio | 0.7006 | 0.6466 | 0.9206 | at most 0.7 | not met at tt and ff (model) |
-| startup_ratio_stretch | model.startup_ratio | 0.7006 | | | at most 0.55 at tt, stretch | not met (model) |
-| growth_agreement | model.growth_error_pct | -2.53 | -2.65 | +4.13 | within 15% | met (model against schematic transistors) |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0, 0 | | | 0, 0, no corners | met |
-| flow rows | flow bench | | | | | not built |
+The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
+violation on the three drawn cells. On a copy of the kit's models with the
+PSP gate current off (`make diagnostics`, a diagnostic and never a sign-off
+figure), the clock bench gives 33 CLK edges at full swing in all 12 cases;
+the design notes give the rest.
 
-In design runs of the blocks alone (own decks, schematic), the core settled
-at 779, 738 and 651 mV at tt, ss and ff against the crystal's ESR, and the
-detector tripped at 234, 222 and 259 mV of XIN amplitude with a zero-signal
-margin of 149.7 mV (sigma 2.55 mV over 20 samples at tt).
+A board variant with a VSS pin between the crystal pins (0.05 pF between
+them) was run through CI: it brought startup_ratio to 0.6644 at tt and
+0.8591 at ff, but left trip set at the start of the trip bench's ramp at ss,
+so it was reverted. The crossed-corner table (`make crossings`,
+doc/crossings.rst) was made on that variant.
 
-The small-signal load figure depends on the core's gm, because |R_N| is close
-to the pins' reactance. See the design notes.
-
-CPU time: the whole CI run (`.ci/run` in a clean clone) took 26 minutes on 8
-cores (153 CPU minutes), with the whole-circuit runs stopping early. The
-longest bench was `dal` at ss, which ran 4.9 ms of circuit time in about
-25 minutes.
-
-## Controller in the stock flow
-
-`make flow` (or `tclsh flow/run.tcl`) takes rtl/dal_ctrl.sv through the kit's
-stock OpenROAD flow in build/flow, with the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) standard-cell Liberty and a 5% early and late derate on cells
-and nets. The SDC has the 32.768 kHz clock on `clk` and the divided clock
-`clk_half` generated on the buffer that the flow places after the divider's
-register. The figures below come from the flow bench, run by
-`signoff sim signoff/komlet.toml flow --corner tt --samples 0` on the commit
-that carries this section. The slacks are the worst over both corners, read
-from the extracted timing of the routed block.
-
-| Figure | Value | Limit |
-|---|---|---|
-| flow.route_violations | 0 | 0 |
-| flow.setup_slack_ns | 12207.27 | at least 0 |
-| flow.hold_slack_ns | 0.12 | at least 0 |
-
-The run took 1.9 minutes of wall time on two threads (2.0 CPU minutes of user
-time).
-
-### Model and controller
-
-The real-number model (`model/komlet_model.sv`) grows the crystal's
-motional-current envelope from |R_N| tables that the `model` bench measures
-at its own corner on the schematic cells, with the real controller
-(`rtl/dal_ctrl.sv`) stepping the load. The design notes describe how the
-tables are made. These are model figures from `signoff sim
-signoff/komlet.toml model --corner C` on this commit:
-
-| Corner | 98% with dynamic load | 98% with 3.7 pF static load | startup_ratio | Growth over 100 cycles at 1.5 pF, model / transistors | CPU time |
-|---|---|---|---|---|---|
-| tt | 659.2 ms | 941.0 ms | 0.7006 | 46.30 / 47.50 per s | 9.1 min |
-| ss | 836.5 ms | 1293.8 ms | 0.6466 | 47.79 / 49.09 per s | 16.8 min |
-| ff | 603.2 ms | 655.3 ms | 0.9206 | 39.93 / 38.35 per s | 8.7 min |
-
-The start-up ratio misses 0.7 at tt by 0.0006 and at ff by 0.22, because the
-core's amplitude limit is soft and, at ff, the light load gives less |R_N|
-than a slightly heavier one. The bench exceeds its budget of 5 CPU minutes a
-corner. Both are listed in `signoff/pending`.
-
-The `logic` bench (`signoff sim signoff/komlet.toml logic`, no corners) runs
-the controller's self-checking testbench around the model and the reset test
-in Icarus. It printed `failures = 0` and `unknown_outputs = 0`. Its planted
-fault (an off-by-one thermometer decode) gave 12 failures in a patched copy,
-and the bank's planted fault (a fixed MIM of 38 um in place of 35 um) moved
-rn.cl_final_pf to 3.895 pF at tt in a patched copy. The `faults` check of
-`signoff run` itself was not run, because it reruns the whole clean
-specification first.
+CPU time: the CI run with the board variant took 43 minutes on 8 cores, with
+the crossed-corner runs and one diagnostic run sharing the machine. The
+model bench takes 9.1, 16.8 and 8.7 CPU minutes at tt, ss and ff, and the
+dal bench stops early at every corner.
 
 ## Getting started
 
@@ -140,6 +86,10 @@ make sim BENCH=dal CORNER=tt   # the whole circuit from enable at the typical co
 make test                      # the project's own tests
 make model CORNER=ss           # the real-number model and its tables at one corner
 make logic                     # the controller's bench and reset test
+make layout rules              # the drawn core and our own LU.b and spacing check
+make diagnostics               # clock and dal benches on a SWIGATE-free model copy
+make crossings                 # rn, bias, clock and trip at the crossed corners
+make curves                    # the datasheet's plots from a sign-off run
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
@@ -166,4 +116,7 @@ listed in `signoff/pending`, which CI prints.
 | `scripts/` | netlisting and our own measurement scripts |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | the project's tests, their inputs and planted faults |
-| `doc/` | design review, design notes |
+| `layout/` | Magic scripts that draw xo_bias, xo_pierce and xo_detector |
+| `flow/` | the controller through the kit's stock OpenROAD flow |
+| `crossings/` | the configuration with the crossed corners |
+| `doc/` | datasheet, design review, design notes, crossed corners, plots |
