@@ -104,8 +104,8 @@ from the ``model`` bench at tt.
 
 .. image:: model_envelope.png
 
-|R_N| at the lowest drive of the model's tables, against the number of
-branches closed, on the schematic at each corner:
+|R_N| at the lowest drive of the model's tables at tt, against the number of
+branches closed, on the schematic (the ss and ff curves need a run of all three corners on the committed board):
 
 .. image:: rn_load.png
 
