@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bisect.tcl]
+source [file join $root scripts model_measure.tcl]
 
 # SETTINGS
 set frequency 32768.0
@@ -145,7 +146,9 @@ run_to $channel $time 1
 set table [file join $folder trip_levels.txt]
 file delete -force $table
 send $channel "wrdata $table v(vpk) v(vth)"
-set margin [trip::mean_difference [trip::read_table $table 2] 1 2 [expr {$time - $period}] $time]
+set levels [trip::read_table $table 2]
+set from [expr {$time - $period}]
+set margin [expr {[model::mean $levels 1 $from $time] - [model::mean $levels 2 $from $time]}]
 puts stderr [format "trip: zero-signal margin %.2f mV" [expr {$margin * 1e3}]]
 
 lassign $bracket low high

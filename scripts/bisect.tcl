@@ -64,26 +64,6 @@ proc trip::amplitude {rows column start stop} {
     return [expr {($high - $low) / 2.0}]
 }
 
-# MEAN DIFFERENCE
-# Time-weighted mean of one column minus another over a window.
-proc trip::mean_difference {rows plus minus start stop} {
-    set inside [trip::window $rows $start $stop]
-    set area 0.0
-    for {set index 1} {$index < [llength $inside]} {incr index} {
-        set before [lindex $inside [expr {$index - 1}]]
-        set after [lindex $inside $index]
-        set step [expr {[lindex $after 0] - [lindex $before 0]}]
-        set left [expr {[lindex $before $plus] - [lindex $before $minus]}]
-        set right [expr {[lindex $after $plus] - [lindex $after $minus]}]
-        set area [expr {$area + $step * ($left + $right) / 2.0}]
-    }
-    set span [expr {[lindex $inside end 0] - [lindex $inside 0 0]}]
-    if {$span <= 0} {
-        error "window from $start to $stop holds no time"
-    }
-    return [expr {$area / $span}]
-}
-
 # NEGATIVE RESISTANCE
 # Fundamental of v(plus) - v(minus) in phase with the drive sin(2 pi f t),
 # by the trapezoid rule over a whole number of periods. Divided by the drive

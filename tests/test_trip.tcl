@@ -1,4 +1,5 @@
 source [file join $root scripts bisect.tcl]
+source [file join $root scripts model_measure.tcl]
 
 # TABLES
 test reads_sine {
@@ -115,8 +116,8 @@ test mean_difference_known {
         set time [expr {$step * 1e-6}]
         lappend rows [list $time [expr {0.70 + 0.01 * sin(6.2831853 * $step / 50.0)}] 0.55]
     }
-    near [trip::mean_difference $rows 1 2 0 1e-4] 0.15 1e-3
-    near [trip::mean_difference $rows 2 1 0 1e-4] -0.15 1e-3
+    near [expr {[model::mean $rows 1 0 1e-4] - [model::mean $rows 2 0 1e-4]}] 0.15 1e-3
+    near [expr {[model::mean $rows 2 0 1e-4] - [model::mean $rows 1 0 1e-4]}] -0.15 1e-3
 }
 
 test mean_difference_weights_time {
@@ -124,11 +125,11 @@ test mean_difference_weights_time {
     foreach {time value} {0 0.0 1e-6 0.0 2e-6 0.0 3e-6 0.0 4e-6 0.0 5e-6 0.0 6e-6 0.0 7e-6 0.0 8e-6 0.0 9e-6 0.0 10e-6 0.0 11e-6 0.0 12e-6 0.0 13e-6 0.0 14e-6 0.0 15e-6 0.0 16e-6 0.0 17e-6 0.0 18e-6 0.0 19e-6 1.0 99e-6 1.0} {
         lappend rows [list $time $value 0.0]
     }
-    near [trip::mean_difference $rows 1 2 0 99e-6] [expr {80.5 / 99.0}] 1e-6
+    near [expr {[model::mean $rows 1 0 99e-6] - [model::mean $rows 2 0 99e-6]}] [expr {80.5 / 99.0}] 1e-6
 }
 
 test mean_difference_short_window {
     set rows {{0 1 0} {1e-6 1 0} {2e-6 1 0}}
-    expect {[catch {trip::mean_difference $rows 1 2 0 2e-6}]}
+    expect {[catch {model::mean $rows 1 0 2e-6}]}
 }
 
