@@ -84,16 +84,16 @@ Parameter                           tt           ss           ff           Limit
 |R_N| at 3.7 pF, drawn core, kohm   570.1        470.6        668.9        at least 300          extracted
 |R_N| at 1.5 pF, kohm               963.8        983.3        1129.8       at least 600          schematic
 Load with 64 branches closed, pF    3.720                                  3.626 to 3.774        schematic
-Settled XIN amplitude, 1.5 pF, mV   564.9        559.3        536.1        at least 375          schematic
-Trip amplitude, mV                  230.2        207.0        275.0        at most 300           schematic
+Settled XIN amplitude, 1.5 pF, mV   564.9        559.3        536.2        at least 375          schematic
+Trip amplitude, mV                  230.2        207.0        275.1        at most 300           schematic
 Trip over settled amplitude         0.4075       0.3701       0.513        0.3 to 0.8            schematic
 Bias start-up, us                   118.4        150.9        75.6         at most 500           schematic
 Start-up ratio                      0.7006       0.6466       0.9206       at most 0.7           model
 Model growth error, %               -2.53        -2.65        +4.13        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
 
-The ff trip figures are from the run before the comparator's flip-flop was
-changed. The README names the run of each figure.
+All rows are from the CI run of commit df3b5d0 (both configurations). The
+README names the run of each figure.
 
 Start-up
 --------

@@ -42,18 +42,18 @@ BENCH --corner C` on the committed cells. Rows that are not met are listed in
 
 | Row | Figure | tt | ss | ff | Limit | Run, state |
 |---|---|---|---|---|---|---|
-| rn_3p7 | rn.rn_3p7_kohm | 498.9 | 424.6 | 557.5 | at least 300 kohm | CI of the previous session (same cells and board), met |
-| rn_1p5 | rn.rn_1p5_kohm | 963.8 | 983.3 | 1129.8 | at least 600 kohm | same CI, met |
-| load_final | rn.cl_final_pf | 3.720 | | | 3.626 to 3.774 pF at tt | same CI, met |
-| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 570.1 | 470.6 | 668.9 | at least 300 kohm | `signoff run signoff/komlet_core.toml`, met, SIGNOFF PASS |
+| rn_3p7 | rn.rn_3p7_kohm | 498.9 | 424.6 | 557.5 | at least 300 kohm | CI, met |
+| rn_1p5 | rn.rn_1p5_kohm | 963.8 | 983.3 | 1129.8 | at least 600 kohm | CI, met |
+| load_final | rn.cl_final_pf | 3.720 | | | 3.626 to 3.774 pF at tt | CI, met |
+| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 570.1 | 470.6 | 668.9 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
 | bias_startup | bias.start_us | 118.4 | 150.9 | 75.6 | at most 500 us | CI, met |
 | bias_loop | bias.loop_gain | 0.494 to 0.509 over the corners | | | at most 0.7 | CI, met |
-| threshold, threshold_floor | trip.threshold_ratio | 0.4075 | 0.3701 | 0.513 | 0.3 to 0.8 | sim at tt and ss; ff from the previous session's CI, before the comparator change |
-| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 230.2, 564.9 | 207.0, 559.3 | 275.0, 536.1 | at most 300, at least 375 mV | as above, met |
-| zero_margin | trip.zero_margin_mv | 164.9 | | | at least 0 mV | sim at tt, met |
-| threshold_mismatch, zero_margin_sigma | 20 samples at tt | | | | | CI with the board variant below: ratio 0.351 to 0.389, sigma/mean 0.026 (at most 0.2), met |
-| startup_ratio | model.startup_ratio | 0.7006 | 0.6466 | 0.9206 | at most 0.7 | model, sim; not met at tt and ff |
-| growth_agreement | model.growth_error_pct | -2.53 | -2.65 | +4.13 | within 15% | model against transistors, sim; met |
+| threshold, threshold_floor | trip.threshold_ratio | 0.4075 | 0.3701 | 0.5130 | 0.3 to 0.8 | CI, met |
+| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 230.2, 564.9 | 207.0, 559.3 | 275.1, 536.2 | at most 300, at least 375 mV | CI, met |
+| zero_margin | trip.zero_margin_mv | 164.9 | 8.26 | 191.4 | at least 0 mV | CI, met (thin at ss) |
+| threshold_mismatch, zero_margin_sigma | 20 samples at tt | ratio 0.369 to 0.412, sigma/mean 0.026 | | | at most 0.8; at most 0.2 | CI, met |
+| startup_ratio | model.startup_ratio | 0.7006 | 0.6466 | 0.9206 | at most 0.7 | model, CI; not met at tt and ff |
+| growth_agreement | model.growth_error_pct | -2.53 | -2.65 | +4.13 | within 15% | model against transistors, CI; met |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0, 0 | | | 0, 0 | CI, met |
 | flow rows | route violations, setup and hold slack | 0, 12207.27 ns, 0.12 ns | | | 0, at least 0, at least 0 | CI, met |
 | clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | stops | stops | stops | 32 or 33 edges, 90% and 10% of VDD | CI, not met: "timestep too small" within about 1 ms |
@@ -72,10 +72,15 @@ them) was run through CI: it brought startup_ratio to 0.6644 at tt and
 so it was reverted. The crossed-corner table (`make crossings`,
 doc/crossings.rst) was made on that variant.
 
-CPU time: the CI run with the board variant took 43 minutes on 8 cores, with
-the crossed-corner runs and one diagnostic run sharing the machine. The
-model bench takes 9.1, 16.8 and 8.7 CPU minutes at tt, ss and ff, and the
-dal bench stops early at every corner.
+The CI run of commit df3b5d0 (`.ci/run` in a clean clone with an empty
+HOME) ended with `SIGNOFF OPEN` for signoff/komlet.toml (every failing row
+is listed in `signoff/pending`, and all three of its planted faults were
+caught) and `SIGNOFF PASS` for signoff/komlet_core.toml. It took 38 minutes
+on 8 cores and 207 CPU minutes, above the aim of 150. The model bench takes
+9.1, 16.8 and 8.7 CPU minutes at tt, ss and ff, and the dal bench stops early
+at every corner. The later commits change only how the trip bench computes
+its zero-signal margin (164.93 mV at tt before and after, `signoff sim`) and
+this text.
 
 ## Getting started
 
