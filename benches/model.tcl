@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bisect.tcl]
 source [file join $root scripts model_measure.tcl]
+source [file join $root scripts ngspice_pipe.tcl]
 
 # SETTINGS
 set frequency 32768.0
@@ -118,17 +119,13 @@ wrdata [file rootname $path].txt l.xcrystal.lm#branch
 # With every block off the operating point can need ngspice's transient
 # fallback (seen at ss). That is accepted, because the enable transient then
 # starts from the disabled state, which has no latch to leave undecided.
-set failures {{Timestep too small} {simulation\(s\) aborted} {^\s*Error} {interrupted due to error} {no such vector} {Transient op failed}}
-
 proc check_log {path} {
-    global failures
     set handle [open $path]
     set text [read $handle]
     close $handle
-    foreach pattern $failures {
-        if {[regexp -line -nocase $pattern $text line]} {
-            fail "ngspice: '$line' in $path"
-        }
+    set line [ngspice::failure $text]
+    if {$line ne ""} {
+        fail "ngspice: '$line' in $path"
     }
 }
 
@@ -151,31 +148,10 @@ proc finish_batch {job} {
     check_log $log
 }
 
-set marks 0
-proc send {channel log text} {
-    global marks failures
-    incr marks
-    set mark "@@mark$marks@@"
-    puts $channel $text
-    puts $channel "echo $mark"
-    flush $channel
-    set output ""
-    while {1} {
-        if {[gets $channel line] < 0} {
-            fail "ngspice ended during '$text'"
-        }
-        puts $log $line
-        if {[string first $mark $line] >= 0 && [string first "echo" $line] < 0} {
-            break
-        }
-        append output $line\n
+proc send {session text} {
+    if {[catch {ngspice::send $session $text} message]} {
+        fail $message
     }
-    foreach pattern $failures {
-        if {[regexp -line -nocase $pattern $output line]} {
-            fail "ngspice: '$line' during '$text'"
-        }
-    }
-    return $output
 }
 
 # |R_N| AGAINST DRIVE
@@ -186,25 +162,23 @@ proc sweep {closed} {
     global start_cycles first_drive coarse_step fine_step coarse_settle fine_settle most_steps period frequency esr
     set deck [file join [pwd] rn_$closed.sp]
     rn_deck $deck $closed
-    set log [open [file rootname $deck].log w]
-    set channel [open "|ngspice -p [file tail $deck] 2>@1" r+]
-    fconfigure $channel -buffering line
-    send $channel $log "set num_threads=1"
+    set session [ngspice::session $deck]
+    send $session "set num_threads=1"
     set table [file rootname $deck].txt
     set drive $first_drive
     set time [expr {$start_cycles * $period}]
-    send $channel $log "stop when time = $time"
-    send $channel $log "tran 10n [expr {$time + 1.0}] 0 [expr {$period / 100.0}]"
+    send $session "stop when time = $time"
+    send $session "tran 10n [expr {$time + 1.0}] 0 [expr {$period / 100.0}]"
     set rows {}
     set small ""
     set settle $coarse_settle
     for {set step 0} {$step < $most_steps} {incr step} {
-        send $channel $log "alter vamp dc = $drive"
+        send $session "alter vamp dc = $drive"
         set time [expr {$time + ($settle + 1) * $period}]
-        send $channel $log "stop when time = $time"
-        send $channel $log "resume"
+        send $session "stop when time = $time"
+        send $session "resume"
         file delete -force $table
-        send $channel $log "wrdata $table v(XIN) v(XOUT) v(vpk) v(vth)"
+        send $session "wrdata $table v(XIN) v(XOUT) v(vpk) v(vth)"
         set data [trip::read_table $table 4]
         set from [expr {$time - $period}]
         lassign [model::impedance $data 1 2 $frequency [expr {$drive * 1e-6}] $from $time] resistance
@@ -237,9 +211,7 @@ proc sweep {closed} {
             set settle $fine_settle
         }
     }
-    puts $channel quit
-    catch {close $channel}
-    close $log
+    ngspice::quit $session
     if {[lindex $rows end 2] >= $esr} {
         fail "load $closed: |R_N| stays above the ESR up to [lindex $rows end 1] A"
     }

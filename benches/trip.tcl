@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bisect.tcl]
 source [file join $root scripts model_measure.tcl]
+source [file join $root scripts ngspice_pipe.tcl]
 
 # SETTINGS
 set frequency 32768.0
@@ -77,58 +78,30 @@ Bdrive XOUT XIN I = 1e-6 * (v(amp) + v(slope) * max(0, time - v(start))) * sin(6
     close $handle
 }
 
-# NGSPICE SESSION
+# NGSPICE
 # ngspice runs interactively on a pipe, so that a bisection step continues the
 # transient of the step before it instead of starting the circuit again.
-proc session {path} {
-    set channel [open "|ngspice -p [file tail $path] 2>@1" r+]
-    fconfigure $channel -buffering line
-    return $channel
-}
-
-set marks 0
-proc send {channel text} {
-    global marks log
-    incr marks
-    set mark "@@mark$marks@@"
-    puts $channel $text
-    puts $channel "echo $mark"
-    flush $channel
-    set output ""
-    while {1} {
-        if {[gets $channel line] < 0} {
-            fail "ngspice ended during '$text'"
-        }
-        puts $log $line
-        if {[string first $mark $line] >= 0 && [string first "echo" $line] < 0} {
-            break
-        }
-        append output $line\n
+proc send {session text} {
+    if {[catch {ngspice::send $session $text} message]} {
+        fail $message
     }
-    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {^\s*Error} {interrupted due to error} {no such vector}} {
-        if {[regexp -line -nocase $pattern $output]} {
-            fail "ngspice failed during '$text', see [file join $::folder trip.log]"
-        }
-    }
-    return $output
 }
 
 # Runs the transient on to time and returns the table of XIN, XOUT and trip.
-proc run_to {channel time first} {
-    send $channel "stop when time = $time"
+proc run_to {session time first} {
+    send $session "stop when time = $time"
     if {$first} {
-        send $channel "tran 10n [expr {$time + 1.0}] 0 [expr {$::period / 100.0}]"
+        send $session "tran 10n [expr {$time + 1.0}] 0 [expr {$::period / 100.0}]"
     } else {
-        send $channel "resume"
+        send $session "resume"
     }
     set table [file join $::folder trip_data.txt]
     file delete -force $table
-    send $channel "wrdata $table v(XIN) v(XOUT) v(trip)"
+    send $session "wrdata $table v(XIN) v(XOUT) v(trip)"
     return [trip::read_table $table 3]
 }
 
 cd $folder
-set log [open [file join $folder trip.log] w]
 
 # SETTLED AMPLITUDE
 # Bisection on the drive for |R_N| = ESR, each step after a few cycles of settling.
@@ -136,16 +109,16 @@ set log [open [file join $folder trip.log] w]
 # resolve inside one long step and report the wrong side, and the run can stop
 # on a timestep error at the first strobes.
 deck [file join $folder trip.sp] "chgtol=1e-16 trtol=1"
-set channel [session [file join $folder trip.sp]]
-send $channel "set num_threads=1"
+set session [ngspice::session [file join $folder trip.sp]]
+send $session "set num_threads=1"
 set time [expr {ceil($start_window / $period) * $period}]
-run_to $channel $time 1
+run_to $session $time 1
 
 # ZERO-SIGNAL MARGIN
 # vpk above vth by this much with no drive; trip needs vpk below vth.
 set table [file join $folder trip_levels.txt]
 file delete -force $table
-send $channel "wrdata $table v(vpk) v(vth)"
+send $session "wrdata $table v(vpk) v(vth)"
 set levels [trip::read_table $table 2]
 set from [expr {$time - $period}]
 set margin [expr {[model::mean $levels 1 $from $time] - [model::mean $levels 2 $from $time]}]
@@ -155,10 +128,10 @@ lassign $bracket low high
 set resistance ""
 for {set step 0} {$step < $steps} {incr step} {
     set drive [trip::midpoint $low $high]
-    send $channel "alter vamp dc = $drive"
+    send $session "alter vamp dc = $drive"
     set from [expr {$time + $settle_cycles * $period}]
     set time [expr {$from + $measure_cycles * $period}]
-    set rows [run_to $channel $time 0]
+    set rows [run_to $session $time 0]
     set resistance [trip::resistance $rows 1 2 $frequency [expr {$drive * 1e-6}] $from $time]
     set amplitude [trip::amplitude $rows 1 $from $time]
     puts stderr [format "trip: step %d drive %.4f uA  R %.1f kohm  XIN %.1f mV" $step $drive [expr {$resistance / 1e3}] [expr {$amplitude * 1e3}]]
@@ -176,17 +149,15 @@ if {$settled_ua <= [lindex $bracket 0] * 1.01 || $settled_ua >= [lindex $bracket
 set ramp_start [expr {$time + $blank_cycles * $period}]
 set ramp_stop [expr {$ramp_start + $ramp_cycles * $period}]
 set slope [expr {($ramp_to - $ramp_from) * $settled_ua / ($ramp_cycles * $period)}]
-send $channel "alter vamp dc = [expr {$ramp_from * $settled_ua}]"
-send $channel "alter vstart dc = $ramp_start"
-send $channel "alter vslope dc = $slope"
-set rows [run_to $channel $ramp_start 0]
+send $session "alter vamp dc = [expr {$ramp_from * $settled_ua}]"
+send $session "alter vstart dc = $ramp_start"
+send $session "alter vslope dc = $slope"
+set rows [run_to $session $ramp_start 0]
 set level [expr {$vdd / 2.0}]
 set at_start [expr {[lindex $rows end 3] > $level}]
-send $channel "stop when v(trip) > $level"
-set rows [run_to $channel $ramp_stop 0]
-puts $channel quit
-catch {close $channel}
-close $log
+send $session "stop when v(trip) > $level"
+set rows [run_to $session $ramp_stop 0]
+ngspice::quit $session
 
 set early [trip::rising_edge $rows 3 $level $ramp_start]
 if {$at_start || ($early ne "" && $early < $ramp_start + $early_cycles * $period)} {
