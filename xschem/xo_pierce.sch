@@ -5,213 +5,283 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}
-C {iopin.sym} -300 -360 0 0 {name=p1 lab=VSS}
-C {iopin.sym} -300 -320 0 0 {name=p2 lab=XIN}
-C {iopin.sym} -300 -280 0 0 {name=p3 lab=XOUT}
-C {ipin.sym} -300 -240 0 0 {name=p4 lab=vbp}
-C {ipin.sym} -300 -200 0 0 {name=p5 lab=en_i}
-T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} -300 -700 0 0 0.25 0.25 {}
-T {Rf is a tail-limited pair with a mirror into XIN, so its current stays within the tail current in both directions and the drain swing sets the amplitude.} -300 -660 0 0 0.25 0.25 {}
-C {capa.sym} 0 0 0 0 {name=Cw_xin value=20f m=1}
-C {lab_pin.sym} 0 -30 0 1 {name=p6 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 0 30 0 1 {name=p7 sig_type=std_logic lab=VSS}
-T {wire load estimate} 60 45 0 0 0.18 0.18 {}
-C {capa.sym} 420 0 0 0 {name=Cw_xout value=20f m=1}
-C {lab_pin.sym} 420 -30 0 1 {name=p8 sig_type=std_logic lab=XOUT}
-C {lab_pin.sym} 420 30 0 1 {name=p9 sig_type=std_logic lab=VSS}
-T {wire load estimate} 480 45 0 0 0.18 0.18 {}
-C {capa.sym} 840 0 0 0 {name=Cw_vbp value=5f m=1}
-C {lab_pin.sym} 840 -30 0 1 {name=p10 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 840 30 0 1 {name=p11 sig_type=std_logic lab=VSS}
-T {wire load estimate} 900 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M_gain w=0.6u l=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=p12 sig_type=std_logic lab=XOUT}
-C {lab_pin.sym} 1240 0 0 0 {name=p13 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 1280 30 0 1 {name=p14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 0 0 1 {name=p15 sig_type=std_logic lab=VSS}
-T {two reference units as fingers, same current density, so gm = 2 gm_ref} 1320 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M_src w=2u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=p16 sig_type=std_logic lab=XOUT}
-C {lab_pin.sym} -20 260 0 0 {name=p17 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 230 0 1 {name=p18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 260 0 1 {name=p19 sig_type=std_logic lab=VDD}
-T {two PMOS units, 220 nA} 60 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=M_rfb_src w=1u l=64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 290 0 1 {name=p20 sig_type=std_logic lab=rf_bias}
-C {lab_pin.sym} 400 260 0 0 {name=p21 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 440 230 0 1 {name=p22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 260 0 1 {name=p23 sig_type=std_logic lab=VDD}
-T {unit width, eight unit lengths, so one-eighth of a unit current} 480 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 260 0 0 {name=M_rfb_dio w=2.4u l=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 230 0 1 {name=p24 sig_type=std_logic lab=rf_bias}
-C {lab_pin.sym} 820 260 0 0 {name=p25 sig_type=std_logic lab=rf_bias}
-C {lab_pin.sym} 860 290 0 1 {name=p26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 260 0 1 {name=p27 sig_type=std_logic lab=VSS}
-T {eight tail units in parallel} 900 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 260 0 0 {name=M_rf_tail1 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 1 {name=p28 sig_type=std_logic lab=rf_tail}
-C {lab_pin.sym} 1240 260 0 0 {name=p29 sig_type=std_logic lab=rf_bias}
-C {lab_pin.sym} 1280 290 0 1 {name=p30 sig_type=std_logic lab=rf_t1}
-C {lab_pin.sym} 1280 260 0 1 {name=p31 sig_type=std_logic lab=VSS}
-T {tail, five units in series, 1/40 of the diode, about 0.35 nA. It bounds the Rf current both ways} 1320 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M_rf_tail2 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=p32 sig_type=std_logic lab=rf_t1}
-C {lab_pin.sym} -20 520 0 0 {name=p33 sig_type=std_logic lab=rf_bias}
-C {lab_pin.sym} 20 550 0 1 {name=p34 sig_type=std_logic lab=rf_t2}
-C {lab_pin.sym} 20 520 0 1 {name=p35 sig_type=std_logic lab=VSS}
-T {tail unit in series. A stack keeps the ratio, a single long device does not} 60 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=M_rf_tail3 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=p36 sig_type=std_logic lab=rf_t2}
-C {lab_pin.sym} 400 520 0 0 {name=p37 sig_type=std_logic lab=rf_bias}
-C {lab_pin.sym} 440 550 0 1 {name=p38 sig_type=std_logic lab=rf_t3}
-C {lab_pin.sym} 440 520 0 1 {name=p39 sig_type=std_logic lab=VSS}
-T {tail unit in series} 480 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M_rf_tail4 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 490 0 1 {name=p40 sig_type=std_logic lab=rf_t3}
-C {lab_pin.sym} 820 520 0 0 {name=p41 sig_type=std_logic lab=rf_bias}
-C {lab_pin.sym} 860 550 0 1 {name=p42 sig_type=std_logic lab=rf_t4}
-C {lab_pin.sym} 860 520 0 1 {name=p43 sig_type=std_logic lab=VSS}
-T {tail unit in series} 900 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M_rf_tail5 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 490 0 1 {name=p44 sig_type=std_logic lab=rf_t4}
-C {lab_pin.sym} 1240 520 0 0 {name=p45 sig_type=std_logic lab=rf_bias}
-C {lab_pin.sym} 1280 550 0 1 {name=p46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 520 0 1 {name=p47 sig_type=std_logic lab=VSS}
-T {tail unit in series} 1320 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M_rf_out w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=p48 sig_type=std_logic lab=rf_mir}
-C {lab_pin.sym} -20 780 0 0 {name=p49 sig_type=std_logic lab=XOUT}
-C {lab_pin.sym} 20 810 0 1 {name=p50 sig_type=std_logic lab=rf_tail}
-C {lab_pin.sym} 20 780 0 1 {name=p51 sig_type=std_logic lab=VSS}
-T {Rf pair, XOUT side, one tail unit} 60 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=M_rf_in w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 750 0 1 {name=p52 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 400 780 0 0 {name=p53 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 440 810 0 1 {name=p54 sig_type=std_logic lab=rf_tail}
-C {lab_pin.sym} 440 780 0 1 {name=p55 sig_type=std_logic lab=VSS}
-T {Rf pair, XIN side, diode on the output. One unit only, because at Vgs = 0 it still leaks from the tail into XIN at ff 70 C} 480 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=M_rf_dio w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 810 0 1 {name=p56 sig_type=std_logic lab=rf_mir}
-C {lab_pin.sym} 820 780 0 0 {name=p57 sig_type=std_logic lab=rf_mir}
-C {lab_pin.sym} 860 750 0 1 {name=p58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 780 0 1 {name=p59 sig_type=std_logic lab=VDD}
-T {mirror diode} 900 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=M_rf_mir w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 810 0 1 {name=p60 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 1240 780 0 0 {name=p61 sig_type=std_logic lab=rf_mir}
-C {lab_pin.sym} 1280 750 0 1 {name=p62 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 780 0 1 {name=p63 sig_type=std_logic lab=VDD}
-T {mirror output into XIN, so Rf = 2 n Ut / I_tail at DC} 1320 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M_tail_off w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=p64 sig_type=std_logic lab=rf_tail}
-C {lab_pin.sym} -20 1040 0 0 {name=p65 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 20 1070 0 1 {name=p66 sig_type=std_logic lab=hold_src}
-C {lab_pin.sym} 20 1040 0 1 {name=p67 sig_type=std_logic lab=VSS}
-T {grounds the tail while disabled. Its source rides on hold_src, because at Vgs = 0 it would leak nA into the tail at ff 70 C} 60 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=M_tmr_src w=0.3u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1070 0 1 {name=p68 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 400 1040 0 0 {name=p69 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 440 1010 0 1 {name=p70 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 1040 0 1 {name=p71 sig_type=std_logic lab=VDD}
-T {charges the timer. Not l=64u: that device, left in triode after the window, stops the ff operating point} 480 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1040 0 0 {name=C_timer w=32u l=32u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 840 1010 0 1 {name=p72 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 840 1070 0 1 {name=p73 sig_type=std_logic lab=VSS}
-T {1.5 pF, the window closes 28 to 65 us after enable, pins settle within 21 us} 900 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1040 0 0 {name=M_tmr_clr w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 1 {name=p74 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1240 1040 0 0 {name=p75 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 1280 1070 0 1 {name=p76 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1040 0 1 {name=p77 sig_type=std_logic lab=VSS}
-T {empties the timer while disabled} 1320 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M_w1_n w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=p78 sig_type=std_logic lab=win1}
-C {lab_pin.sym} -20 1300 0 0 {name=p79 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 20 1330 0 1 {name=p80 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1300 0 1 {name=p81 sig_type=std_logic lab=VSS}
-T {window threshold inverter} 60 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=M_w1_p w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1330 0 1 {name=p82 sig_type=std_logic lab=win1}
-C {lab_pin.sym} 400 1300 0 0 {name=p83 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 440 1270 0 1 {name=p84 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 1300 0 1 {name=p85 sig_type=std_logic lab=VDD}
-T {window threshold inverter} 480 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=M_w2_n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1270 0 1 {name=p86 sig_type=std_logic lab=win2}
-C {lab_pin.sym} 820 1300 0 0 {name=p87 sig_type=std_logic lab=win1}
-C {lab_pin.sym} 860 1330 0 1 {name=p88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 1300 0 1 {name=p89 sig_type=std_logic lab=VSS}
-T {short channel, sharpens the edge} 900 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=M_w2_p w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1330 0 1 {name=p90 sig_type=std_logic lab=win2}
-C {lab_pin.sym} 1240 1300 0 0 {name=p91 sig_type=std_logic lab=win1}
-C {lab_pin.sym} 1280 1270 0 1 {name=p92 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 1300 0 1 {name=p93 sig_type=std_logic lab=VDD}
-T {short channel} 1320 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M_w3_n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=p94 sig_type=std_logic lab=win}
-C {lab_pin.sym} -20 1560 0 0 {name=p95 sig_type=std_logic lab=win2}
-C {lab_pin.sym} 20 1590 0 1 {name=p96 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1560 0 1 {name=p97 sig_type=std_logic lab=VSS}
-T {drives the preset switch} 60 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1560 0 0 {name=M_w3_p w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1590 0 1 {name=p98 sig_type=std_logic lab=win}
-C {lab_pin.sym} 400 1560 0 0 {name=p99 sig_type=std_logic lab=win2}
-C {lab_pin.sym} 440 1530 0 1 {name=p100 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 1560 0 1 {name=p101 sig_type=std_logic lab=VDD}
-T {drives the preset switch} 480 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1560 0 0 {name=M_pre_in w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1530 0 1 {name=p102 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 820 1560 0 0 {name=p103 sig_type=std_logic lab=win}
-C {lab_pin.sym} 860 1590 0 1 {name=p104 sig_type=std_logic lab=pre_mid}
-C {lab_pin.sym} 860 1560 0 1 {name=p105 sig_type=std_logic lab=VSS}
-T {preset switch, XIN half. In the window both halves tie XIN to XOUT, so the core sets both to its own Vgs} 900 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1560 0 0 {name=M_pre_out w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1530 0 1 {name=p106 sig_type=std_logic lab=XOUT}
-C {lab_pin.sym} 1240 1560 0 0 {name=p107 sig_type=std_logic lab=win}
-C {lab_pin.sym} 1280 1590 0 1 {name=p108 sig_type=std_logic lab=pre_mid}
-C {lab_pin.sym} 1280 1560 0 1 {name=p109 sig_type=std_logic lab=VSS}
-T {preset switch, XOUT half} 1320 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=M_pre_lift w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1850 0 1 {name=p110 sig_type=std_logic lab=pre_mid}
-C {lab_pin.sym} -20 1820 0 0 {name=p111 sig_type=std_logic lab=win}
-C {lab_pin.sym} 20 1790 0 1 {name=p112 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1820 0 1 {name=p113 sig_type=std_logic lab=VDD}
-T {lifts the middle to VDD outside the window, so both halves see a negative Vgs while the pins swing} 60 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1820 0 0 {name=M_dis_n w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1790 0 1 {name=p114 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 400 1820 0 0 {name=p115 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 440 1850 0 1 {name=p116 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 1820 0 1 {name=p117 sig_type=std_logic lab=VSS}
-T {local inverter of en_i} 480 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1820 0 0 {name=M_dis_p w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1850 0 1 {name=p118 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 820 1820 0 0 {name=p119 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 860 1790 0 1 {name=p120 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 1820 0 1 {name=p121 sig_type=std_logic lab=VDD}
-T {local inverter} 900 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1820 0 0 {name=M_hold_in w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1790 0 1 {name=p122 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 1240 1820 0 0 {name=p123 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 1280 1850 0 1 {name=p124 sig_type=std_logic lab=hold_src}
-C {lab_pin.sym} 1280 1820 0 1 {name=p125 sig_type=std_logic lab=VSS}
-T {holds XIN at VSS while disabled. Its source is lifted to VDD while enabled to keep its leakage into XIN in the pA range at ff 70 C. l=2u, because it conducts from VDD once XIN swings below VSS} 1320 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M_hsrc_n w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 1 {name=p126 sig_type=std_logic lab=hold_src}
-C {lab_pin.sym} -20 2080 0 0 {name=p127 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 20 2110 0 1 {name=p128 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2080 0 1 {name=p129 sig_type=std_logic lab=VSS}
-T {grounds hold_src while disabled} 60 2125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2080 0 0 {name=M_hsrc_p w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2110 0 1 {name=p130 sig_type=std_logic lab=hold_src}
-C {lab_pin.sym} 400 2080 0 0 {name=p131 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 440 2050 0 1 {name=p132 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 2080 0 1 {name=p133 sig_type=std_logic lab=VDD}
-T {lifts hold_src while enabled} 480 2125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2080 0 0 {name=M_hold_out w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2050 0 1 {name=p134 sig_type=std_logic lab=XOUT}
-C {lab_pin.sym} 820 2080 0 0 {name=p135 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 860 2110 0 1 {name=p136 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 2080 0 1 {name=p137 sig_type=std_logic lab=VSS}
-T {holds XOUT at VSS while disabled} 900 2125 0 0 0.18 0.18 {}
+C {iopin.sym} 1540 0 0 1 {name=p0 lab=VDD}
+C {iopin.sym} 100 1110 0 1 {name=p1 lab=VSS}
+C {iopin.sym} 1400 860 0 1 {name=p2 lab=XIN}
+C {iopin.sym} 3400 560 0 0 {name=p3 lab=XOUT}
+C {ipin.sym} 100 100 0 0 {name=p4 lab=vbp}
+C {ipin.sym} 100 980 0 0 {name=p5 lab=en_i}
+C {capa.sym} 1660 920 0 0 {name=Cw_xin value=20f m=1}
+C {capa.sym} 3300 620 0 0 {name=Cw_xout value=20f m=1}
+C {capa.sym} 1000 160 0 0 {name=Cw_vbp value=5f m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 860 0 0 {name=M_gain w=0.6u l=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 100 0 1 {name=M_src w=2u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 100 0 0 {name=M_rfb_src w=1u l=64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 560 0 0 {name=M_rfb_dio w=2.4u l=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2010 400 0 0 {name=M_rf_tail1 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2010 500 0 0 {name=M_rf_tail2 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2010 600 0 0 {name=M_rf_tail3 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2010 700 0 0 {name=M_rf_tail4 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2010 800 0 0 {name=M_rf_tail5 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 260 0 1 {name=M_rf_out w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M_rf_in w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 100 0 0 {name=M_rf_dio w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 100 0 1 {name=M_rf_mir w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 990 0 1 {name=M_tail_off w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 900 0 0 {name=M_tmr_src w=0.3u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 1040 0 0 {name=C_timer w=32u l=32u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1060 0 0 {name=M_tmr_clr w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1060 0 0 {name=M_w1_n w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=M_w1_p w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1060 0 0 {name=M_w2_n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 900 0 0 {name=M_w2_p w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1060 0 0 {name=M_w3_n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 900 0 0 {name=M_w3_p w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 990 0 0 {name=M_pre_in w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 990 0 1 {name=M_pre_out w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1000 0 0 {name=M_pre_lift w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1060 0 0 {name=M_dis_n w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=M_dis_p w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 990 0 0 {name=M_hold_in w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1180 0 0 {name=M_hsrc_n w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1020 0 0 {name=M_hsrc_p w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 990 0 0 {name=M_hold_out w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -260 0 0 0.25 0.25 {}
+T {Rf is a tail-limited pair with a mirror into XIN, so its current stays within the tail current in both directions and the drain swing sets the amplitude.} 100 -220 0 0 0.25 0.25 {}
+T {unit width, eight unit lengths, so
+one-eighth of a unit current} 1700 145 0 0 0.18 0.18 {}
+T {eight tail units in
+parallel} 1480 650 0 0 0.18 0.18 {}
+T {mirror output into XIN, so Rf = 2 n Ut /
+I_tail at DC} 1860 20 0 0 0.18 0.18 {}
+T {mirror diode} 2350 110 0 0 0.18 0.18 {}
+T {Rf pair, XIN side, diode on
+the output. One unit only,
+because at Vgs = 0 it still
+leaks from the tail into XIN
+at ff 70 C} 1910 190 0 0 0.18 0.18 {}
+T {Rf pair, XOUT side, one tail
+unit} 2300 280 0 0 0.18 0.18 {}
+T {tail, five units in series,
+1/40 of the diode, about
+0.35 nA. It bounds the Rf
+current both ways} 2140 370 0 0 0.18 0.18 {}
+T {tail unit in series. A stack
+keeps the ratio, a single
+long device does not} 2140 480 0 0 0.18 0.18 {}
+T {tail unit in series} 2140 590 0 0 0.18 0.18 {}
+T {tail unit in series} 2140 690 0 0 0.18 0.18 {}
+T {tail unit in series} 2140 790 0 0 0.18 0.18 {}
+T {wire load estimate} 1680 960 0 0 0.18 0.18 {}
+T {wire load estimate} 3320 660 0 0 0.18 0.18 {}
+T {two PMOS units, 220 nA} 2520 160 0 0 0.18 0.18 {}
+T {two reference units as fingers,
+same current density, so gm = 2
+gm_ref} 2420 790 0 0 0.18 0.18 {}
+T {lifts hold_src while enabled} 1300 900 0 0 0.18 0.18 {}
+T {grounds hold_src while
+disabled} 1390 1240 0 0 0.18 0.18 {}
+T {holds XIN at VSS while disabled. Its source is lifted to VDD
+while enabled to keep its leakage into XIN in the pA range
+at ff 70 C. l=2u, because it conducts from VDD once XIN
+swings below VSS} 1500 1100 0 0 0.18 0.18 {}
+T {grounds the tail while disabled. Its source rides
+on hold_src, because at Vgs = 0 it would leak nA
+into the tail at ff 70 C} 2040 1100 0 0 0.18 0.18 {}
+T {preset switch, XIN half. In the window
+both halves tie XIN to XOUT, so the
+core sets both to its own Vgs} 2510 1100 0 0 0.18 0.18 {}
+T {lifts the middle to VDD outside the window,
+so both halves see a negative Vgs while the
+pins swing} 2690 1100 0 0 0.18 0.18 {}
+T {preset switch, XOUT
+half} 2940 1020 0 0 0.18 0.18 {}
+T {holds XOUT at VSS while
+disabled} 3140 1060 0 0 0.18 0.18 {}
+T {local inverter} 140 780 0 0 0.18 0.18 {}
+T {local inverter of en_i} 140 1200 0 0 0.18 0.18 {}
+T {charges the timer. Not l=64u: that
+device, left in triode after the
+window, stops the ff operating
+point} 380 700 0 0 0.18 0.18 {}
+T {empties the timer
+while disabled} 460 1200 0 0 0.18 0.18 {}
+T {1.5 pF, the window closes
+28 to 65 us after enable,
+pins settle within 21 us} 600 1110 0 0 0.18 0.18 {}
+T {window threshold inverter} 700 820 0 0 0.18 0.18 {}
+T {window threshold
+inverter} 720 1200 0 0 0.18 0.18 {}
+T {short channel} 920 820 0 0 0.18 0.18 {}
+T {short channel,
+sharpens the edge} 920 1200 0 0 0.18 0.18 {}
+T {drives the preset
+switch} 1100 820 0 0 0.18 0.18 {}
+T {drives the preset
+switch} 1120 1200 0 0 0.18 0.18 {}
+T {wire load estimate} 1020 200 0 0 0.18 0.18 {}
+N 1540 0 2700 0 {}
+N 1600 0 1600 70 {}
+N 1600 70 1600 100 {}
+N 1600 560 1600 590 {}
+N 1600 590 1600 610 {}
+N 1600 130 1600 530 {}
+N 1560 560 1560 480 {}
+N 1560 480 1600 480 {}
+N 1600 440 1990 440 {}
+N 1820 0 1820 70 {}
+N 1820 70 1820 100 {}
+N 2240 0 2240 70 {}
+N 2240 70 2240 100 {}
+N 1860 100 2200 100 {}
+N 2180 100 2180 170 {}
+N 2180 170 2240 170 {}
+N 1820 130 1820 230 {}
+N 2240 130 2240 230 {}
+N 1780 260 1780 180 {}
+N 1780 180 1820 180 {}
+N 1820 290 1820 330 {}
+N 1820 330 2340 330 {}
+N 2240 330 2240 290 {}
+N 2030 330 2030 370 {}
+N 2030 430 2030 470 {}
+N 2030 530 2030 570 {}
+N 2030 630 2030 670 {}
+N 2030 730 2030 770 {}
+N 2030 800 2030 830 {}
+N 2030 830 2030 850 {}
+N 1990 400 1990 800 {}
+N 2700 0 2700 70 {}
+N 2700 70 2700 100 {}
+N 2700 860 2700 890 {}
+N 2700 890 2700 910 {}
+N 2700 130 2700 830 {}
+N 2280 260 2700 260 {}
+N 1400 860 2660 860 {}
+N 1780 260 1780 860 {}
+N 2700 560 3400 560 {}
+N 1660 860 1660 890 {}
+N 3300 560 3300 590 {}
+N 1320 1020 1320 1180 {}
+N 1360 1050 1360 1150 {}
+N 1360 1020 1360 990 {}
+N 1360 990 1360 970 {}
+N 1360 1180 1360 1210 {}
+N 1360 1210 1360 1230 {}
+N 1520 860 1520 960 {}
+N 1360 1070 1520 1070 {}
+N 1520 1070 1520 1020 {}
+N 1520 1070 2340 1070 {}
+N 2340 1070 2340 1020 {}
+N 2340 330 2340 960 {}
+N 2540 860 2540 960 {}
+N 2720 1000 2720 970 {}
+N 2720 970 2720 950 {}
+N 2880 560 2880 960 {}
+N 2540 1020 2540 1070 {}
+N 2540 1070 2880 1070 {}
+N 2880 1070 2880 1020 {}
+N 2720 1030 2720 1070 {}
+N 3120 990 3120 1020 {}
+N 3120 1020 3120 1040 {}
+N 3120 560 3120 960 {}
+N 180 900 180 1060 {}
+N 220 930 220 1030 {}
+N 220 900 220 870 {}
+N 220 870 220 850 {}
+N 220 1060 220 1090 {}
+N 220 1090 220 1110 {}
+N 220 1110 100 1110 {}
+N 100 980 180 980 {}
+N 220 980 280 980 {}
+N 280 980 280 1400 {}
+N 280 1400 3080 1400 {}
+N 1480 990 1480 1400 {}
+N 1320 1180 1320 1400 {}
+N 2380 990 2380 1400 {}
+N 3080 990 3080 1400 {}
+N 480 900 480 870 {}
+N 480 870 480 850 {}
+N 480 1060 480 1090 {}
+N 480 1090 480 1110 {}
+N 480 930 480 1030 {}
+N 440 1060 440 1400 {}
+N 480 980 740 980 {}
+N 620 980 620 1010 {}
+N 740 900 740 1060 {}
+N 780 930 780 1030 {}
+N 780 900 780 870 {}
+N 780 870 780 850 {}
+N 780 1060 780 1090 {}
+N 780 1090 780 1110 {}
+N 780 980 940 980 {}
+N 940 900 940 1060 {}
+N 980 930 980 1030 {}
+N 980 900 980 870 {}
+N 980 870 980 850 {}
+N 980 1060 980 1090 {}
+N 980 1090 980 1110 {}
+N 980 980 1140 980 {}
+N 1140 900 1140 1060 {}
+N 1180 930 1180 1030 {}
+N 1180 900 1180 870 {}
+N 1180 870 1180 850 {}
+N 1180 1060 1180 1090 {}
+N 1180 1090 1180 1110 {}
+N 1180 980 1220 980 {}
+N 1220 980 1220 1360 {}
+N 1220 1360 2920 1360 {}
+N 2500 990 2500 1360 {}
+N 2680 1000 2680 1360 {}
+N 2920 990 2920 1360 {}
+N 100 100 1560 100 {}
+N 1460 100 1460 -60 {}
+N 1460 -60 2800 -60 {}
+N 2800 -60 2800 100 {}
+N 2800 100 2740 100 {}
+N 440 100 440 900 {}
+N 1000 100 1000 130 {}
+C {lab_pin.sym} 1600 610 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1970 440 0 0 {name=l2 sig_type=std_logic lab=rf_bias}
+C {lab_pin.sym} 1820 260 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 260 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2240 210 0 1 {name=l5 sig_type=std_logic lab=rf_mir}
+C {lab_wire.sym} 1970 330 0 0 {name=l6 sig_type=std_logic lab=rf_tail}
+C {lab_wire.sym} 2030 460 0 1 {name=l7 sig_type=std_logic lab=rf_t1}
+C {lab_pin.sym} 2030 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2030 560 0 1 {name=l9 sig_type=std_logic lab=rf_t2}
+C {lab_pin.sym} 2030 500 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2030 660 0 1 {name=l11 sig_type=std_logic lab=rf_t3}
+C {lab_pin.sym} 2030 600 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2030 760 0 1 {name=l13 sig_type=std_logic lab=rf_t4}
+C {lab_pin.sym} 2030 700 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2030 850 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2700 910 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 950 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3300 650 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 970 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 1230 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 990 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1640 1070 0 0 {name=l22 sig_type=std_logic lab=hold_src}
+C {lab_pin.sym} 2340 990 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 990 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 950 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2880 990 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2640 1070 0 0 {name=l27 sig_type=std_logic lab=pre_mid}
+C {lab_pin.sym} 3120 1040 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 850 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 270 980 0 0 {name=l30 sig_type=std_logic lab=dis}
+C {lab_pin.sym} 480 850 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1110 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 1070 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 720 980 0 0 {name=l34 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 780 850 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 1110 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 920 980 0 0 {name=l37 sig_type=std_logic lab=win1}
+C {lab_pin.sym} 980 850 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1110 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1120 980 0 0 {name=l40 sig_type=std_logic lab=win2}
+C {lab_pin.sym} 1180 850 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 1110 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1220 1360 0 0 {name=l43 sig_type=std_logic lab=win}
+C {lab_pin.sym} 1000 190 0 1 {name=l44 sig_type=std_logic lab=VSS}
