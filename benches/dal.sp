@@ -6,11 +6,12 @@ KOMLET whole circuit from enable, crystal pre-charged
 
 * STIMULUS
 * The burst that pre-charges the crystal runs while EN is low and the pins are
-* held at VSS, and EN rises after it through a real edge. 100 nA of motional
-* current is about 0.75 of the settled amplitude at tt, above the trip, so the
-* ramp starts right after the blanking from an amplitude near the threshold.
+* held at VSS, and EN rises after it through a real edge. 550 nA of motional
+* current is about the settled 1.5 pF amplitude at every corner (536 to 565 mV
+* on XIN in the trip bench), so the ramp starts right after the blanking; the
+* trip bench's slow ramp covers a trip on a growing envelope.
 .param fs=32768
-.param im0=100n
+.param im0=550n
 .param t_en={5/fs}
 vsupply VDD 0 {vdd}
 vloads VDD_LOADS 0 {vdd}

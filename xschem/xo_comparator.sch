@@ -18,7 +18,7 @@ T {MOS junction areas and perimeters are left at 0, so the kit subcircuit comput
 T {A low-current preamplifier and gain stage compare vpk with vth continuously, and a static master-slave flip-flop samples the result on the falling edge of CLK. trip is asserted when vpk is below vth and changes only just after a falling CLK edge.} -300 -660 0 0 0.25 0.25 {}
 T {No dynamic node and no regenerative latch decides on the analog input: the flip-flop sees a settled logic level in every cycle but the one in which the input crosses.} -300 -620 0 0 0.25 0.25 {}
 T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} -300 -540 0 0 0.25 0.25 {}
-T {Gates fed from the high-impedance nodes o1 and o2 are minimum size, because their gate current would otherwise feed the output swing back into those nodes.} -300 -580 0 0 0.25 0.25 {}
+T {The preamplifier's inputs and the gates fed from the high-impedance nodes o1 and o2 are thick-oxide (sg13_hv), which has no gate tunnelling current, so the output swing cannot feed back into those nodes.} -300 -580 0 0 0.25 0.25 {}
 
 C {capa.sym} 0 0 0 0 {name=Cw_o1 value=1f m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=p9 sig_type=std_logic lab=o1}
@@ -66,13 +66,13 @@ C {lab_pin.sym} 820 520 0 0 {name=p30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 860 550 0 1 {name=p31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 520 0 1 {name=p32 sig_type=std_logic lab=VSS}
 T {about 10 nA} 900 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M_in_pk w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 520 0 0 {name=M_in_pk w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 1 {name=p33 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1240 520 0 0 {name=p34 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 1280 550 0 1 {name=p35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 520 0 1 {name=p36 sig_type=std_logic lab=VSS}
 T {4 um2 for about 1 mV of offset sigma} 1320 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M_in_th w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M_in_th w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=p37 sig_type=std_logic lab=o1}
 C {lab_pin.sym} -20 780 0 0 {name=p38 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 20 810 0 1 {name=p39 sig_type=std_logic lab=tail}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 400 1040 0 0 {name=p58 sig_type=std_logic lab=en_i}
 C {lab_pin.sym} 440 1070 0 1 {name=p59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 1040 0 1 {name=p60 sig_type=std_logic lab=VSS}
 T {enable inverter} 480 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1040 0 0 {name=M_g_p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=M_g_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1070 0 1 {name=p61 sig_type=std_logic lab=g_mid}
 C {lab_pin.sym} 820 1040 0 0 {name=p62 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 860 1010 0 1 {name=p63 sig_type=std_logic lab=VDD}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 400 1300 0 0 {name=p74 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 440 1330 0 1 {name=p75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 1300 0 1 {name=p76 sig_type=std_logic lab=VSS}
 T {holds o2 low while disabled} 480 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1300 0 0 {name=M_d_p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1300 0 0 {name=M_d_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1330 0 1 {name=p77 sig_type=std_logic lab=d}
 C {lab_pin.sym} 820 1300 0 0 {name=p78 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 860 1270 0 1 {name=p79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 1300 0 1 {name=p80 sig_type=std_logic lab=VDD}
 T {d is low once tripped} 900 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1300 0 0 {name=M_d_n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1300 0 0 {name=M_d_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1270 0 1 {name=p81 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1240 1300 0 0 {name=p82 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 1280 1330 0 1 {name=p83 sig_type=std_logic lab=VSS}
