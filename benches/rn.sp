@@ -31,11 +31,7 @@ Cshunt XIN XOUT 1p
 * TEST CURRENT INTO XIN, OUT OF XOUT
 Itest XOUT XIN dc 0 ac 1
 
-* Without a node shunt the operating point fails at tt and ss and falls back to a
-* transient one that gives a wrong Z. The squarer's self-bias node causes it: with
-* the squarer left out, the bank and core converge at every corner without one.
-* Read run.log for "stepping failed" before trusting a figure.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

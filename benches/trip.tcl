@@ -54,9 +54,9 @@ Ren en_source EN 10k
 Cen EN 0 1p
 xbias VDD 0 EN vbp vbn en_i bias_ok xo_bias
 xcore VDD 0 XIN XOUT vbp en_i xo_pierce
-xfixed_in XIN 0 cap_cmim w=35.0u l=35.0u m=1
+xfixed_in XIN 0 cap_cmim w=36.2u l=36.2u m=1
 xopen_in XIN 0 cap_cmim w=13.0u l=13.0u m=1
-xfixed_out XOUT 0 cap_cmim w=35.0u l=35.0u m=1
+xfixed_out XOUT 0 cap_cmim w=36.2u l=36.2u m=1
 xopen_out XOUT 0 cap_cmim w=13.0u l=13.0u m=1
 xboard XIN XOUT VDD 0 board
 C0 XIN XOUT 1p

@@ -4,7 +4,7 @@
 set units 64
 # Fixed MIM side in um, fitted on the rn testbench so that the open units and
 # the pin parasitics make 2.6 pF a pin.
-set fixed_side 35.0
+set fixed_side 36.2
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh spice/gen_bank.tcl OUTPUT"
