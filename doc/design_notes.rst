@@ -213,9 +213,52 @@ Convergence of the clock path
   grew to about 115 mV by the stop, short of the 230 mV threshold. The dal
   runs at ss and ff on the copy were stopped after about an hour of CPU time
   each to free the machine for CI, with no figure.
-- **Outcome.** After four recorded attempts the clock path does not run
-  clean with the kit's model as it is, so the whole-circuit rows stay listed
-  as unmet with the kit model's best figures, as the plan allows.
+- **Attempt 5: thick-oxide gates on every high-impedance node.** The kit's
+  thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos) carry no gate current
+  in its model: a 2 um by 2 um device at 1.2 V on its gate passes exactly
+  0 A, against 1.85 nA for the thin-oxide one. The squarer was rebuilt with
+  them, and so were the comparator's preamplifier inputs and the two gates
+  fed from o1 and o2. The steps, each run on the clock-path deck at tt, ss
+  and ff and at 45 mV, 70 mV, 0.5 V and 1 V (design runs, kit model as it
+  is):
+
+  * The first cut's squarer with only its four input devices thick-oxide
+    stopped in all 12 cases. Every device thick-oxide ran all 12 cases to
+    5 ms but gave no clock, because its thick-oxide pseudo-resistor leaks
+    30 times less than the thin-oxide one (0.2 fA at ss) and its start
+    switch cannot pass mid-rail at ss 1.08 V.
+  * Thick-oxide current sources on local bias lines (a thick-oxide diode
+    fed from vbp and one fed from vbn), so that no thin-oxide gate sees a
+    stage output. The keeper of stage 2 still stopped the runs at its
+    regenerative edge, also with a SWIGATE-free copy of the thin-oxide
+    model; without it 8 of 12 ran clean.
+  * 20 fF of MIM on out1 and out2 slow each stage edge to about 1 V/us, and
+    then no case stopped; 10 of 12 gave 33 edges. The two misses were ss at
+    45 and 70 mV, where in1 drifted off the switching point because the
+    pseudo-resistor passes only femtoamperes there.
+  * in1 is now biased from vrep, the input of a diode-connected replica of
+    stage 1, through a thick-oxide PMOS (M_rpr) whose source-gate voltage is
+    set by a diode 10 times wider (M_rdp) at about 1.6 nA. Its current from
+    vrep toward in1 is bounded at about 160 pA, and it reads about
+    200 Mohm near vrep. A first version with an NMOS ran into the body
+    effect at ss: its gate line rose to VDD and the resistor lost its bias.
+    With 100 times the ratio (16 pA) CLK stopped for more than 2 ms after
+    the amplitude fell from 0.56 V to 0.1 V, so the ratio is 10.
+  * At ss 1.08 V 0 C two thick-oxide thresholds nearly fill the supply, so
+    stage 1 and its replica are 5 um / 1 um (PMOS / NMOS) at 0.5 um length.
+  * While disabled, out1, in1, vrep and vgp are pulled to VSS. Without
+    these pulls the trip bench found no operating point.
+  * The comparator's remaining stops (ss at 45 mV, at 31 us) went away once
+    M_in_pk, M_in_th, M_g_p, M_d_p and M_d_n were thick-oxide.
+
+  The result ran 12 of 12 cases clean with 33 CLK edges from 4 to 5 ms. The
+  rn bench then finds its operating point at every corner without a node
+  shunt, so the 1 Tohm shunt of its deck is gone. rn_1p5 at ff reads
+  797.7 kohm without it (1129.8 with it), in line with the model bench's
+  sweep (814 kohm at 20 nA), so the shunt was what set the two apart. The
+  fixed MIM grew from 35 um to 36.2 um because the new squarer loads XIN
+  less: cl_final_pf at tt read 3.636 with 35 um and 3.705 with 36.2 um
+  (sim).
 
 Bank kick
 ---------
@@ -546,10 +589,10 @@ The figure at tt therefore sits on the limit, and ff needs a core whose
 |R_N| peaks at the light load, as the architecture's budget for gm_opt asks.
 
 The small-signal |R_N| at 1.5 pF from the sweeps agrees with the growth of
-the transistor transients (784 kohm from 38.35 /s at ff), but not with the
-``rn`` bench at ff (1129.8 kohm). The ``rn`` deck takes its figure from the
-operating point with EN high and a 1 Tohm node shunt, while the model bench
-starts from enable. The difference is not resolved yet.
+the transistor transients (784 kohm from 38.35 /s at ff). The ``rn`` bench
+read 1129.8 kohm at ff while its deck carried a 1 Tohm node shunt. Without
+the shunt it reads 797.7 kohm (sim, with the thick-oxide squarer), so the
+shunt made the difference.
 
 The bench takes 9.1 (tt), 16.8 (ss) and 8.7 (ff) CPU minutes, with two
 ngspice processes at a time (5.0, 8.7 and 4.9 minutes of wall time), against

@@ -113,7 +113,7 @@ listed in `signoff/pending`, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (schematics and symbols) |
+| `xschem/` | leaf cells (schematics and symbols); the wired schematics were drawn from the placements in `xschem/draft/` by `scripts/draft_schematic.tcl`, which reads a cell's earlier label-joined schematic for its devices, and are edited directly since |
 | `spice/` | the bank (typed out by `spice/gen_bank.tcl`), the controller's mixed-signal wrapper (typed out by `spice/gen_dal_ctrl.tcl`) and the top level `komlet` |
 | `rtl/` | the controller `dal_ctrl` in SystemVerilog |
 | `model/` | the real-number model of the oscillator's envelope |
