@@ -155,11 +155,16 @@ proc note {name x y {width 60}} {
     lappend used_notes $name
 }
 
-# header X Y : the page notes, one above the other
+# header X Y : the page notes, one above the other in their old order down the page
 proc header {x y} {
     global header_text out_text
+    set notes {}
     foreach line $header_text {
-        regexp {^T \{(.*)\} \S+ \S+ (.*)$} $line -> text rest
+        regexp {^T \{(.*)\} \S+ (\S+) (.*)$} $line -> text old_y rest
+        lappend notes [list $old_y $text $rest]
+    }
+    foreach note [lsort -real -index 0 $notes] {
+        lassign $note - text rest
         lappend out_text "T \{$text\} $x $y $rest"
         incr y 40
     }

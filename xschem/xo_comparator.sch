@@ -5,322 +5,416 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}
-C {iopin.sym} -300 -360 0 0 {name=p1 lab=VSS}
-C {ipin.sym} -300 -320 0 0 {name=p2 lab=CLK}
-C {ipin.sym} -300 -280 0 0 {name=p3 lab=vpk}
-C {ipin.sym} -300 -240 0 0 {name=p4 lab=vth}
-C {ipin.sym} -300 -200 0 0 {name=p5 lab=vbp}
-C {ipin.sym} -300 -160 0 0 {name=p6 lab=vbn}
-C {ipin.sym} -300 -120 0 0 {name=p7 lab=en_i}
-C {opin.sym} -300 -80 0 0 {name=p8 lab=trip}
-T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} -300 -700 0 0 0.25 0.25 {}
-T {A low-current preamplifier and gain stage compare vpk with vth continuously, and a static master-slave flip-flop samples the result on the falling edge of CLK. trip is asserted when vpk is below vth and changes only just after a falling CLK edge.} -300 -660 0 0 0.25 0.25 {}
-T {No dynamic node and no regenerative latch decides on the analog input: the flip-flop sees a settled logic level in every cycle but the one in which the input crosses.} -300 -620 0 0 0.25 0.25 {}
-T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} -300 -540 0 0 0.25 0.25 {}
-T {The preamplifier's inputs and the gates fed from the high-impedance nodes o1 and o2 are thick-oxide (sg13_hv), which has no gate tunnelling current, so the output swing cannot feed back into those nodes.} -300 -580 0 0 0.25 0.25 {}
-
-C {capa.sym} 0 0 0 0 {name=Cw_o1 value=1f m=1}
-C {lab_pin.sym} 0 -30 0 1 {name=p9 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 0 30 0 1 {name=p10 sig_type=std_logic lab=VSS}
-T {wire load estimate} 60 45 0 0 0.18 0.18 {}
-C {capa.sym} 420 0 0 0 {name=Cw_o2 value=1f m=1}
-C {lab_pin.sym} 420 -30 0 1 {name=p11 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 420 30 0 1 {name=p12 sig_type=std_logic lab=VSS}
-T {wire load estimate} 480 45 0 0 0.18 0.18 {}
-C {capa.sym} 840 0 0 0 {name=Cw_d value=2f m=1}
-C {lab_pin.sym} 840 -30 0 1 {name=p13 sig_type=std_logic lab=d}
-C {lab_pin.sym} 840 30 0 1 {name=p14 sig_type=std_logic lab=VSS}
-T {wire load estimate} 900 45 0 0 0.18 0.18 {}
-C {capa.sym} 1260 0 0 0 {name=Cw_m1 value=2f m=1}
-C {lab_pin.sym} 1260 -30 0 1 {name=p15 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1260 30 0 1 {name=p16 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1320 45 0 0 0.18 0.18 {}
-C {capa.sym} 0 260 0 0 {name=Cw_m2 value=2f m=1}
-C {lab_pin.sym} 0 230 0 1 {name=p17 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 0 290 0 1 {name=p18 sig_type=std_logic lab=VSS}
-T {wire load estimate} 60 305 0 0 0.18 0.18 {}
-C {capa.sym} 420 260 0 0 {name=Cw_m3 value=2f m=1}
-C {lab_pin.sym} 420 230 0 1 {name=p19 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 420 290 0 1 {name=p20 sig_type=std_logic lab=VSS}
-T {wire load estimate} 480 305 0 0 0.18 0.18 {}
-C {capa.sym} 840 260 0 0 {name=Cw_s1 value=2f m=1}
-C {lab_pin.sym} 840 230 0 1 {name=p21 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 840 290 0 1 {name=p22 sig_type=std_logic lab=VSS}
-T {wire load estimate} 900 305 0 0 0.18 0.18 {}
-C {capa.sym} 1260 260 0 0 {name=Cw_s2 value=2f m=1}
-C {lab_pin.sym} 1260 230 0 1 {name=p23 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1260 290 0 1 {name=p24 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1320 305 0 0 0.18 0.18 {}
-C {capa.sym} 0 520 0 0 {name=Cw_s3 value=2f m=1}
-C {lab_pin.sym} 0 490 0 1 {name=p25 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 0 550 0 1 {name=p26 sig_type=std_logic lab=VSS}
-T {wire load estimate} 60 565 0 0 0.18 0.18 {}
-C {capa.sym} 420 520 0 0 {name=Cw_trip value=2f m=1}
-C {lab_pin.sym} 420 490 0 1 {name=p27 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 420 550 0 1 {name=p28 sig_type=std_logic lab=VSS}
-T {wire load estimate} 480 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M_tail w=0.15u l=75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 490 0 1 {name=p29 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 820 520 0 0 {name=p30 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 550 0 1 {name=p31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 520 0 1 {name=p32 sig_type=std_logic lab=VSS}
-T {about 10 nA} 900 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 520 0 0 {name=M_in_pk w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 490 0 1 {name=p33 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1240 520 0 0 {name=p34 sig_type=std_logic lab=vpk}
-C {lab_pin.sym} 1280 550 0 1 {name=p35 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1280 520 0 1 {name=p36 sig_type=std_logic lab=VSS}
-T {4 um2 for about 1 mV of offset sigma} 1320 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M_in_th w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=p37 sig_type=std_logic lab=o1}
-C {lab_pin.sym} -20 780 0 0 {name=p38 sig_type=std_logic lab=vth}
-C {lab_pin.sym} 20 810 0 1 {name=p39 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 780 0 1 {name=p40 sig_type=std_logic lab=VSS}
-T {matched to M_in_pk} 60 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=M_ld1 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 810 0 1 {name=p41 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 400 780 0 0 {name=p42 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 440 750 0 1 {name=p43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 780 0 1 {name=p44 sig_type=std_logic lab=VDD}
-T {mirror load} 480 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=M_ld2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 810 0 1 {name=p45 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 820 780 0 0 {name=p46 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 860 750 0 1 {name=p47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 780 0 1 {name=p48 sig_type=std_logic lab=VDD}
-T {mirror load, o1 falls when vpk is below vth} 900 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=M_o1_off w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 810 0 1 {name=p49 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1240 780 0 0 {name=p50 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 1280 750 0 1 {name=p51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 780 0 1 {name=p52 sig_type=std_logic lab=VDD}
-T {holds o1 high while disabled} 1320 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M_en_p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=p53 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -20 1040 0 0 {name=p54 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 20 1010 0 1 {name=p55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1040 0 1 {name=p56 sig_type=std_logic lab=VDD}
-T {enable inverter} 60 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=M_en_n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1010 0 1 {name=p57 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 400 1040 0 0 {name=p58 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 440 1070 0 1 {name=p59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 1040 0 1 {name=p60 sig_type=std_logic lab=VSS}
-T {enable inverter} 480 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=M_g_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1070 0 1 {name=p61 sig_type=std_logic lab=g_mid}
-C {lab_pin.sym} 820 1040 0 0 {name=p62 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 860 1010 0 1 {name=p63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 1040 0 1 {name=p64 sig_type=std_logic lab=VDD}
-T {minimum gate on o1} 900 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1040 0 0 {name=M_g_lim w=0.15u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1070 0 1 {name=p65 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1240 1040 0 0 {name=p66 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 1010 0 1 {name=p67 sig_type=std_logic lab=g_mid}
-C {lab_pin.sym} 1280 1040 0 1 {name=p68 sig_type=std_logic lab=VDD}
-T {about 16 nA, shields M_g_p from o2} 1320 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M_g_sink w=0.15u l=150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=p69 sig_type=std_logic lab=o2}
-C {lab_pin.sym} -20 1300 0 0 {name=p70 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1330 0 1 {name=p71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1300 0 1 {name=p72 sig_type=std_logic lab=VSS}
-T {about 5 nA, below the M_g_lim limit} 60 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1300 0 0 {name=M_o2_off w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1270 0 1 {name=p73 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 400 1300 0 0 {name=p74 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 440 1330 0 1 {name=p75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 1300 0 1 {name=p76 sig_type=std_logic lab=VSS}
-T {holds o2 low while disabled} 480 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1300 0 0 {name=M_d_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1330 0 1 {name=p77 sig_type=std_logic lab=d}
-C {lab_pin.sym} 820 1300 0 0 {name=p78 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 860 1270 0 1 {name=p79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 1300 0 1 {name=p80 sig_type=std_logic lab=VDD}
-T {d is low once tripped} 900 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1300 0 0 {name=M_d_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1270 0 1 {name=p81 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1240 1300 0 0 {name=p82 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1280 1330 0 1 {name=p83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1300 0 1 {name=p84 sig_type=std_logic lab=VSS}
-T {d is low once tripped} 1320 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M_c1p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 1 {name=p85 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} -20 1560 0 0 {name=p86 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 20 1530 0 1 {name=p87 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1560 0 1 {name=p88 sig_type=std_logic lab=VDD}
-T {local clock} 60 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 0 0 {name=M_c1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1530 0 1 {name=p89 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 400 1560 0 0 {name=p90 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 440 1590 0 1 {name=p91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 1560 0 1 {name=p92 sig_type=std_logic lab=VSS}
-T {local clock} 480 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1560 0 0 {name=M_c2p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1590 0 1 {name=p93 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 820 1560 0 0 {name=p94 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 860 1530 0 1 {name=p95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 1560 0 1 {name=p96 sig_type=std_logic lab=VDD}
-T {local clock} 900 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1560 0 0 {name=M_c2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1530 0 1 {name=p97 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 1240 1560 0 0 {name=p98 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1280 1590 0 1 {name=p99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1560 0 1 {name=p100 sig_type=std_logic lab=VSS}
-T {local clock} 1320 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=M_t1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=p101 sig_type=std_logic lab=d}
-C {lab_pin.sym} -20 1820 0 0 {name=p102 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 20 1850 0 1 {name=p103 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 20 1820 0 1 {name=p104 sig_type=std_logic lab=VSS}
-T {master input, open while CLK is high} 60 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1820 0 0 {name=M_t1p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1850 0 1 {name=p105 sig_type=std_logic lab=d}
-C {lab_pin.sym} 400 1820 0 0 {name=p106 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 440 1790 0 1 {name=p107 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 440 1820 0 1 {name=p108 sig_type=std_logic lab=VDD}
-T {master input, open while CLK is high} 480 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1820 0 0 {name=M_m1p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1850 0 1 {name=p109 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 820 1820 0 0 {name=p110 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 860 1790 0 1 {name=p111 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 1820 0 1 {name=p112 sig_type=std_logic lab=VDD}
-T {master} 900 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1820 0 0 {name=M_m1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1790 0 1 {name=p113 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1240 1820 0 0 {name=p114 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1280 1850 0 1 {name=p115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1820 0 1 {name=p116 sig_type=std_logic lab=VSS}
-T {master} 1320 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M_m2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2110 0 1 {name=p117 sig_type=std_logic lab=m3}
-C {lab_pin.sym} -20 2080 0 0 {name=p118 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 20 2050 0 1 {name=p119 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2080 0 1 {name=p120 sig_type=std_logic lab=VDD}
-T {NAND with en_i, clears the master while disabled} 60 2125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2080 0 0 {name=M_m2n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2050 0 1 {name=p121 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 400 2080 0 0 {name=p122 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 440 2110 0 1 {name=p123 sig_type=std_logic lab=mm}
-C {lab_pin.sym} 440 2080 0 1 {name=p124 sig_type=std_logic lab=VSS}
-T {NAND with en_i} 480 2125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2080 0 0 {name=M_t2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2050 0 1 {name=p125 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 820 2080 0 0 {name=p126 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 860 2110 0 1 {name=p127 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 860 2080 0 1 {name=p128 sig_type=std_logic lab=VSS}
-T {master loop, closed while CLK is low} 900 2125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2080 0 0 {name=M_t2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2110 0 1 {name=p129 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1240 2080 0 0 {name=p130 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 1280 2050 0 1 {name=p131 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1280 2080 0 1 {name=p132 sig_type=std_logic lab=VDD}
-T {master loop, closed while CLK is low} 1320 2125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=M_t3n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2310 0 1 {name=p133 sig_type=std_logic lab=m2}
-C {lab_pin.sym} -20 2340 0 0 {name=p134 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 20 2370 0 1 {name=p135 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 20 2340 0 1 {name=p136 sig_type=std_logic lab=VSS}
-T {slave input, open while CLK is low} 60 2385 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2340 0 0 {name=M_t3p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2370 0 1 {name=p137 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 400 2340 0 0 {name=p138 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 440 2310 0 1 {name=p139 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 440 2340 0 1 {name=p140 sig_type=std_logic lab=VDD}
-T {slave input, open while CLK is low} 480 2385 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2340 0 0 {name=M_s1pa w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2370 0 1 {name=p141 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 820 2340 0 0 {name=p142 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 860 2310 0 1 {name=p143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 2340 0 1 {name=p144 sig_type=std_logic lab=VDD}
-T {NAND with en_i, clears trip while disabled} 900 2385 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2340 0 0 {name=M_s1pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2370 0 1 {name=p145 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1240 2340 0 0 {name=p146 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 1280 2310 0 1 {name=p147 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 2340 0 1 {name=p148 sig_type=std_logic lab=VDD}
-T {NAND with en_i} 1320 2385 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M_s1na w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=p149 sig_type=std_logic lab=s2}
-C {lab_pin.sym} -20 2600 0 0 {name=p150 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 20 2630 0 1 {name=p151 sig_type=std_logic lab=sm}
-C {lab_pin.sym} 20 2600 0 1 {name=p152 sig_type=std_logic lab=VSS}
-T {NAND with en_i} 60 2645 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=M_s1nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2570 0 1 {name=p153 sig_type=std_logic lab=sm}
-C {lab_pin.sym} 400 2600 0 0 {name=p154 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 440 2630 0 1 {name=p155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 2600 0 1 {name=p156 sig_type=std_logic lab=VSS}
-T {NAND with en_i} 480 2645 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2600 0 0 {name=M_s2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2630 0 1 {name=p157 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 820 2600 0 0 {name=p158 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 860 2570 0 1 {name=p159 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 2600 0 1 {name=p160 sig_type=std_logic lab=VDD}
-T {slave feedback} 900 2645 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2600 0 0 {name=M_s2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2570 0 1 {name=p161 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1240 2600 0 0 {name=p162 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1280 2630 0 1 {name=p163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 2600 0 1 {name=p164 sig_type=std_logic lab=VSS}
-T {slave feedback} 1320 2645 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=M_t4n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2830 0 1 {name=p165 sig_type=std_logic lab=s3}
-C {lab_pin.sym} -20 2860 0 0 {name=p166 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 20 2890 0 1 {name=p167 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 20 2860 0 1 {name=p168 sig_type=std_logic lab=VSS}
-T {slave loop, closed while CLK is high} 60 2905 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2860 0 0 {name=M_t4p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2890 0 1 {name=p169 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 400 2860 0 0 {name=p170 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 440 2830 0 1 {name=p171 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 440 2860 0 1 {name=p172 sig_type=std_logic lab=VDD}
-T {slave loop, closed while CLK is high} 480 2905 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2860 0 0 {name=M_op w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2890 0 1 {name=p173 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 820 2860 0 0 {name=p174 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 860 2830 0 1 {name=p175 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 2860 0 1 {name=p176 sig_type=std_logic lab=VDD}
-T {output buffer} 900 2905 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2860 0 0 {name=M_on w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2830 0 1 {name=p177 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 1240 2860 0 0 {name=p178 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1280 2890 0 1 {name=p179 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 2860 0 1 {name=p180 sig_type=std_logic lab=VSS}
-T {output buffer} 1320 2905 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3160 0 0 {name=M_m2pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3190 0 1 {name=p301 sig_type=std_logic lab=m3}
-C {lab_pin.sym} -20 3160 0 0 {name=p302 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 20 3130 0 1 {name=p303 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3160 0 1 {name=p304 sig_type=std_logic lab=VDD}
-T {NAND with en_i} 60 3205 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 3160 0 0 {name=M_m2nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3130 0 1 {name=p305 sig_type=std_logic lab=mm}
-C {lab_pin.sym} 400 3160 0 0 {name=p306 sig_type=std_logic lab=en_i}
-C {lab_pin.sym} 440 3190 0 1 {name=p307 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 3160 0 1 {name=p308 sig_type=std_logic lab=VSS}
-T {NAND with en_i} 480 3205 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 840 3160 0 0 {name=C_m1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 3130 0 1 {name=p309 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 840 3190 0 1 {name=p310 sig_type=std_logic lab=VSS}
-T {about 20 fF, holds the latch state} 900 3205 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 3160 0 0 {name=C_m2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 3130 0 1 {name=p311 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1260 3190 0 1 {name=p312 sig_type=std_logic lab=VSS}
-T {about 20 fF, holds the latch state} 1320 3205 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3420 0 0 {name=C_m3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3390 0 1 {name=p313 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 0 3450 0 1 {name=p314 sig_type=std_logic lab=VSS}
-T {about 20 fF, holds the latch state} 60 3465 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 420 3420 0 0 {name=C_s1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 3390 0 1 {name=p315 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 420 3450 0 1 {name=p316 sig_type=std_logic lab=VSS}
-T {about 20 fF, holds the latch state} 480 3465 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 840 3420 0 0 {name=C_s2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 3390 0 1 {name=p317 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 840 3450 0 1 {name=p318 sig_type=std_logic lab=VSS}
-T {about 20 fF, holds the latch state} 900 3465 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 3420 0 0 {name=C_s3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 3390 0 1 {name=p319 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1260 3450 0 1 {name=p320 sig_type=std_logic lab=VSS}
-T {about 20 fF, holds the latch state} 1320 3465 0 0 0.18 0.18 {}
+C {iopin.sym} 100 170 0 1 {name=p0 lab=VDD}
+C {iopin.sym} 100 430 0 1 {name=p1 lab=VSS}
+C {ipin.sym} 100 300 0 0 {name=p2 lab=CLK}
+C {ipin.sym} 840 380 0 0 {name=p3 lab=vpk}
+C {ipin.sym} 840 580 0 0 {name=p4 lab=vth}
+C {ipin.sym} 1560 220 0 0 {name=p5 lab=vbp}
+C {ipin.sym} 840 500 0 0 {name=p6 lab=vbn}
+C {ipin.sym} 560 300 0 0 {name=p7 lab=en_i}
+C {opin.sym} 7800 300 0 0 {name=p8 lab=trip}
+C {capa.sym} 1480 360 0 0 {name=Cw_o1 value=1f m=1}
+C {capa.sym} 2020 360 0 0 {name=Cw_o2 value=1f m=1}
+C {capa.sym} 2240 360 0 0 {name=Cw_d value=2f m=1}
+C {capa.sym} 2820 390 0 0 {name=Cw_m1 value=2f m=1}
+C {capa.sym} 3440 390 0 0 {name=Cw_m2 value=2f m=1}
+C {capa.sym} 4180 390 0 0 {name=Cw_m3 value=2f m=1}
+C {capa.sym} 5380 390 0 0 {name=Cw_s1 value=2f m=1}
+C {capa.sym} 6240 390 0 0 {name=Cw_s2 value=2f m=1}
+C {capa.sym} 6620 390 0 0 {name=Cw_s3 value=2f m=1}
+C {capa.sym} 7680 360 0 0 {name=Cw_trip value=2f m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M_tail w=0.15u l=75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 380 0 0 {name=M_in_pk w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 380 0 1 {name=M_in_th w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 220 0 1 {name=M_ld1 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 220 0 0 {name=M_ld2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 220 0 0 {name=M_o1_off w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 220 0 0 {name=M_en_p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 380 0 0 {name=M_en_n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 100 0 0 {name=M_g_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 220 0 0 {name=M_g_lim w=0.15u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 380 0 0 {name=M_g_sink w=0.15u l=150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 420 0 0 {name=M_o2_off w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 220 0 0 {name=M_d_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 380 0 0 {name=M_d_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=M_c1p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M_c1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=M_c2p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=M_c2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=M_t1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 300 2 0 {name=M_t1p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 220 0 0 {name=M_m1p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 380 0 0 {name=M_m1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 220 0 0 {name=M_m2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 380 0 0 {name=M_m2n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 300 0 1 {name=M_t2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4520 300 2 1 {name=M_t2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 300 0 1 {name=M_t3n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 300 2 1 {name=M_t3p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5760 220 0 0 {name=M_s1pa w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 220 0 0 {name=M_s1pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5760 380 0 0 {name=M_s1na w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 500 0 1 {name=M_s1nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6460 220 0 0 {name=M_s2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 380 0 0 {name=M_s2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6960 300 0 0 {name=M_t4n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7280 300 2 0 {name=M_t4p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7580 220 0 0 {name=M_op w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7580 380 0 0 {name=M_on w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3940 220 0 0 {name=M_m2pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 500 0 1 {name=M_m2nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 500 0 0 {name=C_m1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3560 500 0 0 {name=C_m2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4060 500 0 1 {name=C_m3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5580 500 0 0 {name=C_s1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6120 500 0 1 {name=C_s2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6820 500 0 0 {name=C_s3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -440 0 0 0.25 0.25 {}
+T {A low-current preamplifier and gain stage compare vpk with vth continuously, and a static master-slave flip-flop samples the result on the falling edge of CLK. trip is asserted when vpk is below vth and changes only just after a falling CLK edge.} 100 -400 0 0 0.25 0.25 {}
+T {No dynamic node and no regenerative latch decides on the analog input: the flip-flop sees a settled logic level in every cycle but the one in which the input crosses.} 100 -360 0 0 0.25 0.25 {}
+T {The preamplifier's inputs and the gates fed from the high-impedance nodes o1 and o2 are thick-oxide (sg13_hv), which has no gate tunnelling current, so the output swing cannot feed back into those nodes.} 100 -320 0 0 0.25 0.25 {}
+T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} 100 -280 0 0 0.25 0.25 {}
+T {local clock} 140 110 0 0 0.18 0.18 {}
+T {local clock} 140 460 0 0 0.18 0.18 {}
+T {local clock} 340 110 0 0 0.18 0.18 {}
+T {local clock} 340 460 0 0 0.18 0.18 {}
+T {enable inverter} 600 110 0 0 0.18 0.18 {}
+T {enable inverter} 600 460 0 0 0.18 0.18 {}
+T {mirror load} 860 110 0 0 0.18 0.18 {}
+T {mirror load, o1 falls
+when vpk is below vth} 1100 60 0 0 0.18 0.18 {}
+T {4 um2 for about 1 mV
+of offset sigma} 860 420 0 0 0.18 0.18 {}
+T {matched to M_in_pk} 1300 420 0 0 0.18 0.18 {}
+T {about 10 nA} 980 530 0 0 0.18 0.18 {}
+T {holds o1 high while
+disabled} 1400 110 0 0 0.18 0.18 {}
+T {wire load
+estimate} 1500 400 0 0 0.18 0.18 {}
+T {minimum gate on o1} 1820 40 0 0 0.18 0.18 {}
+T {about 16 nA, shields M_g_p
+from o2} 1820 160 0 0 0.18 0.18 {}
+T {about 5 nA,
+below the
+M_g_lim limit} 1730 460 0 0 0.18 0.18 {}
+T {holds o2 low while
+disabled} 1930 490 0 0 0.18 0.18 {}
+T {wire load
+estimate} 2040 400 0 0 0.18 0.18 {}
+T {d is low once
+tripped} 2080 110 0 0 0.18 0.18 {}
+T {d is low once
+tripped} 2080 460 0 0 0.18 0.18 {}
+T {wire load
+estimate} 2260 400 0 0 0.18 0.18 {}
+T {master input, open
+while CLK is high} 2340 360 0 0 0.18 0.18 {}
+T {master input, open
+while CLK is high} 2600 190 0 0 0.18 0.18 {}
+T {wire load
+estimate} 2840 430 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 2660 540 0 0 0.18 0.18 {}
+T {master} 3140 110 0 0 0.18 0.18 {}
+T {master} 3140 460 0 0 0.18 0.18 {}
+T {wire load
+estimate} 3460 430 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 3220 540 0 0 0.18 0.18 {}
+T {NAND with en_i, clears
+the master while
+disabled} 3640 70 0 0 0.18 0.18 {}
+T {NAND with en_i} 3810 350 0 0 0.18 0.18 {}
+T {NAND with en_i} 3780 540 0 0 0.18 0.18 {}
+T {NAND with en_i} 4000 110 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 4080 540 0 0 0.18 0.18 {}
+T {wire load
+estimate} 4200 430 0 0 0.18 0.18 {}
+T {master loop, closed
+while CLK is low} 4460 360 0 0 0.18 0.18 {}
+T {master loop, closed
+while CLK is low} 4720 190 0 0 0.18 0.18 {}
+T {slave input, open
+while CLK is low} 4900 360 0 0 0.18 0.18 {}
+T {slave input, open
+while CLK is low} 5160 190 0 0 0.18 0.18 {}
+T {wire load
+estimate} 5400 430 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 5220 540 0 0 0.18 0.18 {}
+T {NAND with en_i, clears
+trip while disabled} 5700 70 0 0 0.18 0.18 {}
+T {NAND with en_i} 5870 350 0 0 0.18 0.18 {}
+T {NAND with en_i} 5840 540 0 0 0.18 0.18 {}
+T {NAND with en_i} 6060 110 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 6140 540 0 0 0.18 0.18 {}
+T {wire load
+estimate} 6260 430 0 0 0.18 0.18 {}
+T {slave feedback} 6400 110 0 0 0.18 0.18 {}
+T {slave feedback} 6400 460 0 0 0.18 0.18 {}
+T {wire load
+estimate} 6640 430 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 6460 540 0 0 0.18 0.18 {}
+T {slave loop, closed
+while CLK is high} 6900 360 0 0 0.18 0.18 {}
+T {slave loop, closed
+while CLK is high} 7160 190 0 0 0.18 0.18 {}
+T {output buffer} 7520 110 0 0 0.18 0.18 {}
+T {output buffer} 7520 460 0 0 0.18 0.18 {}
+T {wire load
+estimate} 7700 400 0 0 0.18 0.18 {}
+N 180 220 180 380 {}
+N 220 250 220 350 {}
+N 220 220 220 190 {}
+N 220 190 220 170 {}
+N 220 170 100 170 {}
+N 220 380 220 410 {}
+N 220 410 220 430 {}
+N 220 430 100 430 {}
+N 100 300 180 300 {}
+N 220 300 380 300 {}
+N 300 300 300 -120 {}
+N 300 -120 7300 -120 {}
+N 380 220 380 380 {}
+N 420 250 420 350 {}
+N 420 220 420 190 {}
+N 420 190 420 170 {}
+N 420 380 420 410 {}
+N 420 410 420 430 {}
+N 420 300 480 300 {}
+N 480 300 480 720 {}
+N 480 720 6940 720 {}
+N 640 220 640 380 {}
+N 680 250 680 350 {}
+N 680 220 680 190 {}
+N 680 190 680 170 {}
+N 680 380 680 410 {}
+N 680 410 680 430 {}
+N 560 300 640 300 {}
+N 600 300 600 -80 {}
+N 600 -80 5980 -80 {}
+N 680 300 740 300 {}
+N 740 300 740 680 {}
+N 740 680 1880 680 {}
+N 1000 220 1000 190 {}
+N 1000 190 1000 170 {}
+N 1240 220 1240 190 {}
+N 1240 190 1240 170 {}
+N 1040 220 1200 220 {}
+N 1000 280 1120 280 {}
+N 1120 280 1120 220 {}
+N 840 380 960 380 {}
+N 840 580 1280 580 {}
+N 1280 580 1280 380 {}
+N 1000 250 1000 350 {}
+N 1240 250 1240 350 {}
+N 1000 410 1000 440 {}
+N 1000 440 1240 440 {}
+N 1240 440 1240 410 {}
+N 1120 500 1120 530 {}
+N 1120 530 1120 550 {}
+N 1120 440 1120 470 {}
+N 840 500 1080 500 {}
+N 880 500 880 640 {}
+N 880 640 1680 640 {}
+N 1400 220 1400 190 {}
+N 1400 190 1400 170 {}
+N 1360 -80 1360 220 {}
+N 1240 300 1620 300 {}
+N 1620 300 1620 100 {}
+N 1620 100 1680 100 {}
+N 1400 250 1400 300 {}
+N 1480 300 1480 330 {}
+N 1720 100 1720 70 {}
+N 1720 70 1720 50 {}
+N 1560 220 1680 220 {}
+N 1720 130 1720 190 {}
+N 1720 380 1720 410 {}
+N 1720 410 1720 430 {}
+N 1680 640 1680 380 {}
+N 1720 250 1720 350 {}
+N 1920 420 1920 450 {}
+N 1920 450 1920 470 {}
+N 1880 680 1880 420 {}
+N 1720 300 2120 300 {}
+N 1920 300 1920 390 {}
+N 2020 300 2020 330 {}
+N 2120 220 2120 380 {}
+N 2160 250 2160 350 {}
+N 2160 220 2160 190 {}
+N 2160 190 2160 170 {}
+N 2160 380 2160 410 {}
+N 2160 410 2160 430 {}
+N 2160 300 2340 300 {}
+N 2340 300 2340 270 {}
+N 2340 270 2420 270 {}
+N 2240 300 2240 330 {}
+N 2420 270 2700 270 {}
+N 2420 330 2700 330 {}
+N 2380 720 2380 300 {}
+N 2740 -120 2740 300 {}
+N 2700 330 3180 330 {}
+N 2820 330 2820 360 {}
+N 3020 330 3020 470 {}
+N 3180 220 3180 380 {}
+N 3220 250 3220 350 {}
+N 3220 220 3220 190 {}
+N 3220 190 3220 170 {}
+N 3220 380 3220 410 {}
+N 3220 410 3220 430 {}
+N 3220 300 3680 300 {}
+N 3440 300 3440 360 {}
+N 3560 300 3560 470 {}
+N 3720 220 3720 190 {}
+N 3720 190 3720 170 {}
+N 3720 500 3720 530 {}
+N 3720 530 3720 550 {}
+N 3960 220 3960 190 {}
+N 3960 190 3960 170 {}
+N 3680 220 3680 380 {}
+N 3720 250 3720 350 {}
+N 3720 410 3720 470 {}
+N 3920 -80 3920 220 {}
+N 3920 220 3920 500 {}
+N 3920 500 3760 500 {}
+N 3960 250 3960 300 {}
+N 3960 300 3720 300 {}
+N 3960 300 4460 300 {}
+N 4460 300 4460 270 {}
+N 4460 270 4540 270 {}
+N 4060 300 4060 470 {}
+N 4180 300 4180 360 {}
+N 4540 270 4820 270 {}
+N 4540 330 4820 330 {}
+N 4500 720 4500 300 {}
+N 4860 -120 4860 300 {}
+N 4680 330 4680 600 {}
+N 4680 600 3100 600 {}
+N 3100 600 3100 330 {}
+N 3260 300 3260 20 {}
+N 3260 20 4900 20 {}
+N 4900 20 4900 270 {}
+N 4900 270 4980 270 {}
+N 4980 270 5260 270 {}
+N 4980 330 5260 330 {}
+N 4940 720 4940 300 {}
+N 5300 -120 5300 300 {}
+N 5260 330 5740 330 {}
+N 5380 330 5380 360 {}
+N 5580 330 5580 470 {}
+N 5780 220 5780 190 {}
+N 5780 190 5780 170 {}
+N 5780 500 5780 530 {}
+N 5780 530 5780 550 {}
+N 6020 220 6020 190 {}
+N 6020 190 6020 170 {}
+N 5740 220 5740 380 {}
+N 5780 250 5780 350 {}
+N 5780 410 5780 470 {}
+N 5980 -80 5980 220 {}
+N 5980 220 5980 500 {}
+N 5980 500 5820 500 {}
+N 6020 250 6020 300 {}
+N 6020 300 5780 300 {}
+N 6020 300 6440 300 {}
+N 6120 300 6120 470 {}
+N 6240 300 6240 360 {}
+N 6440 220 6440 380 {}
+N 6480 250 6480 350 {}
+N 6480 220 6480 190 {}
+N 6480 190 6480 170 {}
+N 6480 380 6480 410 {}
+N 6480 410 6480 430 {}
+N 6480 300 6900 300 {}
+N 6900 300 6900 270 {}
+N 6900 270 6980 270 {}
+N 6620 300 6620 360 {}
+N 6820 300 6820 470 {}
+N 6980 270 7260 270 {}
+N 6980 330 7260 330 {}
+N 6940 720 6940 300 {}
+N 7300 -120 7300 300 {}
+N 7120 330 7120 600 {}
+N 7120 600 5660 600 {}
+N 5660 600 5660 330 {}
+N 6060 300 6060 20 {}
+N 6060 20 7520 20 {}
+N 7520 20 7520 300 {}
+N 7520 300 7560 300 {}
+N 7560 220 7560 380 {}
+N 7600 250 7600 350 {}
+N 7600 220 7600 190 {}
+N 7600 190 7600 170 {}
+N 7600 380 7600 410 {}
+N 7600 410 7600 430 {}
+N 7600 300 7800 300 {}
+N 7680 300 7680 330 {}
+C {lab_wire.sym} 260 300 0 0 {name=l1 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 420 170 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 430 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 460 300 0 0 {name=l4 sig_type=std_logic lab=ckd}
+C {lab_pin.sym} 680 170 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 430 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 720 300 0 0 {name=l7 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1000 170 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 170 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 380 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 380 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1000 320 0 1 {name=l12 sig_type=std_logic lab=d1}
+C {lab_wire.sym} 1180 440 0 0 {name=l13 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1120 550 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 170 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 390 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1560 300 0 0 {name=l17 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1720 50 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 220 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 1720 160 0 1 {name=l20 sig_type=std_logic lab=g_mid}
+C {lab_pin.sym} 1720 430 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 470 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 390 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1800 300 0 0 {name=l24 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2160 170 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2160 430 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 390 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2200 300 0 0 {name=l28 sig_type=std_logic lab=d}
+C {lab_pin.sym} 2420 300 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2700 300 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 420 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 530 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2920 330 0 0 {name=l33 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 3220 170 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 430 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3440 420 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3560 530 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3340 300 0 0 {name=l38 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 3720 170 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720 380 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 550 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3960 170 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 3720 440 0 1 {name=l43 sig_type=std_logic lab=mm}
+C {lab_pin.sym} 4060 530 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4180 420 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 4100 300 0 0 {name=l46 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 4540 300 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4980 300 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5260 300 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5380 420 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5580 530 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 5480 330 0 0 {name=l53 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 5780 170 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5780 380 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5780 550 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6020 170 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 5780 440 0 1 {name=l58 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 6120 530 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6240 420 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 6180 300 0 0 {name=l61 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 6480 170 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6480 430 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6620 420 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6820 530 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 6540 300 0 0 {name=l66 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 6980 300 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7260 300 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7600 170 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7600 430 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7680 390 0 1 {name=l71 sig_type=std_logic lab=VSS}
