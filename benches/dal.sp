@@ -27,7 +27,7 @@ xready_load ready_next READY VDD_LOADS 0 sg13g2_inv_1
 Cw_clk CLK 0 20f
 Cw_ready READY 0 20f
 
-.save v(XIN) v(CLK) v(READY) i(vsupply) v(xdut.trip) v(xdut.load_n0)
+.save v(XIN) v(CLK) v(READY) i(vsupply) v(xdut.trip) v(xdut.load_n0) v(xdut.vbp) v(xdut.vbn)
 .include $ROOT/benches/bank_gates.inc
 .option interp
 .tran {1/(fs*200)} 20m 0 {tmax}
@@ -77,6 +77,38 @@ foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
 end
 
+* BIAS RIPPLE AND OPEN BOTTOM PLATES
+* Both are read over the ramp, so a run that never reached READY writes -1. A
+* unit's bottom plate is judged in the oscillator cycle before its gate rises.
+let bias_ripple_mv = -1
+let bottom_open_mv = -1
+if t_ready > 0
+  meas tran vbp_pp pp v(xdut.vbp) from=$&t_ramp_start to=$&t_ready
+  meas tran vbn_pp pp v(xdut.vbn) from=$&t_ramp_start to=$&t_ready
+  let bias_ripple_mv = 1e3 * vbp_pp
+  if vbn_pp > vbp_pp
+    let bias_ripple_mv = 1e3 * vbn_pp
+  end
+  let bottom_open_mv = 0
+  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+    let t_close = -1
+    meas tran t_close when v(xdut.xbank.xunit{$unit}.close)=0.6 rise=1
+    if t_close > 0
+      let t_before = t_close - 1/32768
+      foreach plate bottom_in bottom_out
+        meas tran plate_max max v(xdut.xbank.xunit{$unit}.{$plate}) from=$&t_before to=$&t_close
+        meas tran plate_min min v(xdut.xbank.xunit{$unit}.{$plate}) from=$&t_before to=$&t_close
+        if 1e3 * plate_max > bottom_open_mv
+          let bottom_open_mv = 1e3 * plate_max
+        end
+        if -1e3 * plate_min > bottom_open_mv
+          let bottom_open_mv = -1e3 * plate_min
+        end
+      end
+    end
+  end
+end
+
 * SETTLED CURRENT
 let t_settle = t_last - 8/32768
 meas tran idd_avg avg i(vsupply) from=$&t_settle to=$&t_last
@@ -89,6 +121,9 @@ echo "t_ready = $&t_ready" >> dal_events.txt
 echo "t_last = $&t_last" >> dal_events.txt
 echo "branches_in = $&branches_in" >> dal_events.txt
 echo "branches_out = $&branches_out" >> dal_events.txt
+echo "bias_ripple_mv = $&bias_ripple_mv" >> dal_events.txt
+echo "bottom_open_mv = $&bottom_open_mv" >> dal_events.txt
 wrdata dal_wave.txt v(XIN) v(CLK)
+wrdata dal_trip.txt v(xdut.trip) v(CLK)
 .endc
 .end

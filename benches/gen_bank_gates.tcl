@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Types out benches/bank_gates.inc, the .save lines for the shared switch gate of every bank index.
+# Types out benches/bank_gates.inc, the .save lines for the shared switch gate and
+# the two bottom plates of every bank index.
 
 set path [lindex $argv 0]
 if {$path eq ""} {
@@ -13,5 +14,12 @@ for {set first 0} {$first < 64} {incr first 8} {
         lappend nodes "v(xdut.xbank.xunit$unit.close)"
     }
     puts $handle ".save [join $nodes]"
+    foreach plate {bottom_in bottom_out} {
+        set nodes {}
+        for {set unit $first} {$unit < $first + 8} {incr unit} {
+            lappend nodes "v(xdut.xbank.xunit$unit.$plate)"
+        }
+        puts $handle ".save [join $nodes]"
+    }
 }
 close $handle

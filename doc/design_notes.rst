@@ -317,6 +317,17 @@ Open failures
   let the run pass but killed the oscillation, because it loads the crystal's
   motional nodes, so it is not used. The start windows need clean, fast
   edges, and the hold node a preset near its no-signal level.
+- **Whole-circuit stop at the controller's first output event.** With the
+  clock path clean, the ``dal`` run at tt (crystal pre-charged to 550 nA)
+  trips at 0.26 ms and stops with "timestep too small" at 1.2708 ms, the
+  CLK edge at which the controller closes branch 0. The same analog circuit
+  with the 64 load lines driven by voltage sources ran through a branch 0
+  closing at 1.27065, 1.27070, 1.27075 and 1.4 ms and on to 1.6 ms (design
+  runs, 2 ns edges). With the controller's delay at 20 ns in place of 1 ns
+  the stop moved to 1.27077 ms, and with 20 ns edges on the output bridges
+  it stayed at 1.27075 ms. The stop therefore comes with the event that the
+  co-simulated controller posts, not with the analog edge it causes. It is
+  not solved yet.
 - **Settled amplitude spreads 3x over the corners.** The trip bench settles at
   89 mV at tt, 141 mV at ss and about 48 mV at ff, where the comparator never
   trips. No fixed threshold can sit below 0.8 of the smallest amplitude and

@@ -58,11 +58,51 @@ proc post::environment {name} {
     return $::env($name)
 }
 
+# TRIP TIMING
+# rows hold {time trip clk}. Counts the transitions of trip up to t_end, and
+# measures from trip's first rise to the next rising CLK edge, which samples it.
+proc post::trip_timing {rows level t_end} {
+    set edges 0
+    set first {}
+    set previous {}
+    foreach row $rows {
+        lassign $row time trip
+        if {$time > $t_end} break
+        set high [expr {$trip > $level}]
+        if {$previous ne {} && $high != $previous} {
+            incr edges
+            if {$high && $first eq {}} {
+                set first $time
+            }
+        }
+        set previous $high
+    }
+    if {$first eq {}} {
+        error "trip never rose before $t_end"
+    }
+
+    set sample {}
+    set previous {}
+    foreach row $rows {
+        lassign $row time trip clk
+        set high [expr {$clk > $level}]
+        if {$previous ne {} && $high && !$previous && $time > $first} {
+            set sample $time
+            break
+        }
+        set previous $high
+    }
+    if {$sample eq {}} {
+        error "no rising CLK edge after the trip at $first"
+    }
+    return [list $edges [expr {($sample - $first) * 1e6}]]
+}
+
 # DAL FIGURES
 proc post::dal {} {
     set folder [environment SIGNOFF_DIR]
     set vdd [environment SIGNOFF_VDD]
-    set events [read_events [file join $folder dal_events.txt] {t_trip t_ramp_start t_ready branches_in branches_out}]
+    set events [read_events [file join $folder dal_events.txt] {t_trip t_ramp_start t_ready branches_in branches_out bias_ripple_mv bottom_open_mv}]
 
     set tripped [expr {[dict get $events t_trip] >= 0}]
     set closed [expr {min([count $events branches_in 64], [count $events branches_out 64])}]
@@ -76,6 +116,17 @@ proc post::dal {} {
     }
     if {$ready <= $start || $start < [dict get $events t_trip]} {
         error "events out of order: t_trip [dict get $events t_trip], t_ramp_start $start, t_ready $ready"
+    }
+
+    set trip_rows [clock_levels::read_wave [file join $folder dal_trip.txt]]
+    lassign [trip_timing $trip_rows [expr {$vdd / 2.0}] $start] edges to_sample
+    puts "trip_edges = $edges"
+    puts "trip_to_sample_us = [format %.2f $to_sample]"
+    foreach name {bias_ripple_mv bottom_open_mv} {
+        if {[dict get $events $name] < 0} {
+            error "the deck wrote no $name"
+        }
+        puts "$name = [format %.3f [dict get $events $name]]"
     }
 
     set levels [clock_levels::measure [clock_levels::read_wave [file join $folder dal_wave.txt]] $vdd $start $ready]

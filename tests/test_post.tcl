@@ -33,6 +33,35 @@ test dal_supply_scales {
     near [figure $output clock_high_min_pct] [expr {100 * 1.02 / 1.08}] 0.01
 }
 
+# trip rises once at 79.5 us, before the ramp starts at 88.5 us, and falls at
+# 200 us, after it. CLK rises at 83.5 us and falls at 92.5 us.
+test dal_trip_timing {
+    lassign [post_figures dal_post.tcl post_dal_ok {trip_edges trip_to_sample_us bias_ripple_mv bottom_open_mv}] edges to_sample ripple bottom
+    expect {$edges == 1}
+    near $to_sample 4.0 0.01
+    near $ripple 1.25 1e-6
+    near $bottom 12.5 1e-6
+}
+
+# A 1 us pulse at 75 us ahead of the trip at 79.5 us gives three transitions,
+# and the time to the sample is taken from the first rise.
+test dal_trip_glitch {
+    lassign [post_figures dal_post.tcl post_dal_glitch {trip_edges trip_to_sample_us}] edges to_sample
+    expect {$edges == 3}
+    near $to_sample 8.5 0.01
+}
+
+foreach {name folder} {
+    dal_missing_trip_wave post_dal_no_trip_wave
+    dal_no_ripple post_dal_no_ripple
+} {
+    test $name [list apply {{folder} {
+        lassign [post_run dal_post.tcl $folder] status output
+        expect {$status != 0} {($output)}
+        expect {![regexp -line {^clock_high_min_pct = } $output]} {($output)}
+    }} $folder]
+}
+
 # Banks that disagree count as the smaller, in either order.
 test dal_input_bank_short {
     lassign [post_figures dal_post.tcl post_dal_in_short {branches_closed}] closed
