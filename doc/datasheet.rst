@@ -33,7 +33,11 @@ Block diagram
                                            (sampled on CLK's falling edge)       +--> READY
 
 xo_bias, xo_pierce and xo_detector are drawn in Magic. The banks, the squarer,
-the comparator and the controller are schematic or RTL.
+the comparator and the controller are schematic or RTL. The squarer and the
+comparator use the kit's thick-oxide MOS (sg13_hv) for every device whose gate
+sits on a high-impedance node, because the thin-oxide gate current fed their
+outputs back into those nodes. The squarer's input is biased from a replica
+of its first stage through a MOS resistor of about 200 Mohm.
 
 Ports
 -----
