@@ -326,8 +326,11 @@ Open failures
   runs, 2 ns edges). With the controller's delay at 20 ns in place of 1 ns
   the stop moved to 1.27077 ms, and with 20 ns edges on the output bridges
   it stayed at 1.27075 ms. The stop therefore comes with the event that the
-  co-simulated controller posts, not with the analog edge it causes. It is
-  not solved yet.
+  co-simulated controller posts, not with the analog edge it causes.
+  Trapezoidal integration stopped at 1.27073 ms. With reltol 1e-3 in place
+  of 1e-4 the run went through the branch 0 closing and on to 1.8 ms
+  (design run at tt), so the benches with the crystal now use 1e-3, which
+  the ring-down test still holds within 2% of 2 Lm / ESR.
 - **Settled amplitude spreads 3x over the corners.** The trip bench settles at
   89 mV at tt, 141 mV at ss and about 48 mV at ff, where the comparator never
   trips. No fixed threshold can sit below 0.8 of the smallest amplitude and
