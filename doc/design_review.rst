@@ -173,9 +173,10 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - The whole-circuit run stops with "timestep too small" in the squarer's
        second stage as it snaps against its starved keeper.
      - serious
-     - The keeper is gone. Both starved stages have their input devices at
-       the rails, shielded from the output by the mirror devices.
-     - ``clock`` bench at every corner and amplitude; ``dal`` to READY (open)
+     - The keeper is gone. The two starved stages are thick-oxide, with
+       20 fF on each output, and stage 1 is biased from a replica.
+     - ``clock`` bench at every corner and amplitude (met); ``dal`` to READY
+       (open)
    * - 13
      - Closing a branch dumps C_u times the open bottom plate's level into
        the pin.
@@ -183,7 +184,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - Open: an open plate rectifies its own swing through the off switch,
        so no hold path within the loss budget keeps it near VSS. Rf lowered
        from the trip until READY is the remaining fix.
-     - ``dal.bottom_open_mv`` and XIN's shift (open)
+     - ``dal.bottom_open_mv`` (row added, open) and XIN's shift
    * - 14
      - The diode-pair Rf sets the settled amplitude (92, 143 and 47 mV) and no
        fixed threshold fits.
@@ -206,13 +207,15 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - CLK edges kick the bias lines by 18 to 25 mV.
      - serious
      - 1.35 pF of kit MIM on each of vbp and vbn.
-     - ``dal.bias_ripple_mv`` (open)
+     - ``dal.bias_ripple_mv`` on the dal run (row added, open until the run
+       reaches READY)
    * - 17
      - trip pulses at CLK's rising edges, the controller's sampling edge.
      - serious
      - trip comes from a static flip-flop clocked on CLK's falling edge.
-     - ``trip_edges`` and ``trip_to_sample_us`` (open); the clock bench
-       prints trip's edges
+     - ``dal.trip_edges`` and ``dal.trip_to_sample_us`` (rows added, open
+       until the run reaches the ramp); the trip bench's ramp is not yet
+       measured; the clock bench prints trip's edges
    * - 18
      - The rest bench's cold and ramp cases cannot fail, because no clock
        runs there.
@@ -260,10 +263,12 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - Located in a diagnostic model copy: the channel gate current of input
        devices fed from high-impedance nodes feeds the output swing back. The
        StrongARM latch is replaced and the flip-flop's nodes hold 20 fF.
-       A shielded squarer ran 11 of 12 clock cases but moved the loop onto
-       the bias lines, where the ``rn`` bench finds no operating point, so
-       the first cut's squarer stays. Not fixed after four attempts.
-     - ``clock`` rows (open); ``make diagnostics`` on a SWIGATE-free copy
+       In the fifth attempt every device whose gate sits on a
+       high-impedance node in the squarer and comparator is thick-oxide,
+       which has no gate current in the kit's model, and the clock path runs
+       clean in all 12 cases.
+     - ``clock`` rows (met at every corner and amplitude); ``make
+       diagnostics`` on a SWIGATE-free copy
    * - 26
      - A trip_edges row over the whole dal run fails on a correct comparator.
      - serious
