@@ -51,17 +51,6 @@ test dal_trip_glitch {
     near $to_sample 8.5 0.01
 }
 
-foreach {name folder} {
-    dal_missing_trip_wave post_dal_no_trip_wave
-    dal_no_ripple post_dal_no_ripple
-} {
-    test $name [list apply {{folder} {
-        lassign [post_run dal_post.tcl $folder] status output
-        expect {$status != 0} {($output)}
-        expect {![regexp -line {^clock_high_min_pct = } $output]} {($output)}
-    }} $folder]
-}
-
 # Banks that disagree count as the smaller, in either order.
 test dal_input_bank_short {
     lassign [post_figures dal_post.tcl post_dal_in_short {branches_closed}] closed
@@ -85,6 +74,8 @@ foreach {name folder} {
     dal_garbled_value post_dal_garbled
     dal_missing_wave post_dal_no_wave
     dal_missing_folder post_dal_absent
+    dal_missing_trip_wave post_dal_no_trip_wave
+    dal_no_ripple post_dal_no_ripple
 } {
     test $name [list apply {{folder} {
         lassign [post_run dal_post.tcl $folder] status output
