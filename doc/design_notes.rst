@@ -330,7 +330,9 @@ Open failures
   Trapezoidal integration stopped at 1.27073 ms. With reltol 1e-3 in place
   of 1e-4 the run went through the branch 0 closing and on to 1.8 ms
   (design run at tt), so the benches with the crystal now use 1e-3, which
-  the ring-down test still holds within 2% of 2 Lm / ESR.
+  the ring-down test still holds within 2% of 2 Lm / ESR. The ``dal`` run
+  at tt then trips at 0.248 ms, starts the ramp at 1.271 ms and stops with
+  "timestep too small" at 2.796 ms with 25 branches closed (sim).
 - **Settled amplitude spreads 3x over the corners.** The trip bench settles at
   89 mV at tt, 141 mV at ss and about 48 mV at ff, where the comparator never
   trips. No fixed threshold can sit below 0.8 of the smallest amplitude and
