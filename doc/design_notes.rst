@@ -251,6 +251,16 @@ Convergence of the clock path
   * The comparator's remaining stops (ss at 45 mV, at 31 us) went away once
     M_in_pk, M_in_th, M_g_p, M_d_p and M_d_n were thick-oxide.
 
+  * The squarer recovers slowly from a step down in amplitude, because
+    M_rpr restores in1 with its bounded current. After the trip bench's
+    search at the settled amplitude, the drive drops to 0.2 of it, and
+    with 16 cycles of hold CLK had not resumed at ss, so trip was still
+    set when the ramp began (threshold_ratio 0). The same bench with the
+    first cut's squarer read 0.3935 at ss. The bench now holds 64 cycles
+    (2 ms) before its ramp, and then reads 0.4066, 0.3782 and 0.5278 at tt,
+    ss and ff (sim). A 3 times stronger bound (M_irn at 13 um) cost every
+    clock case at 45 and 70 mV, so it was not kept.
+
   The result ran 12 of 12 cases clean with 33 CLK edges from 4 to 5 ms. The
   rn bench then finds its operating point at every corner without a node
   shunt, so the 1 Tohm shunt of its deck is gone. rn_1p5 at ff reads
