@@ -11,9 +11,10 @@ starts were compared on the real-number model, which grows the envelope
 from |R_N| tables of the transistor circuit.
 
 Every figure below names its run and says whether it comes from the
-schematic, the extracted layout or the model. The whole circuit does not yet
-reach READY in ngspice with the kit's model, so the figures that need that
-run are missing. They are listed under "Not yet met".
+schematic, the extracted layout or the model. The whole circuit reaches
+READY in ngspice with the kit's model at ff but not yet at tt, so the
+figures that need that run at every corner are missing. They are listed
+under "Not yet met".
 
 Block diagram
 -------------
@@ -84,20 +85,21 @@ page.
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
-|R_N| at 3.7 pF, kohm               498.9        424.6        557.5        at least 300          schematic
+|R_N| at 3.7 pF, kohm               511.7        412.1        613.3        at least 300          schematic
 |R_N| at 3.7 pF, drawn core, kohm   570.1        470.6        668.9        at least 300          extracted
-|R_N| at 1.5 pF, kohm               963.8        983.3        1129.8       at least 600          schematic
-Load with 64 branches closed, pF    3.720                                  3.626 to 3.774        schematic
-Settled XIN amplitude, 1.5 pF, mV   564.9        559.3        536.2        at least 375          schematic
-Trip amplitude, mV                  230.2        207.0        275.1        at most 300           schematic
-Trip over settled amplitude         0.4075       0.3701       0.513        0.3 to 0.8            schematic
+|R_N| at 1.5 pF, kohm               957.0        984.2        838.9        at least 600          schematic
+Load with 64 branches closed, pF    3.705                                  3.626 to 3.774        schematic
+Settled XIN amplitude, 1.5 pF, mV   551.9        544.4        520.3        at least 375          schematic
+Trip amplitude, mV                  224.4        205.9        274.6        at most 300           schematic
+Trip over settled amplitude         0.4066       0.3782       0.5278       0.3 to 0.8            schematic
 Bias start-up, us                   118.4        150.9        75.6         at most 500           schematic
-Start-up ratio                      0.7006       0.6466       0.9206       at most 0.7           model
-Model growth error, %               -2.53        -2.65        +4.13        within 15             model
+Start-up ratio                      0.6937       0.6456       0.8959       at most 0.7           model
+Model growth error, %               -2.39        -2.26        +5.36        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
 
-All rows are from the CI run of commit df3b5d0 (both configurations). The
-README names the run of each figure.
+The rows are from the CI run of commit e3e448a, except the drawn core's
+|R_N|, which is from the CI run of commit df3b5d0 with a fixed MIM of 35 um
+in place of 36.2 um. The README names the run of each figure.
 
 Start-up
 --------
@@ -116,9 +118,9 @@ branches closed, on the schematic (the ss and ff curves need a run of all three 
 Supply current
 --------------
 
-The settled current after READY is not read yet, because the whole-circuit
-run stops before READY. xo_bias and xo_pierce together draw 468 nA at tt in a
-design run of the schematic.
+The settled current after READY is 0.934 uA at ff (CI of commit e3e448a,
+schematic). At tt the whole-circuit run stops before READY. xo_bias and
+xo_pierce together draw 468 nA at tt in a design run of the schematic.
 
 Warm restart
 ------------
@@ -144,12 +146,15 @@ Not yet met
 
 The list in ``signoff/pending`` is the authority. In short:
 
-- The clock path and the whole circuit stop with "timestep too small" in
-  ngspice with the kit's model, traced to the PSP gate current. The whole
-  circuit therefore has no READY, no branch count, no clock levels over the
-  ramp and no settled current at any corner. On a diagnostic model copy with
-  that current switched off the clock path runs clean.
-- The start-up ratio misses 0.7 at tt and ff on the model.
-- The rest rows miss at ss and ff.
+- The clock path runs clean at every corner and amplitude. The whole
+  circuit reaches READY at ff, but at tt it stops with "timestep too small"
+  at 2.796 ms with 25 branches closed.
+- Over the ramp at ff, trip changes 9 times before branch 0 closes, the bias
+  lines ripple by 2.76 mV and the open bottom plates reach 1.6 V.
+- Two of 20 mismatch samples at tt leave trip set when the trip bench's
+  ramp starts.
+- The start-up ratio misses 0.7 at ff on the model.
+- The rest bench trips once in its supply-ramp case at every corner and in
+  its cold case at tt, and its warm case at 15 mV gives no clock.
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells.

@@ -261,6 +261,11 @@ Convergence of the clock path
     ss and ff (sim). A 3 times stronger bound (M_irn at 13 um) cost every
     clock case at 45 and 70 mV, so it was not kept.
 
+  * In CI (commit e3e448a) samples 12 and 18 of the trip bench's 20
+    mismatch samples at tt still had trip set when the ramp began, after
+    the 64-cycle hold, and read a threshold ratio of 0; the other 18 read
+    0.3771 to 0.4309. The cause is not traced yet.
+
   The result ran 12 of 12 cases clean with 33 CLK edges from 4 to 5 ms. The
   rn bench then finds its operating point at every corner without a node
   shunt, so the 1 Tohm shunt of its deck is gone. rn_1p5 at ff reads

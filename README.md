@@ -42,45 +42,44 @@ BENCH --corner C` on the committed cells. Rows that are not met are listed in
 
 | Row | Figure | tt | ss | ff | Limit | Run, state |
 |---|---|---|---|---|---|---|
-| rn_3p7 | rn.rn_3p7_kohm | 498.9 | 424.6 | 557.5 | at least 300 kohm | CI, met |
-| rn_1p5 | rn.rn_1p5_kohm | 963.8 | 983.3 | 1129.8 | at least 600 kohm | CI, met |
-| load_final | rn.cl_final_pf | 3.720 | | | 3.626 to 3.774 pF at tt | CI, met |
-| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 570.1 | 470.6 | 668.9 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
+| rn_3p7 | rn.rn_3p7_kohm | 511.7 | 412.1 | 613.3 | at least 300 kohm | CI, met |
+| rn_1p5 | rn.rn_1p5_kohm | 957.0 | 984.2 | 838.9 | at least 600 kohm | CI, met |
+| load_final | rn.cl_final_pf | 3.705 | | | 3.626 to 3.774 pF at tt | CI, met |
 | bias_startup | bias.start_us | 118.4 | 150.9 | 75.6 | at most 500 us | CI, met |
-| bias_loop | bias.loop_gain | 0.494 to 0.509 over the corners | | | at most 0.7 | CI, met |
-| threshold, threshold_floor | trip.threshold_ratio | 0.4075 | 0.3701 | 0.5130 | 0.3 to 0.8 | CI, met |
-| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 230.2, 564.9 | 207.0, 559.3 | 275.1, 536.2 | at most 300, at least 375 mV | CI, met |
-| zero_margin | trip.zero_margin_mv | 164.9 | 8.26 | 191.4 | at least 0 mV | CI, met (thin at ss) |
-| threshold_mismatch, zero_margin_sigma | 20 samples at tt | ratio 0.369 to 0.412, sigma/mean 0.026 | | | at most 0.8; at most 0.2 | CI, met |
-| startup_ratio | model.startup_ratio | 0.7006 | 0.6466 | 0.9206 | at most 0.7 | model, CI; not met at tt and ff |
-| growth_agreement | model.growth_error_pct | -2.53 | -2.65 | +4.13 | within 15% | model against transistors, CI; met |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0, 0 | | | 0, 0 | CI, met |
-| flow rows | route violations, setup and hold slack | 0, 12207.27 ns, 0.12 ns | | | 0, at least 0, at least 0 | CI, met |
-| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | stops | stops | stops | 32 or 33 edges, 90% and 10% of VDD | CI, not met: "timestep too small" within about 1 ms |
-| main_function_typ, dal rows | dal bench | stops before READY | stops | stops | trip and 64 branches | CI, not met |
-| rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | ramp case trips once, warm case stops at 1.81 ms | warm case stops at 0.74 ms | no trip, no branch, 20 edges | sim, not met at ss and ff |
+| bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | CI, met |
+| threshold, threshold_floor | trip.threshold_ratio | 0.4066 | 0.3782 | 0.5278 | 0.3 to 0.8 | CI, met |
+| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 224.4, 551.9 | 205.9, 544.4 | 274.6, 520.3 | at most 300, at least 375 mV | CI, met |
+| zero_margin | trip.zero_margin_mv | 164.9 | 8.21 | 190.7 | at least 0 mV | CI, met (thin at ss) |
+| threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3771 to 0.4309 in 18 samples, 0 in samples 12 and 18 | | | 0.3 to 0.8 | CI, missed: trip still set when the ramp starts in two samples |
+| startup_ratio | model.startup_ratio | 0.6937 | 0.6456 | 0.8959 | at most 0.7 | model, CI; not met at ff |
+| growth_agreement | model.growth_error_pct | -2.39 | -2.26 | +5.36 | within 15% | model against transistors, CI; met |
+| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.1 to 100.7%, 0% | 33 edges, 100.2 to 100.9%, 0% | 33 edges, 100.1 to 100.2%, 0% | 32 or 33 edges, 90% and 10% of VDD | sim, met in all 12 cases |
+| main_function_typ, dal rows | dal bench | trip 0.248 ms, ramp from 1.271 ms, stop at 2.796 ms with 25 branches | see below | READY at 5.115 ms, 64 branches | trip and 64 branches | CI, not met at tt |
+| dal rows at ff | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | | | 9, 16.33, 2.76, 1597, 0.934 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; trip_to_sample met |
+| rest rows | rest bench, three cases | trips in cases 1 and 2, no branch, no warm clock | trip in case 2, no branch, no warm clock | trip in case 2, no branch, no warm clock | no trip, no branch, 20 edges | sim, no_branch met, the others not |
+| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 570.1 | 470.6 | 668.9 | at least 300 kohm | CI of session 3 (`signoff/komlet_core.toml`, fixed MIM of 35 um), SIGNOFF PASS; not yet run with 36.2 um |
+
+The clock path runs clean with the kit's model since the squarer and the
+comparator use thick-oxide devices on every high-impedance gate (design
+notes, attempt 5). In the CI run of commit e3e448a two of the 20 mismatch
+samples of the trip bench read a threshold ratio of 0, so
+threshold_floor_mismatch, a row met before, is missed, and
+signoff/komlet.toml cannot end better than SIGNOFF FAIL there. The dal run at
+ss and the komlet_core configuration had not finished when this text was
+written; the other figures of that run are in the table. In that run the dal
+bench took between 16 and 24 CPU minutes at ff to READY and about 15 at tt
+to its stop; the model bench took 9.1, 16.8 and 8.7 CPU minutes at tt, ss
+and ff in the previous CI run.
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
 PSP gate current off (`make diagnostics`, a diagnostic and never a sign-off
-figure), the clock bench gives 33 CLK edges at full swing in all 12 cases;
-the design notes give the rest.
+figure), the first cut's clock path gave 33 CLK edges at full swing in all 12
+cases.
 
-A board variant with a VSS pin between the crystal pins (0.05 pF between
-them) was run through CI: it brought startup_ratio to 0.6644 at tt and
-0.8591 at ff, but left trip set at the start of the trip bench's ramp at ss,
-so it was reverted. The crossed-corner table (`make crossings`,
-doc/crossings.rst) was made on that variant.
-
-The CI run of commit df3b5d0 (`.ci/run` in a clean clone with an empty
-HOME) ended with `SIGNOFF OPEN` for signoff/komlet.toml (every failing row
-is listed in `signoff/pending`, and all three of its planted faults were
-caught) and `SIGNOFF PASS` for signoff/komlet_core.toml. It took 38 minutes
-on 8 cores and 207 CPU minutes, above the aim of 150. The model bench takes
-9.1, 16.8 and 8.7 CPU minutes at tt, ss and ff, and the dal bench stops early
-at every corner. The later commits change only how the trip bench computes
-its zero-signal margin (164.93 mV at tt before and after, `signoff sim`) and
-this text.
+The crossed-corner table (`make crossings`, doc/crossings.rst) was made on a
+board variant that was reverted, with the first cut's squarer, and must be
+run again.
 
 ## Getting started
 
