@@ -12,7 +12,7 @@ from |R_N| tables of the transistor circuit.
 
 Every figure below names its run and says whether it comes from the
 schematic, the extracted layout or the model. The whole circuit reaches
-READY in ngspice with the kit's model at ff but not yet at tt, so the
+READY in ngspice with the kit's model at ss and ff but not yet at tt, so the
 figures that need that run at every corner are missing. They are listed
 under "Not yet met".
 
@@ -118,8 +118,8 @@ branches closed, on the schematic (the ss and ff curves need a run of all three 
 Supply current
 --------------
 
-The settled current after READY is 0.934 uA at ff (CI of commit e3e448a,
-schematic). At tt the whole-circuit run stops before READY. xo_bias and
+The settled current after READY is 0.321 uA at ss and 0.934 uA at ff (CI of
+commit e3e448a, schematic). At tt the whole-circuit run stops before READY. xo_bias and
 xo_pierce together draw 468 nA at tt in a design run of the schematic.
 
 Warm restart
@@ -147,10 +147,11 @@ Not yet met
 The list in ``signoff/pending`` is the authority. In short:
 
 - The clock path runs clean at every corner and amplitude. The whole
-  circuit reaches READY at ff, but at tt it stops with "timestep too small"
+  circuit reaches READY at ss (5.147 ms) and ff (5.115 ms), but at tt it stops with "timestep too small"
   at 2.796 ms with 25 branches closed.
-- Over the ramp at ff, trip changes 9 times before branch 0 closes, the bias
-  lines ripple by 2.76 mV and the open bottom plates reach 1.6 V.
+- Over the ramp, trip changes 9 times before branch 0 closes at ff (once at
+  ss), the bias lines ripple by 3.39 mV (ss) and 2.76 mV (ff), and the open
+  bottom plates reach 1.5 to 1.6 V.
 - Two of 20 mismatch samples at tt leave trip set when the trip bench's
   ramp starts.
 - The start-up ratio misses 0.7 at ff on the model.
