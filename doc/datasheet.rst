@@ -86,7 +86,7 @@ page.
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
 |R_N| at 3.7 pF, kohm               511.7        412.1        613.3        at least 300          schematic
-|R_N| at 3.7 pF, drawn core, kohm   570.1        470.6        668.9        at least 300          extracted
+|R_N| at 3.7 pF, drawn core, kohm   555.8        458.0        653.8        at least 300          extracted
 |R_N| at 1.5 pF, kohm               957.0        984.2        838.9        at least 600          schematic
 Load with 64 branches closed, pF    3.705                                  3.626 to 3.774        schematic
 Settled XIN amplitude, 1.5 pF, mV   551.9        544.4        520.3        at least 375          schematic
@@ -97,9 +97,8 @@ Start-up ratio                      0.6937       0.6456       0.8959       at mo
 Model growth error, %               -2.39        -2.26        +5.36        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
 
-The rows are from the CI run of commit e3e448a, except the drawn core's
-|R_N|, which is from the CI run of commit df3b5d0 with a fixed MIM of 35 um
-in place of 36.2 um. The README names the run of each figure.
+All rows are from the CI run of commit e3e448a (both configurations). The
+README names the run of each figure.
 
 Start-up
 --------

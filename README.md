@@ -57,16 +57,17 @@ BENCH --corner C` on the committed cells. Rows that are not met are listed in
 | main_function_typ, dal rows | dal bench | trip 0.248 ms, ramp from 1.271 ms, stop at 2.796 ms with 25 branches | READY at 5.147 ms, 64 branches | READY at 5.115 ms, 64 branches | trip and 64 branches | CI, not met at tt |
 | dal rows at ss and ff | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | | 1, 6.56, 3.39, 1511, 0.321 | 9, 16.33, 2.76, 1597, 0.934 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; trip_to_sample met, trip_edges met at ss, clock levels met at both |
 | rest rows | rest bench, three cases | trips in cases 1 and 2, no branch, no warm clock | trip in case 2, no branch, no warm clock | trip in case 2, no branch, no warm clock | no trip, no branch, 20 edges | sim, no_branch met, the others not |
-| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 570.1 | 470.6 | 668.9 | at least 300 kohm | CI of session 3 (`signoff/komlet_core.toml`, fixed MIM of 35 um), SIGNOFF PASS; not yet run with 36.2 um |
+| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 555.8 | 458.0 | 653.8 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
 
 The clock path runs clean with the kit's model since the squarer and the
 comparator use thick-oxide devices on every high-impedance gate (design
 notes, attempt 5). In the CI run of commit e3e448a two of the 20 mismatch
 samples of the trip bench read a threshold ratio of 0, so
 threshold_floor_mismatch, a row met before, is missed, and
-signoff/komlet.toml cannot end better than SIGNOFF FAIL there. The komlet_core
-configuration had not finished when this text was written; the other figures
-of that run are in the table. In that run the dal
+signoff/komlet.toml ended in SIGNOFF FAIL there, with every other failing row
+listed in `signoff/pending` and all three of its planted faults caught.
+signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave 169 passed,
+0 failed, and `.ci/run` exited 1. It took 42 minutes on 8 cores. In that run the dal
 bench took between 16 and 24 CPU minutes at ff to READY and about 15 at tt
 to its stop; the model bench took 9.1, 16.8 and 8.7 CPU minutes at tt, ss
 and ff in the previous CI run.
