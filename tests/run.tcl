@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Runs every tests/test_*.tcl, or the files named, then the tests of the
-# shared ngspice pipe, and prints one line of totals.
+# Runs every tests/test_*.tcl, or the files named, and prints one line of totals.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
