@@ -38,7 +38,9 @@ the comparator and the controller are schematic or RTL. The squarer and the
 comparator use the kit's thick-oxide MOS (sg13_hv) for every device whose gate
 sits on a high-impedance node, because the thin-oxide gate current fed their
 outputs back into those nodes. The squarer's input is biased from a replica
-of its first stage through a MOS resistor of about 200 Mohm.
+of its first stage through a thick-oxide PMOS and a thin-oxide NMOS in
+series, each bounding the current of one direction, so that the input stays
+centred on the replica's level at any swing.
 
 Ports
 -----

@@ -264,7 +264,32 @@ Convergence of the clock path
   * In CI (commit e3e448a) samples 12 and 18 of the trip bench's 20
     mismatch samples at tt still had trip set when the ramp began, after
     the 64-cycle hold, and read a threshold ratio of 0; the other 18 read
-    0.3771 to 0.4309. The cause is not traced yet.
+    0.3771 to 0.4309. Cause: M_rpr bounds only the current toward in1. The
+    current back toward vrep grows exponentially once in1 is above vrep, so
+    a large swing clamps in1's peak at about vrep + 40 mV and pushes its
+    centre down. After the search, with 107 mV on XIN, in1 ran from 0.578
+    to 0.738 V against vrep at 0.697 V in sample 12 (the trip bench rerun
+    with the squarer's nodes saved), and out1 never fell below 0.81 V, so
+    the squarer gave no CLK for more than 60 cycles and trip held. The 40 mV
+    left for stage 1's offset against its replica is about two sigma of
+    that offset.
+    Fix: M_rnr, a thin-oxide NMOS whose gate (vgn) sits on a diode (M_rdn)
+    above vrep, in series with M_rpr. Each device of the pair bounds one
+    direction, so in1 stays centred on vrep at any swing. M_rdn is fed by a
+    mirrored copy of M_irn's current, so that it puts back into vrep what
+    M_irn draws. A thick-oxide NMOS here had no headroom at ss. With M_rdn
+    at 3 um / 0.5 um, vgn sat only 33 mV above vrep at ff 70 C, and with
+    M_rnr as strong as M_rdn the NMOS no longer bounded anything, so both
+    are 8 um long at a 1:10 ratio. Design runs of the squarer alone, with
+    XIN at 0.1 V, then 0.6 V for 0.8 ms, then 0.1 V again, 80 mV lower:
+    in1's centre sits 1 mV above vrep at tt at 0.1 V and 33 mV below it at
+    0.6 V. The offsets are +17 and +61 mV at ss, and -24 mV and -0.34 V at
+    ff, where the NMOS half is the stronger. After the step down, CLK misses
+    one cycle at tt, none at ss and three at ff.
+    Results (sim, schematic): the clock bench gives 33 CLK edges and 100.1
+    to 100.8% high in all 12 cases. The trip bench reads threshold ratios
+    of 0.4044, 0.3731 and 0.5287 at tt, ss and ff, and 0.3552 to 0.4434
+    over the 20 mismatch samples (samples 12 and 18: 0.4314 and 0.4434).
 
   The result ran 12 of 12 cases clean with 33 CLK edges from 4 to 5 ms. The
   rn bench then finds its operating point at every corner without a node

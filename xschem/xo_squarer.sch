@@ -7,15 +7,15 @@ S {}
 E {}
 C {iopin.sym} 100 170 0 1 {name=p0 lab=VDD}
 C {iopin.sym} 100 430 0 1 {name=p1 lab=VSS}
-C {iopin.sym} 2440 300 0 1 {name=p2 lab=XIN}
+C {iopin.sym} 3460 300 0 1 {name=p2 lab=XIN}
 C {ipin.sym} 380 220 0 0 {name=p3 lab=vbp}
 C {ipin.sym} 660 380 0 0 {name=p4 lab=vbn}
 C {ipin.sym} 100 300 0 0 {name=p5 lab=en_i}
-C {opin.sym} 5640 300 0 0 {name=p6 lab=CLK}
-C {capa.sym} 2820 360 0 0 {name=Cw_in1 value=1f m=1}
-C {capa.sym} 3740 360 0 0 {name=Cw_out1 value=1f m=1}
-C {capa.sym} 4700 360 0 0 {name=Cw_out2 value=1f m=1}
-C {capa.sym} 5120 360 0 0 {name=Cw_out3 value=1f m=1}
+C {opin.sym} 6660 300 0 0 {name=p6 lab=CLK}
+C {capa.sym} 3840 360 0 0 {name=Cw_in1 value=1f m=1}
+C {capa.sym} 4760 360 0 0 {name=Cw_out1 value=1f m=1}
+C {capa.sym} 5720 360 0 0 {name=Cw_out2 value=1f m=1}
+C {capa.sym} 6140 360 0 0 {name=Cw_out3 value=1f m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 220 0 0 {name=M_lbn_src w=0.3u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 380 0 0 {name=M_lbn_dio w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 380 0 0 {name=M_lbp_snk w=0.3u l=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -29,39 +29,46 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1120 380 0 0 {name=M_dly_clr w=0.3u l=0.45u ng=1 
 C {sg13g2_pr/cap_cmim.sym} 1380 480 0 0 {name=C_dly model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1520 220 0 0 {name=M_rel_p w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 380 0 0 {name=M_rel_n w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 330 0 0 {name=M_short w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2540 300 1 0 {name=C_in model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3940 330 0 0 {name=M_short w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3560 300 1 0 {name=C_in model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 100 0 0 {name=M_rp_src w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=M_rp w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 380 0 0 {name=M_rn w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 500 0 0 {name=M_rn_sink w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 500 0 1 {name=M_irn w=0.3u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 220 0 1 {name=M_rdp w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 220 0 0 {name=M_rpr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3160 100 0 0 {name=M_src1 w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3160 220 0 0 {name=M_p1 w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3160 380 0 0 {name=M_n1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3160 500 0 0 {name=M_sink1 w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3620 360 0 0 {name=C_out1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4120 100 0 0 {name=M_src2 w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4120 220 0 0 {name=M_p2 w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4120 380 0 0 {name=M_n2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4120 500 0 0 {name=M_sink2 w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4580 360 0 0 {name=C_out2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4820 180 0 0 {name=M_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 220 0 0 {name=M_buf1_p w=0.3u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 380 0 0 {name=M_buf1_n w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5240 220 0 0 {name=M_buf2_p w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5240 380 0 0 {name=M_buf2_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5480 220 0 0 {name=M_drv_p w=1.2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5480 380 0 0 {name=M_drv_n w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3860 420 0 0 {name=M_out1_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3720 220 0 0 {name=M_rpr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4180 100 0 0 {name=M_src1 w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4180 220 0 0 {name=M_p1 w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4180 380 0 0 {name=M_n1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4180 500 0 0 {name=M_sink1 w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4640 360 0 0 {name=C_out1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5140 100 0 0 {name=M_src2 w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5140 220 0 0 {name=M_p2 w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5140 380 0 0 {name=M_n2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5140 500 0 0 {name=M_sink2 w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5600 360 0 0 {name=C_out2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5840 180 0 0 {name=M_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6020 220 0 0 {name=M_buf1_p w=0.3u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6020 380 0 0 {name=M_buf1_n w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6260 220 0 0 {name=M_buf2_p w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6260 380 0 0 {name=M_buf2_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6500 220 0 0 {name=M_drv_p w=1.2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 380 0 0 {name=M_drv_n w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4880 420 0 0 {name=M_out1_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1960 440 0 0 {name=M_rep_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2320 420 0 1 {name=M_vgp_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 220 0 0 {name=M_isp w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3160 220 0 0 {name=M_pd w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3160 500 0 0 {name=M_irn2 w=0.3u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 380 0 0 {name=M_rdn w=3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 380 0 0 {name=M_rnr w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3320 220 0 1 {name=M_vgd_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 380 0 0 {name=M_vgn_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -360 0 0 0.25 0.25 {}
 T {Two matched starved inverters and a three-inverter driver. CLK is the inverse of XIN.} 100 -320 0 0 0.25 0.25 {}
 T {Every device whose gate sits on a high-impedance node is thick-oxide (sg13_hv), which has no gate tunnelling current: the thin-oxide gate current fed the stage outputs back into their gigaohm inputs and stopped the transient.} 100 -280 0 0 0.25 0.25 {}
-T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr, a MOS resistor of about 200 Mohm whose current toward in1 is bounded at about 160 pA; M_short presets in1 for about 0.2 ms after enable.} 100 -240 0 0 0.25 0.25 {}
+T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr and M_rnr in series: M_rnr bounds the current that flows from in1 toward vrep and M_rpr the current back, so in1 stays centred on vrep at any swing; M_short presets in1 for about 0.2 ms after enable.} 100 -240 0 0 0.25 0.25 {}
 T {enable inverter} 120 110 0 0 0.18 0.18 {}
 T {16 nA from vbp into the
 local thick-oxide NMOS
@@ -82,55 +89,84 @@ T {replica of stage 1 with its
 input tied to its output: vrep
 is stage 1's switching point} 1600 10 0 0 0.18 0.18 {}
 T {ten times M_rpr's W/L, so M_rpr carries
-at most about 160 pA from vrep; well on
-vrep, so no body effect} 2000 40 0 0 0.18 0.18 {}
-T {about 1.6 nA sets M_rdp's
-source-gate voltage} 2060 570 0 0 0.18 0.18 {}
-T {97 fF coupling, top plate on in1} 2460 250 0 0 0.18 0.18 {}
-T {about 200 Mohm near vrep, four times the
-51 Mohm of C_in at 32 kHz; its bounded
-current restores in1 within about 0.2 ms
-after a large swing} 2640 40 0 0 0.18 0.18 {}
-T {wire load estimate} 2840 400 0 0 0.18 0.18 {}
+at most about a tenth of M_irn's current
+toward in1; well on vrep, so no body
+effect} 2000 40 0 0 0.18 0.18 {}
+T {about 1.1 nA at tt sets
+M_rdp's source-gate
+voltage} 2060 570 0 0 0.18 0.18 {}
+T {mirrors M_irn2 into M_rdn,
+so what flows into vrep
+here matches what M_irn
+draws from it} 2560 150 0 0 0.18 0.18 {}
+T {diode on vrep: vgn one
+gate-source voltage
+above it; thin oxide,
+since a thick-oxide NMOS
+would need more than VDD
+on vgn at ss; 8 um long,
+so that about 90 mV at
+ff 70 C keeps it in
+saturation} 2560 440 0 0 0.18 0.18 {}
+T {vgn to VSS while
+disabled} 2740 440 0 0 0.18 0.18 {}
+T {a tenth of M_rdn's W/L:
+bounds the current from
+in1 toward vrep at about
+that of M_rpr the other
+way} 2960 440 0 0 0.18 0.18 {}
+T {mirror
+diode, as
+M_isp} 3200 240 0 0 0.18 0.18 {}
+T {a copy of M_irn,
+about 1.1 nA} 3200 570 0 0 0.18 0.18 {}
+T {vgd to VDD while
+disabled} 3360 150 0 0 0.18 0.18 {}
+T {97 fF coupling, top plate on in1} 3480 250 0 0 0.18 0.18 {}
+T {between in1 and mid, well on
+mid; bounds the current from
+mid into in1 when in1 is below
+vrep} 3760 150 0 0 0.18 0.18 {}
+T {wire load estimate} 3860 400 0 0 0.18 0.18 {}
 T {start-window preset
 of in1; thin oxide,
 because its gate is
 driven by hold, not
 by a high-impedance
-node} 2960 420 0 0 0.18 0.18 {}
-T {one unit, about 16 nA a stage} 3280 40 0 0 0.18 0.18 {}
+node} 3980 420 0 0 0.18 0.18 {}
+T {one unit, about 16 nA a stage} 4300 40 0 0 0.18 0.18 {}
 T {five times the NMOS width: the
 thick-oxide PMOS is the weaker, and both
 must carry the stage current at ss 1.08
-V} 3280 190 0 0 0.18 0.18 {}
+V} 4300 190 0 0 0.18 0.18 {}
 T {20 fF: slows the
 stage edge to about
 1 V/us, which the
-solver follows} 3640 420 0 0 0.18 0.18 {}
+solver follows} 4660 420 0 0 0.18 0.18 {}
 T {wire load
-estimate} 3760 400 0 0 0.18 0.18 {}
+estimate} 4780 400 0 0 0.18 0.18 {}
 T {while disabled, out1, in1,
 vrep and vgp are held at VSS,
-so no node floats} 3860 500 0 0 0.18 0.18 {}
+so no node floats} 4880 500 0 0 0.18 0.18 {}
 T {stage 2 is a copy of stage 1, so it
-switches at the bias point of out1} 4240 40 0 0 0.18 0.18 {}
-T {20 fF, as on out1} 4600 420 0 0 0.18 0.18 {}
+switches at the bias point of out1} 5260 40 0 0 0.18 0.18 {}
+T {20 fF, as on out1} 5620 420 0 0 0.18 0.18 {}
 T {wire load
-estimate} 4720 400 0 0 0.18 0.18 {}
+estimate} 5740 400 0 0 0.18 0.18 {}
 T {out2 high while
-disabled, so CLK is low} 4840 250 0 0 0.18 0.18 {}
+disabled, so CLK is low} 5860 250 0 0 0.18 0.18 {}
 T {weak first inverter on
 the slow out2 edge, to
 limit its crowbar
-current} 4940 90 0 0 0.18 0.18 {}
+current} 5960 90 0 0 0.18 0.18 {}
 T {wire load
-estimate} 5140 400 0 0 0.18 0.18 {}
+estimate} 6160 400 0 0 0.18 0.18 {}
 T {twice the NMOS width for
 the PMOS's lower
-mobility} 5180 90 0 0 0.18 0.18 {}
+mobility} 6200 90 0 0 0.18 0.18 {}
 T {drives the comparator
 and about 20 fF in a few
-ns} 5420 90 0 0 0.18 0.18 {}
+ns} 6440 90 0 0 0.18 0.18 {}
 N 180 220 180 380 {}
 N 220 250 220 350 {}
 N 220 220 220 190 {}
@@ -141,10 +177,10 @@ N 220 410 220 430 {}
 N 220 430 100 430 {}
 N 100 300 180 300 {}
 N 140 300 140 -80 {}
-N 140 -80 4800 -80 {}
+N 140 -80 5820 -80 {}
 N 220 300 300 300 {}
 N 300 300 300 640 {}
-N 300 640 3840 640 {}
+N 300 640 4860 640 {}
 N 500 220 500 190 {}
 N 500 190 500 170 {}
 N 380 220 460 220 {}
@@ -154,7 +190,7 @@ N 500 250 500 350 {}
 N 500 300 460 300 {}
 N 460 300 460 380 {}
 N 460 380 460 680 {}
-N 460 680 4100 680 {}
+N 460 680 5120 680 {}
 N 580 500 580 530 {}
 N 580 530 580 550 {}
 N 500 300 580 300 {}
@@ -173,7 +209,7 @@ N 920 190 920 170 {}
 N 880 -80 880 220 {}
 N 780 300 960 300 {}
 N 960 300 960 -40 {}
-N 960 -40 4100 -40 {}
+N 960 -40 5120 -40 {}
 N 920 250 920 300 {}
 N 1140 220 1140 190 {}
 N 1140 190 1140 170 {}
@@ -192,7 +228,7 @@ N 1540 380 1540 410 {}
 N 1540 410 1540 430 {}
 N 1540 300 1600 300 {}
 N 1600 300 1600 720 {}
-N 1600 720 2900 720 {}
+N 1600 720 3920 720 {}
 N 1780 100 1780 70 {}
 N 1780 70 1780 50 {}
 N 1740 -40 1740 100 {}
@@ -206,9 +242,9 @@ N 1740 220 1740 380 {}
 N 1740 300 1780 300 {}
 N 1780 300 1980 300 {}
 N 1980 300 1980 150 {}
-N 1980 150 2720 150 {}
-N 2720 150 2720 190 {}
-N 2720 190 2720 220 {}
+N 1980 150 2400 150 {}
+N 2400 150 2400 600 {}
+N 2400 600 2940 600 {}
 N 1980 440 1980 470 {}
 N 1980 470 1980 490 {}
 N 1980 300 1980 410 {}
@@ -226,72 +262,112 @@ N 2300 450 2300 470 {}
 N 2140 360 2300 360 {}
 N 2300 360 2300 390 {}
 N 2340 420 2340 640 {}
-N 2440 300 2510 300 {}
-N 2180 220 2680 220 {}
-N 2570 300 2940 300 {}
-N 2940 300 3140 300 {}
-N 2720 250 2720 300 {}
-N 2820 300 2820 330 {}
-N 2900 720 2900 330 {}
-N 2940 360 2940 580 {}
-N 2940 580 3240 580 {}
-N 3240 580 3240 300 {}
-N 3180 100 3180 70 {}
-N 3180 70 3180 50 {}
-N 3140 -40 3140 100 {}
+N 2180 220 2220 220 {}
+N 2220 220 2220 60 {}
+N 2220 60 3700 60 {}
+N 3700 60 3700 220 {}
+N 2540 220 2540 190 {}
+N 2540 190 2540 170 {}
+N 2540 250 2540 350 {}
+N 2500 380 2460 380 {}
+N 2460 380 2460 300 {}
+N 2460 300 2540 300 {}
+N 2540 410 2540 600 {}
+N 2720 380 2720 410 {}
+N 2720 410 2720 430 {}
+N 2540 300 2720 300 {}
+N 2720 300 2720 350 {}
+N 2680 380 2680 640 {}
+N 2720 300 2860 300 {}
+N 2860 300 2860 380 {}
+N 2860 380 2900 380 {}
+N 2940 410 2940 600 {}
+N 3180 220 3180 190 {}
+N 3180 190 3180 170 {}
 N 3180 500 3180 530 {}
 N 3180 530 3180 550 {}
-N 3140 680 3140 500 {}
-N 3180 130 3180 190 {}
-N 3180 410 3180 470 {}
-N 3140 220 3140 380 {}
-N 3180 250 3180 350 {}
-N 3180 300 4100 300 {}
-N 3620 300 3620 330 {}
-N 3740 300 3740 330 {}
-N 3880 420 3880 450 {}
-N 3880 450 3880 470 {}
-N 3880 300 3880 390 {}
-N 3840 640 3840 420 {}
-N 4140 100 4140 70 {}
-N 4140 70 4140 50 {}
-N 4100 -40 4100 100 {}
-N 4140 500 4140 530 {}
-N 4140 530 4140 550 {}
-N 4100 680 4100 500 {}
-N 4140 130 4140 190 {}
-N 4140 410 4140 470 {}
-N 4100 220 4100 380 {}
-N 4140 250 4140 350 {}
-N 4140 300 4980 300 {}
-N 4580 300 4580 330 {}
-N 4700 300 4700 330 {}
-N 4840 180 4840 150 {}
-N 4840 150 4840 130 {}
-N 4800 -80 4800 180 {}
-N 4840 210 4840 300 {}
-N 4980 220 4980 380 {}
-N 5020 250 5020 350 {}
-N 5020 220 5020 190 {}
-N 5020 190 5020 170 {}
-N 5020 380 5020 410 {}
-N 5020 410 5020 430 {}
-N 5020 300 5220 300 {}
-N 5120 300 5120 330 {}
-N 5220 220 5220 380 {}
-N 5260 250 5260 350 {}
-N 5260 220 5260 190 {}
-N 5260 190 5260 170 {}
-N 5260 380 5260 410 {}
-N 5260 410 5260 430 {}
-N 5260 300 5460 300 {}
-N 5460 220 5460 380 {}
-N 5500 250 5500 350 {}
-N 5500 220 5500 190 {}
-N 5500 190 5500 170 {}
-N 5500 380 5500 410 {}
-N 5500 410 5500 430 {}
-N 5500 300 5640 300 {}
+N 3140 500 3140 680 {}
+N 3180 250 3180 470 {}
+N 3140 220 3100 220 {}
+N 2500 220 2460 220 {}
+N 2460 220 2460 30 {}
+N 2460 30 3100 30 {}
+N 3100 30 3100 300 {}
+N 3100 300 3180 300 {}
+N 3300 220 3300 190 {}
+N 3300 190 3300 170 {}
+N 3340 -80 3340 220 {}
+N 3300 250 3300 300 {}
+N 3300 300 3180 300 {}
+N 3460 300 3530 300 {}
+N 2940 350 2940 120 {}
+N 2940 120 3740 120 {}
+N 3740 120 3740 190 {}
+N 3740 190 3740 220 {}
+N 3590 300 3960 300 {}
+N 3960 300 4160 300 {}
+N 3740 250 3740 300 {}
+N 3840 300 3840 330 {}
+N 3920 720 3920 330 {}
+N 3960 360 3960 580 {}
+N 3960 580 4260 580 {}
+N 4260 580 4260 300 {}
+N 4200 100 4200 70 {}
+N 4200 70 4200 50 {}
+N 4160 -40 4160 100 {}
+N 4200 500 4200 530 {}
+N 4200 530 4200 550 {}
+N 4160 680 4160 500 {}
+N 4200 130 4200 190 {}
+N 4200 410 4200 470 {}
+N 4160 220 4160 380 {}
+N 4200 250 4200 350 {}
+N 4200 300 5120 300 {}
+N 4640 300 4640 330 {}
+N 4760 300 4760 330 {}
+N 4900 420 4900 450 {}
+N 4900 450 4900 470 {}
+N 4900 300 4900 390 {}
+N 4860 640 4860 420 {}
+N 5160 100 5160 70 {}
+N 5160 70 5160 50 {}
+N 5120 -40 5120 100 {}
+N 5160 500 5160 530 {}
+N 5160 530 5160 550 {}
+N 5120 680 5120 500 {}
+N 5160 130 5160 190 {}
+N 5160 410 5160 470 {}
+N 5120 220 5120 380 {}
+N 5160 250 5160 350 {}
+N 5160 300 6000 300 {}
+N 5600 300 5600 330 {}
+N 5720 300 5720 330 {}
+N 5860 180 5860 150 {}
+N 5860 150 5860 130 {}
+N 5820 -80 5820 180 {}
+N 5860 210 5860 300 {}
+N 6000 220 6000 380 {}
+N 6040 250 6040 350 {}
+N 6040 220 6040 190 {}
+N 6040 190 6040 170 {}
+N 6040 380 6040 410 {}
+N 6040 410 6040 430 {}
+N 6040 300 6240 300 {}
+N 6140 300 6140 330 {}
+N 6240 220 6240 380 {}
+N 6280 250 6280 350 {}
+N 6280 220 6280 190 {}
+N 6280 190 6280 170 {}
+N 6280 380 6280 410 {}
+N 6280 410 6280 430 {}
+N 6280 300 6480 300 {}
+N 6480 220 6480 380 {}
+N 6520 250 6520 350 {}
+N 6520 220 6520 190 {}
+N 6520 190 6520 170 {}
+N 6520 380 6520 410 {}
+N 6520 410 6520 430 {}
+N 6520 300 6660 300 {}
 C {lab_wire.sym} 280 300 0 0 {name=l1 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 500 170 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 430 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -319,35 +395,45 @@ C {lab_pin.sym} 1980 490 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2140 550 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 470 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2220 360 0 0 {name=l27 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 2820 390 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2760 300 0 0 {name=l29 sig_type=std_logic lab=in1}
-C {lab_pin.sym} 2940 330 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3180 50 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3180 220 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3180 380 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 170 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2540 380 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2620 300 0 0 {name=l30 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 2720 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2940 380 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3180 170 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3180 550 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 3180 160 0 1 {name=l35 sig_type=std_logic lab=src1}
-C {lab_wire.sym} 3180 440 0 1 {name=l36 sig_type=std_logic lab=sink1}
-C {lab_wire.sym} 3400 300 0 0 {name=l37 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 3620 390 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3740 390 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3880 470 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4140 50 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4140 220 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4140 380 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4140 550 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 4140 160 0 1 {name=l45 sig_type=std_logic lab=src2}
-C {lab_wire.sym} 4140 440 0 1 {name=l46 sig_type=std_logic lab=sink2}
-C {lab_wire.sym} 4360 300 0 0 {name=l47 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 4580 390 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4700 390 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4840 130 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5020 170 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5020 430 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120 390 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 5080 300 0 0 {name=l54 sig_type=std_logic lab=out3}
-C {lab_pin.sym} 5260 170 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5260 430 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 5360 300 0 0 {name=l57 sig_type=std_logic lab=out4}
-C {lab_pin.sym} 5500 170 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5500 430 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2780 30 0 0 {name=l35 sig_type=std_logic lab=vgd}
+C {lab_pin.sym} 3300 170 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 3020 120 0 0 {name=l37 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 3840 390 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3780 300 0 0 {name=l39 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 3960 330 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4200 50 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4200 220 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4200 380 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4200 550 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 4200 160 0 1 {name=l45 sig_type=std_logic lab=src1}
+C {lab_wire.sym} 4200 440 0 1 {name=l46 sig_type=std_logic lab=sink1}
+C {lab_wire.sym} 4420 300 0 0 {name=l47 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 4640 390 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4760 390 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4900 470 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5160 50 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5160 220 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5160 380 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5160 550 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 5160 160 0 1 {name=l55 sig_type=std_logic lab=src2}
+C {lab_wire.sym} 5160 440 0 1 {name=l56 sig_type=std_logic lab=sink2}
+C {lab_wire.sym} 5380 300 0 0 {name=l57 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 5600 390 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5720 390 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5860 130 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6040 170 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6040 430 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6140 390 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 6100 300 0 0 {name=l64 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 6280 170 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6280 430 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 6380 300 0 0 {name=l67 sig_type=std_logic lab=out4}
+C {lab_pin.sym} 6520 170 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6520 430 0 1 {name=l69 sig_type=std_logic lab=VSS}

@@ -6,10 +6,10 @@ set yn 680    ;# vbnh line
 set yh 720    ;# hold line
 set xd 1120   ;# release delay
 set xr 1760   ;# replica stack
-set xs 2920   ;# preset switch
-set x1 3160   ;# stage 1
-set x2 4120   ;# stage 2
-set xo 5000   ;# driver
+set xs 3940   ;# preset switch
+set x1 4180   ;# stage 1
+set x2 5140   ;# stage 2
+set xo 6020   ;# driver
 header 100 -360
 
 # ENABLE
@@ -100,7 +100,7 @@ name sink_r [list [+ $xr 20] 440] 0 1
 wire M_rp.D M_rn.D
 wire M_rp.G M_rn.G
 wire [list [+ $xr -20] 300] [list [+ $xr 20] 300] [list [+ $xr 220] 300] [list [+ $xr 220] 150] \
-    [list [+ $xr 960] 150] [list [+ $xr 960] 190] [list [+ $xr 960] 220]
+    [list [+ $xr 640] 150] [list [+ $xr 640] 600] [list [+ $xr 1180] 600]
 name vrep [list [+ $xr 140] 300]
 dev M_rep_off [+ $xr 200] 440
 supply M_rep_off VSS
@@ -118,23 +118,63 @@ supply M_vgp_off VSS
 wire [list [+ $xr 380] 360] [list [+ $xr 540] 360] M_vgp_off.D
 wire M_vgp_off.G [list [+ $xr 580] $ye]
 name vgp [list [+ $xr 460] 360]
-port XIN [list [+ $xr 680] 300] 1
-dev C_in [+ $xr 780] 300 1 0
-wire [list [+ $xr 680] 300] C_in.b
-dev M_rpr [+ $xr 940] 220
-wire M_rdp.G M_rpr.G
+wire M_rdp.G [list [+ $xr 460] 220] [list [+ $xr 460] 60] [list [+ $xr 1940] 60] [list [+ $xr 1940] 220]
+# NMOS half of the input bias: M_rdn's diode on vrep, fed by a copy of M_irn's current
+dev M_isp [+ $xr 760] 220
+supply M_isp VDD
+dev M_rdn [+ $xr 760] 380
+rail VSS M_rdn.B
+wire M_isp.D M_rdn.D
+wire M_rdn.G [list [+ $xr 700] 380] [list [+ $xr 700] 300] [list [+ $xr 780] 300]
+wire M_rdn.S [list [+ $xr 780] 600]
+name vgn [list [+ $xr 860] 300]
+dev M_vgn_off [+ $xr 940] 380
+supply M_vgn_off VSS
+wire [list [+ $xr 780] 300] [list [+ $xr 960] 300] M_vgn_off.D
+wire M_vgn_off.G [list [+ $xr 920] $ye]
+dev M_rnr [+ $xr 1160] 380
+rail VSS M_rnr.B
+wire [list [+ $xr 960] 300] [list [+ $xr 1100] 300] [list [+ $xr 1100] 380] M_rnr.G
+wire M_rnr.S [list [+ $xr 1180] 600]
+dev M_pd [+ $xr 1400] 220
+supply M_pd VDD
+dev M_irn2 [+ $xr 1400] 500
+supply M_irn2 VSS
+wire M_irn2.G [list [+ $xr 1380] $yn]
+wire M_pd.D M_irn2.D
+wire M_pd.G [list [+ $xr 1340] 220]
+wire M_isp.G [list [+ $xr 700] 220] [list [+ $xr 700] 30] [list [+ $xr 1340] 30] [list [+ $xr 1340] 300] [list [+ $xr 1420] 300]
+name vgd [list [+ $xr 1020] 30]
+dev M_vgd_off [+ $xr 1560] 220 0 1
+supply M_vgd_off VDD
+wire [list [+ $xr 1580] $yi] M_vgd_off.G
+wire M_vgd_off.D [list [+ $xr 1540] 300] [list [+ $xr 1420] 300]
+# input coupling and the PMOS half
+port XIN [list [+ $xr 1700] 300] 1
+dev C_in [+ $xr 1800] 300 1 0
+wire [list [+ $xr 1700] 300] C_in.b
+dev M_rpr [+ $xr 1960] 220
+wire M_rnr.D [list [+ $xr 1180] 120] [list [+ $xr 1980] 120] M_rpr.S M_rpr.B
+name mid [list [+ $xr 1260] 120]
 wire C_in.t [list [+ $xs 20] 300] [list [+ $x1 -20] 300]
-wire M_rpr.D [list [+ $xr 960] 300]
-dev Cw_in1 [+ $xr 1060] 360
-wire [list [+ $xr 1060] 300] Cw_in1.t
+wire M_rpr.D [list [+ $xr 1980] 300]
+dev Cw_in1 [+ $xr 2080] 360
+wire [list [+ $xr 2080] 300] Cw_in1.t
 rail VSS Cw_in1.b
-name in1 [list [+ $xr 1000] 300]
+name in1 [list [+ $xr 2020] 300]
 note M_rp_src [+ $xr -160] 10 30
 note M_rdp [+ $xr 240] 40 40
 note M_irn [+ $xr 300] 570 26
-note C_in [+ $xr 700] 250 40
-note M_rpr [+ $xr 880] 40 40
-note Cw_in1 [+ $xr 1080] 400
+note M_isp [+ $xr 800] 150 26
+note M_rdn [+ $xr 800] 440 24
+note M_vgn_off [+ $xr 980] 440 16
+note M_rnr [+ $xr 1200] 440 26
+note M_pd [+ $xr 1440] 240 12
+note M_irn2 [+ $xr 1440] 570 20
+note M_vgd_off [+ $xr 1600] 150 16
+note C_in [+ $xr 1720] 250 40
+note M_rpr [+ $xr 2000] 150 30
+note Cw_in1 [+ $xr 2100] 400
 
 # PRESET
 dev M_short $xs 330
