@@ -19,9 +19,9 @@ Xesd_p VDD XIN 0 diodevdd_2kv
 Xesd_n VDD XIN 0 diodevss_2kv
 
 * CLOCK PATH
-Xsquarer VDD 0 XIN vbp vbn en_i CLK xo_squarer
+Xsquarer VDD 0 XIN vbp vbn en_i CLK window xo_squarer
 Xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
-Xcomparator VDD 0 CLK vpk vth vbp vbn en_i trip xo_comparator
+Xcomparator VDD 0 CLK vpk vth vbp vbn en_i trip window xo_comparator
 Xclk_load clk_next CLK VDD 0 sg13g2_inv_1
 Cw_clk CLK 0 20f
 

@@ -12,7 +12,7 @@ Vload load 0 {vdd*(1-closed)}
 * OSCILLATOR BLOCKS
 Xbias VDD 0 EN vbp vbn en_i bias_ok xo_bias
 Xcore VDD 0 XIN XOUT vbp en_i xo_pierce
-Xsquarer VDD 0 XIN vbp vbn en_i CLK xo_squarer
+Xsquarer VDD 0 XIN vbp vbn en_i CLK window xo_squarer
 Xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
 
 * LOAD BANK, ALL BRANCHES DRIVEN TOGETHER

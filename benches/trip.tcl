@@ -62,9 +62,9 @@ xopen_out XOUT 0 cap_cmim w=13.0u l=13.0u m=1
 xboard XIN XOUT VDD 0 board
 C0 XIN XOUT 1p
 xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
-xsquarer VDD 0 XIN vbp vbn en_i CLK xo_squarer
+xsquarer VDD 0 XIN vbp vbn en_i CLK window xo_squarer
 Cclk CLK 0 20f
-xcomparator VDD 0 CLK vpk vth vbp vbn en_i trip xo_comparator
+xcomparator VDD 0 CLK vpk vth vbp vbn en_i trip window xo_comparator
 
 * motional current from XOUT to XIN, amplitude in uA on node amp
 Vamp amp 0 dc 0

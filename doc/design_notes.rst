@@ -342,6 +342,32 @@ Detector threshold
   supply-bound amplitude. XIN's level is tracked by a slew-limited follower in
   place of the pseudo-resistor, whose middle node floated.
 
+Reset state
+-----------
+
+- **trip set with no clock running.** The rest bench set trip once in the
+  supply-ramp case at every corner and in the cold case at tt (CI of commit
+  e3e448a). A rerun of both tt cases with the squarer's and the detector's
+  hold nodes saved (design runs, 0.9 ms) showed two causes:
+
+  * Cold case: the squarer's start window ended at 0.276 ms, but the
+    detector's at 0.471 ms. The one CLK edge that the squarer's release
+    gives (0.278 ms) found vpk and vth still rising together, 2.4 mV apart,
+    and the comparator read a trip.
+  * Supply ramp: with EN tied to the supply, en_i rises with it, so nothing
+    clears the comparator's flip-flop. It powered up set (trip followed VDD
+    from 0.05 ms) and stayed so until the first CLK edge.
+
+  Fix: the squarer's timer source is 120 um long in place of 40 um, which
+  moves the end of its window to 0.545 ms at tt, after the detector's. The
+  window also leaves the squarer as the output hold: the comparator clears
+  both latches with run, the NOR of en_b and hold, so trip is low until the
+  first CLK edge after the window. Rest bench (sim, schematic), every
+  corner: no trip and no closed branch in the cold and ramp cases, and 26
+  CLK edges in the warm case. The clock bench still gives 33 edges in all
+  12 cases, and the trip bench's rows hold (0.4051, 0.3686 and 0.5286 at
+  tt, ss and ff, 0.3531 to 0.4437 over the 20 samples).
+
 Open failures
 -------------
 

@@ -10,11 +10,12 @@ xbias VDD VSS EN vbp vbn en_i bias_ok xo_bias
 
 * OSCILLATOR
 xcore VDD VSS XIN XOUT vbp en_i xo_pierce
-xsquarer VDD VSS XIN vbp vbn en_i CLK xo_squarer
+* window: the squarer's start window, which also clears the comparator's flip-flop
+xsquarer VDD VSS XIN vbp vbn en_i CLK window xo_squarer
 
 * AMPLITUDE
 xdetector VDD VSS XIN vbp vbn en_i vpk vth xo_detector
-xcomparator VDD VSS CLK vpk vth vbp vbn en_i trip xo_comparator
+xcomparator VDD VSS CLK vpk vth vbp vbn en_i trip window xo_comparator
 
 * LOAD CONTROL
 xctrl VDD VSS CLK bias_ok trip READY

@@ -14,6 +14,7 @@ C {ipin.sym} 1560 220 0 0 {name=p5 lab=vbp}
 C {ipin.sym} 840 500 0 0 {name=p6 lab=vbn}
 C {ipin.sym} 560 300 0 0 {name=p7 lab=en_i}
 C {opin.sym} 7800 300 0 0 {name=p8 lab=trip}
+C {ipin.sym} 100 -400 0 0 {name=p9 lab=hold}
 C {capa.sym} 1480 360 0 0 {name=Cw_o1 value=1f m=1}
 C {capa.sym} 2020 360 0 0 {name=Cw_o2 value=1f m=1}
 C {capa.sym} 2240 360 0 0 {name=Cw_d value=2f m=1}
@@ -70,15 +71,31 @@ C {sg13g2_pr/cap_cmim.sym} 4060 500 0 1 {name=C_m3 model=cap_cmim w=3.7u l=3.7u 
 C {sg13g2_pr/cap_cmim.sym} 5580 500 0 0 {name=C_s1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 6120 500 0 1 {name=C_s2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 6820 500 0 0 {name=C_s3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -440 0 0 0.25 0.25 {}
-T {A low-current preamplifier and gain stage compare vpk with vth continuously, and a static master-slave flip-flop samples the result on the falling edge of CLK. trip is asserted when vpk is below vth and changes only just after a falling CLK edge.} 100 -400 0 0 0.25 0.25 {}
-T {No dynamic node and no regenerative latch decides on the analog input: the flip-flop sees a settled logic level in every cycle but the one in which the input crosses.} 100 -360 0 0 0.25 0.25 {}
-T {The preamplifier's inputs and the gates fed from the high-impedance nodes o1 and o2 are thick-oxide (sg13_hv), which has no gate tunnelling current, so the output swing cannot feed back into those nodes.} 100 -320 0 0 0.25 0.25 {}
-T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} 100 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -520 0 0 {name=M_run_pa w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M_run_pb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=M_run_na w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -280 0 1 {name=M_run_nb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -900 0 0 0.25 0.25 {}
+T {A low-current preamplifier and gain stage compare vpk with vth continuously, and a static master-slave flip-flop samples the result on the falling edge of CLK. trip is asserted when vpk is below vth and changes only just after a falling CLK edge.} 100 -860 0 0 0.25 0.25 {}
+T {No dynamic node and no regenerative latch decides on the analog input: the flip-flop sees a settled logic level in every cycle but the one in which the input crosses.} 100 -820 0 0 0.25 0.25 {}
+T {The preamplifier's inputs and the gates fed from the high-impedance nodes o1 and o2 are thick-oxide (sg13_hv), which has no gate tunnelling current, so the output swing cannot feed back into those nodes.} 100 -780 0 0 0.25 0.25 {}
+T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} 100 -740 0 0 0.25 0.25 {}
+T {run, the NOR of en_b and the squarer's start window (hold), clears both latches, so trip stays low until the first CLK edge after the window: in a supply ramp with EN tied high the flip-flop powered up set.} 100 -700 0 0 0.25 0.25 {}
 T {local clock} 140 110 0 0 0.18 0.18 {}
 T {local clock} 140 460 0 0 0.18 0.18 {}
 T {local clock} 340 110 0 0 0.18 0.18 {}
 T {local clock} 340 460 0 0 0.18 0.18 {}
+T {NOR of en_b and hold,
+minimum size: logic
+levels only} 360 -560 0 0 0.18 0.18 {}
+T {series PMOS
+of the NOR} 360 -420 0 0 0.18 0.18 {}
+T {NOR
+pull-down on
+hold} 120 -250 0 0 0.18 0.18 {}
+T {NOR
+pull-down on
+en_b} 500 -250 0 0 0.18 0.18 {}
 T {enable inverter} 600 110 0 0 0.18 0.18 {}
 T {enable inverter} 600 460 0 0 0.18 0.18 {}
 T {mirror load} 860 110 0 0 0.18 0.18 {}
@@ -123,9 +140,9 @@ T {about 20 fF, holds the latch state} 3220 540 0 0 0.18 0.18 {}
 T {NAND with en_i, clears
 the master while
 disabled} 3640 70 0 0 0.18 0.18 {}
-T {NAND with en_i} 3810 350 0 0 0.18 0.18 {}
-T {NAND with en_i} 3780 540 0 0 0.18 0.18 {}
-T {NAND with en_i} 4000 110 0 0 0.18 0.18 {}
+T {NAND with run} 3810 350 0 0 0.18 0.18 {}
+T {NAND with run} 3780 540 0 0 0.18 0.18 {}
+T {NAND with run} 4000 110 0 0 0.18 0.18 {}
 T {about 20 fF, holds the latch state} 4080 540 0 0 0.18 0.18 {}
 T {wire load
 estimate} 4200 430 0 0 0.18 0.18 {}
@@ -142,9 +159,9 @@ estimate} 5400 430 0 0 0.18 0.18 {}
 T {about 20 fF, holds the latch state} 5220 540 0 0 0.18 0.18 {}
 T {NAND with en_i, clears
 trip while disabled} 5700 70 0 0 0.18 0.18 {}
-T {NAND with en_i} 5870 350 0 0 0.18 0.18 {}
-T {NAND with en_i} 5840 540 0 0 0.18 0.18 {}
-T {NAND with en_i} 6060 110 0 0 0.18 0.18 {}
+T {NAND with run} 5870 350 0 0 0.18 0.18 {}
+T {NAND with run} 5840 540 0 0 0.18 0.18 {}
+T {NAND with run} 6060 110 0 0 0.18 0.18 {}
 T {about 20 fF, holds the latch state} 6140 540 0 0 0.18 0.18 {}
 T {wire load
 estimate} 6260 430 0 0 0.18 0.18 {}
@@ -190,10 +207,29 @@ N 680 380 680 410 {}
 N 680 410 680 430 {}
 N 560 300 640 300 {}
 N 600 300 600 -80 {}
-N 600 -80 5980 -80 {}
+N 600 -80 1360 -80 {}
 N 680 300 740 300 {}
 N 740 300 740 680 {}
 N 740 680 1880 680 {}
+N 320 -520 320 -550 {}
+N 320 -550 320 -570 {}
+N 320 -280 320 -250 {}
+N 320 -250 320 -230 {}
+N 440 -280 440 -250 {}
+N 440 -250 440 -230 {}
+N 320 -490 320 -430 {}
+N 320 -370 320 -310 {}
+N 100 -400 280 -400 {}
+N 200 -400 200 -280 {}
+N 200 -280 280 -280 {}
+N 740 300 740 -600 {}
+N 740 -600 240 -600 {}
+N 240 -600 240 -520 {}
+N 240 -520 280 -520 {}
+N 740 -280 480 -280 {}
+N 320 -340 440 -340 {}
+N 440 -340 440 -310 {}
+N 440 -340 5980 -340 {}
 N 1000 220 1000 190 {}
 N 1000 190 1000 170 {}
 N 1240 220 1240 190 {}
@@ -272,7 +308,7 @@ N 3960 190 3960 170 {}
 N 3680 220 3680 380 {}
 N 3720 250 3720 350 {}
 N 3720 410 3720 470 {}
-N 3920 -80 3920 220 {}
+N 3920 -340 3920 220 {}
 N 3920 220 3920 500 {}
 N 3920 500 3760 500 {}
 N 3960 250 3960 300 {}
@@ -309,7 +345,7 @@ N 6020 190 6020 170 {}
 N 5740 220 5740 380 {}
 N 5780 250 5780 350 {}
 N 5780 410 5780 470 {}
-N 5980 -80 5980 220 {}
+N 5980 -340 5980 220 {}
 N 5980 220 5980 500 {}
 N 5980 500 5820 500 {}
 N 6020 250 6020 300 {}
@@ -354,67 +390,73 @@ C {lab_wire.sym} 460 300 0 0 {name=l4 sig_type=std_logic lab=ckd}
 C {lab_pin.sym} 680 170 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 430 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 720 300 0 0 {name=l7 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1000 170 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1240 170 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 380 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1240 380 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1000 320 0 1 {name=l12 sig_type=std_logic lab=d1}
-C {lab_wire.sym} 1180 440 0 0 {name=l13 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1120 550 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 170 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 390 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1560 300 0 0 {name=l17 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1720 50 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1720 220 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 1720 160 0 1 {name=l20 sig_type=std_logic lab=g_mid}
-C {lab_pin.sym} 1720 430 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 470 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 390 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1800 300 0 0 {name=l24 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2160 170 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2160 430 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2240 390 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2200 300 0 0 {name=l28 sig_type=std_logic lab=d}
-C {lab_pin.sym} 2420 300 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2700 300 0 0 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 420 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020 530 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2920 330 0 0 {name=l33 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 3220 170 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3220 430 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3440 420 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3560 530 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 3340 300 0 0 {name=l38 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 3720 170 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3720 380 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3720 550 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3960 170 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 3720 440 0 1 {name=l43 sig_type=std_logic lab=mm}
-C {lab_pin.sym} 4060 530 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4180 420 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 4100 300 0 0 {name=l46 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 4540 300 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4820 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4980 300 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5260 300 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5380 420 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5580 530 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 5480 330 0 0 {name=l53 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 5780 170 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5780 380 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5780 550 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6020 170 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 5780 440 0 1 {name=l58 sig_type=std_logic lab=sm}
-C {lab_pin.sym} 6120 530 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6240 420 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 6180 300 0 0 {name=l61 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 6480 170 0 1 {name=l62 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6480 430 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6620 420 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6820 530 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 6540 300 0 0 {name=l66 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 6980 300 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7260 300 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 7600 170 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 7600 430 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7680 390 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 -570 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -400 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -230 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -230 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 320 -460 0 0 {name=l12 sig_type=std_logic lab=run_m}
+C {lab_wire.sym} 600 -340 0 0 {name=l13 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1000 170 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 170 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 380 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 380 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1000 320 0 1 {name=l18 sig_type=std_logic lab=d1}
+C {lab_wire.sym} 1180 440 0 0 {name=l19 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1120 550 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 170 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 390 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1560 300 0 0 {name=l23 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1720 50 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 220 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 1720 160 0 1 {name=l26 sig_type=std_logic lab=g_mid}
+C {lab_pin.sym} 1720 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 470 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 390 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1800 300 0 0 {name=l30 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2160 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2160 430 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 390 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2200 300 0 0 {name=l34 sig_type=std_logic lab=d}
+C {lab_pin.sym} 2420 300 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2700 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 420 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 530 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2920 330 0 0 {name=l39 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 3220 170 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 430 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3440 420 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3560 530 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3340 300 0 0 {name=l44 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 3720 170 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720 380 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 550 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3960 170 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 3720 440 0 1 {name=l49 sig_type=std_logic lab=mm}
+C {lab_pin.sym} 4060 530 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4180 420 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 4100 300 0 0 {name=l52 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 4540 300 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 300 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4980 300 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5260 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5380 420 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5580 530 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 5480 330 0 0 {name=l59 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 5780 170 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5780 380 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5780 550 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6020 170 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 5780 440 0 1 {name=l64 sig_type=std_logic lab=sm}
+C {lab_pin.sym} 6120 530 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6240 420 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 6180 300 0 0 {name=l67 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 6480 170 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6480 430 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6620 420 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6820 530 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 6540 300 0 0 {name=l72 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 6980 300 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7260 300 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7600 170 0 1 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7600 430 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7680 390 0 1 {name=l77 sig_type=std_logic lab=VSS}

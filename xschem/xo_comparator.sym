@@ -39,5 +39,8 @@ T {en_i} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=trip dir=out}
 L 4 80 20 100 20 {}
 T {trip} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=hold dir=in}
+L 4 80 40 100 40 {}
+T {hold} 75 34 0 1 0.2 0.2 {}
 T {@symname} 0 65 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -85 0 0 0.2 0.2 {hcenter=true}

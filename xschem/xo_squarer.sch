@@ -12,6 +12,7 @@ C {ipin.sym} 380 220 0 0 {name=p3 lab=vbp}
 C {ipin.sym} 660 380 0 0 {name=p4 lab=vbn}
 C {ipin.sym} 100 300 0 0 {name=p5 lab=en_i}
 C {opin.sym} 6660 300 0 0 {name=p6 lab=CLK}
+C {opin.sym} 4060 720 0 0 {name=p7 lab=hold}
 C {capa.sym} 3840 360 0 0 {name=Cw_in1 value=1f m=1}
 C {capa.sym} 4760 360 0 0 {name=Cw_out1 value=1f m=1}
 C {capa.sym} 5720 360 0 0 {name=Cw_out2 value=1f m=1}
@@ -24,7 +25,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 1 {name=M_lbn_off w=0.3u l=0.45u ng=1 m
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 220 0 0 {name=M_lbp_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=M_en_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 380 0 0 {name=M_en_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 220 0 0 {name=M_dly_src w=0.3u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 220 0 0 {name=M_dly_src w=0.3u l=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 380 0 0 {name=M_dly_clr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1380 480 0 0 {name=C_dly model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1520 220 0 0 {name=M_rel_p w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -68,7 +69,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2700 380 0 0 {name=M_vgn_off w=0.3u l=0.45u ng=1 
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -360 0 0 0.25 0.25 {}
 T {Two matched starved inverters and a three-inverter driver. CLK is the inverse of XIN.} 100 -320 0 0 0.25 0.25 {}
 T {Every device whose gate sits on a high-impedance node is thick-oxide (sg13_hv), which has no gate tunnelling current: the thin-oxide gate current fed the stage outputs back into their gigaohm inputs and stopped the transient.} 100 -280 0 0 0.25 0.25 {}
-T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr and M_rnr in series: M_rnr bounds the current that flows from in1 toward vrep and M_rpr the current back, so in1 stays centred on vrep at any swing; M_short presets in1 for about 0.2 ms after enable.} 100 -240 0 0 0.25 0.25 {}
+T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr and M_rnr in series: M_rnr bounds the current that flows from in1 toward vrep and M_rpr the current back, so in1 stays centred on vrep at any swing; M_short presets in1 for about 0.5 ms after enable. The same window, as the output hold, keeps the comparator's flip-flop cleared until it ends.} 100 -240 0 0 0.25 0.25 {}
 T {enable inverter} 120 110 0 0 0.18 0.18 {}
 T {16 nA from vbp into the
 local thick-oxide NMOS
@@ -80,8 +81,13 @@ while disabled} 630 560 0 0 0.18 0.18 {}
 T {unit for every PMOS
 source below} 680 110 0 0 0.18 0.18 {}
 T {about 16 nA from vbn} 690 450 0 0 0.18 0.18 {}
-T {a tenth of the unit, about
-1.6 nA, charges C_dly} 1160 110 0 0 0.18 0.18 {}
+T {a thirtieth of the unit
+charges C_dly: the window
+ends after the detector's
+hold (about 0.47 ms at
+tt), so the first CLK
+edges find vpk and vth
+settled} 1160 -10 0 0 0.18 0.18 {}
 T {1.35 pF} 1400 530 0 0 0.18 0.18 {}
 T {long channel limits the crowbar
 current on the slow dly ramp} 1480 110 0 0 0.18 0.18 {}
@@ -229,6 +235,7 @@ N 1540 410 1540 430 {}
 N 1540 300 1600 300 {}
 N 1600 300 1600 720 {}
 N 1600 720 3920 720 {}
+N 3920 720 4060 720 {}
 N 1780 100 1780 70 {}
 N 1780 70 1780 50 {}
 N 1740 -40 1740 100 {}

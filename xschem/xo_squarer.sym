@@ -33,5 +33,8 @@ T {en_i} 75 -16 0 1 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=CLK dir=out}
 L 4 80 10 100 10 {}
 T {CLK} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=hold dir=out}
+L 4 80 30 100 30 {}
+T {hold} 75 24 0 1 0.2 0.2 {}
 T {@symname} 0 55 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -75 0 0 0.2 0.2 {hcenter=true}

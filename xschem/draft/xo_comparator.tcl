@@ -14,7 +14,7 @@ set t3 4960   ;# slave input gate
 set xs 5760   ;# slave NAND
 set t4 6960   ;# slave loop gate
 set xo 7580   ;# output buffer
-header 100 -440
+header 100 -900
 
 # transmission gate at X: drains on the top wire (input), sources on the
 # bottom wire (output), gates facing out, both centred on y = 300
@@ -59,9 +59,33 @@ note M_c2n 340 460 20
 port en_i {560 300}
 inverter M_en_p M_en_n 660 220
 wire {560 300} {640 300}
-wire {600 300} [list 600 $yi] [list [+ $xs 220] $yi]
+wire {600 300} [list 600 $yi] [list 1360 $yi]
 wire {680 300} {740 300} [list 740 $ye] [list [+ $xg 180] $ye]
 name en_b {720 300}
+# RUN: enabled and past the squarer's start window
+port hold {100 -400}
+dev M_run_pa 300 -520
+supply M_run_pa VDD
+dev M_run_pb 300 -400
+rail VDD M_run_pb.B
+dev M_run_na 300 -280
+supply M_run_na VSS
+dev M_run_nb 460 -280 0 1
+supply M_run_nb VSS
+wire M_run_pa.D M_run_pb.S
+name run_m {320 -460}
+wire M_run_pb.D M_run_na.D
+wire {100 -400} M_run_pb.G
+wire {200 -400} {200 -280} M_run_na.G
+wire {740 300} {740 -600} {240 -600} {240 -520} M_run_pa.G
+wire {740 -280} M_run_nb.G
+wire {320 -340} {440 -340} M_run_nb.D
+wire {440 -340} [list [+ $xs 220] -340]
+name run {600 -340}
+note M_run_pa 360 -560 24
+note M_run_pb 360 -420 12
+note M_run_na 120 -250 12
+note M_run_nb 500 -250 12
 note M_en_p 600 110 20
 note M_en_n 600 460 20
 
@@ -187,7 +211,7 @@ wire M_m2p.G M_m2n.G
 wire M_m2p.D M_m2n.D
 wire M_m2n.S M_m2nb.D
 name mm [list [+ $xm 20] 440] 0 1
-wire [list [+ $xm 220] $yi] M_m2pb.G [list [+ $xm 220] 500] M_m2nb.G
+wire [list [+ $xm 220] -340] M_m2pb.G [list [+ $xm 220] 500] M_m2nb.G
 wire M_m2pb.D [list [+ $xm 260] 300] [list [+ $xm 20] 300]
 dev C_m3 [+ $xm 360] 500 0 1
 dev Cw_m3 [+ $xm 480] 390
@@ -241,7 +265,7 @@ wire M_s1pa.G M_s1na.G
 wire M_s1pa.D M_s1na.D
 wire M_s1na.S M_s1nb.D
 name sm [list [+ $xs 20] 440] 0 1
-wire [list [+ $xs 220] $yi] M_s1pb.G [list [+ $xs 220] 500] M_s1nb.G
+wire [list [+ $xs 220] -340] M_s1pb.G [list [+ $xs 220] 500] M_s1nb.G
 wire M_s1pb.D [list [+ $xs 260] 300] [list [+ $xs 20] 300]
 dev C_s2 [+ $xs 360] 500 0 1
 dev Cw_s2 [+ $xs 480] 390

@@ -77,8 +77,10 @@ rail VSS C_dly.b
 name dly [list [+ $xd 120] 300]
 inverter M_rel_p M_rel_n [+ $xd 400] 220
 wire [list [+ $xd 420] 300] [list [+ $xd 480] 300] [list [+ $xd 480] $yh] [list [+ $xs -20] $yh]
+wire [list [+ $xs -20] $yh] [list [+ $xs 120] $yh]
+port hold [list [+ $xs 120] $yh]
 name hold [list [+ $xd 460] 300]
-note M_dly_src [+ $xd 40] 110 26
+note M_dly_src [+ $xd 40] -10 26
 note C_dly [+ $xd 280] 530 10
 note M_rel_p [+ $xd 360] 110 32
 
