@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bisect.tcl]
 source [file join $root scripts model_measure.tcl]
 source [file join $root scripts ngspice_pipe.tcl]
+source [file join $root scripts dal_post.tcl]
 
 # SETTINGS
 set frequency 32768.0
@@ -87,7 +88,7 @@ proc send {session text} {
     }
 }
 
-# Runs the transient on to time and returns the table of XIN, XOUT and trip.
+# Runs the transient on to time and returns the table of XIN, XOUT, trip and CLK.
 proc run_to {session time first} {
     send $session "stop when time = $time"
     if {$first} {
@@ -97,8 +98,8 @@ proc run_to {session time first} {
     }
     set table [file join $::folder trip_data.txt]
     file delete -force $table
-    send $session "wrdata $table v(XIN) v(XOUT) v(trip)"
-    return [trip::read_table $table 3]
+    send $session "wrdata $table v(XIN) v(XOUT) v(trip) v(CLK)"
+    return [trip::read_table $table 4]
 }
 
 cd $folder
@@ -145,7 +146,8 @@ if {$settled_ua <= [lindex $bracket 0] * 1.01 || $settled_ua >= [lindex $bracket
 
 # TRIP RAMP
 # The same transient goes on: the drive drops to the ramp start, is held there
-# while vpk recovers, and then rises until trip does.
+# while vpk recovers, and then rises to the end of the ramp, with the comparator
+# strobed by the squarer's CLK all the way.
 set ramp_start [expr {$time + $blank_cycles * $period}]
 set ramp_stop [expr {$ramp_start + $ramp_cycles * $period}]
 set slope [expr {($ramp_to - $ramp_from) * $settled_ua / ($ramp_cycles * $period)}]
@@ -155,7 +157,6 @@ send $session "alter vslope dc = $slope"
 set rows [run_to $session $ramp_start 0]
 set level [expr {$vdd / 2.0}]
 set at_start [expr {[lindex $rows end 3] > $level}]
-send $session "stop when v(trip) > $level"
 set rows [run_to $session $ramp_stop 0]
 ngspice::quit $session
 
@@ -174,8 +175,25 @@ if {$edge eq ""} {
 }
 set threshold [trip::amplitude $rows 1 [expr {$edge - $period}] $edge]
 puts stderr "trip: trip at [format %.3f [expr {$edge * 1e3}]] ms"
+
+# TRIP TIMING
+# Transitions of trip over the ramp, and the time from its rise to the next
+# rising CLK edge, at which the controller would sample it.
+set timing {}
+foreach row $rows {
+    lassign $row time xin xout trip clk
+    if {$time >= $ramp_start} {
+        lappend timing [list $time $trip $clk]
+    }
+}
+if {[catch {post::trip_timing $timing $level $ramp_stop} result]} {
+    fail $result
+}
+lassign $result trip_edges to_sample
 puts "settled_mv = [format %.2f [expr {$settled * 1e3}]]"
 puts "settled_ua = [format %.4f $settled_ua]"
 puts "threshold_mv = [format %.2f [expr {$threshold * 1e3}]]"
 puts "zero_margin_mv = [format %.2f [expr {$margin * 1e3}]]"
 puts "threshold_ratio = [format %.4f [expr {$threshold / $settled}]]"
+puts "trip_edges = $trip_edges"
+puts "trip_to_sample_us = [format %.2f $to_sample]"

@@ -213,16 +213,17 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - trip pulses at CLK's rising edges, the controller's sampling edge.
      - serious
      - trip comes from a static flip-flop clocked on CLK's falling edge.
-     - ``dal.trip_edges`` and ``dal.trip_to_sample_us`` (rows added, open
-       until the run reaches the ramp); the trip bench's ramp is not yet
-       measured; the clock bench prints trip's edges
+     - ``dal.trip_edges`` and ``dal.trip_to_sample_us``; on the ``trip``
+       bench's slow ramp ``trip_ramp_edges`` and ``trip_ramp_to_sample``
+       (met at every corner, sim); the clock bench prints trip's edges
    * - 18
      - The rest bench's cold and ramp cases cannot fail, because no clock
        runs there.
      - moderate
      - They are kept as reset checks, and the warm case carries the false-trip
-       rows.
-     - ``rest`` cases 1 to 3
+       rows. The comparator's flip-flop is cleared through the squarer's
+       start window, which ends after the detector's.
+     - ``rest`` cases 1 to 3 (all rows met at every corner, sim)
    * - 19
      - The whole-circuit run takes about 30 CPU minutes a corner, mostly in
        640 bank transistors.
@@ -274,7 +275,9 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - serious
      - trip_edges counts from enable until branch 0 closes, and the ``trip``
        bench carries the same rows.
-     - ``trip_edges`` rows (open)
+     - ``dal_trip_edges`` and ``dal_trip_to_sample`` on the dal run, and
+       ``trip_ramp_edges`` and ``trip_ramp_to_sample`` on the trip bench's
+       ramp (the trip bench's pair met at every corner, sim)
    * - 27
      - XIN's DC shift mixes the core's self-bias with the bank kick.
      - serious

@@ -50,6 +50,7 @@ BENCH --corner C` on the committed cells. Rows that are not met are listed in
 | threshold, threshold_floor | trip.threshold_ratio | 0.4051 | 0.3686 | 0.5286 | 0.3 to 0.8 | sim, met |
 | threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 224.4, 553.8 | 202.4, 549.0 | 275.5, 521.3 | at most 300, at least 375 mV | sim, met |
 | zero_margin | trip.zero_margin_mv | 164.9 | 8.22 | 190.7 | at least 0 mV | sim, met (thin at ss) |
+| trip_ramp_edges, trip_ramp_to_sample | trip.trip_edges, trip.trip_to_sample_us | 1, 16.03 | 1, 16.63 | 1, 9.61 | exactly 1, at least 5 us | sim, met |
 | threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3531 to 0.4437 (sigma 0.0243) | | | 0.3 to 0.8 | sim, met |
 | startup_ratio | model.startup_ratio | 0.6937 | 0.6456 | 0.8959 | at most 0.7 | model, CI; not met at ff |
 | growth_agreement | model.growth_error_pct | -2.39 | -2.26 | +5.36 | within 15% | model against transistors, CI; met |
