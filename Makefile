@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist bank rtl layout plots flow rules diagnostics crossings curves sim model logic signoff test clean
+.PHONY: all netlist bank rtl layout plots flow rules diagnostics restart crossings curves sim model logic signoff test clean
 
 all: netlist rtl layout
 
@@ -82,6 +82,12 @@ rules:
 # made in build/diag at run time; outside CI, for the design notes only.
 diagnostics: all
 	tclsh scripts/diagnostics.tcl -j 3
+
+# WARM RESTART
+# EN high with the crystal still at about the settled 3.7 pF current, until
+# READY; outside CI for its CPU time, results recorded in the README.
+restart: all
+	tclsh scripts/restart.tcl tt
 
 # CROSSED CORNERS
 # Supply and temperature ends crossed, with the passives opposite the MOS;
