@@ -54,6 +54,7 @@ DIAG ?= build/diag/runs/tt_dal
 curves:
 	tclsh scripts/plot.tcl envelope $(RUNS)/model/tt doc/model_envelope.png
 	tclsh scripts/plot.tcl rn doc/rn_load.png tt=$(RUNS)/model/tt ss=$(RUNS)/model/ss ff=$(RUNS)/model/ff
+	tclsh scripts/plot.tcl ramp $(RUNS)/dal/tt doc/dal_ramp.png "XIN and CLK over the load ramp, whole circuit at tt (schematic)"
 	tclsh scripts/plot.tcl ramp $(DIAG) doc/dal_ramp_diagnostic.png "XIN and CLK, whole circuit at tt on the SWIGATE-free model copy (diagnostic)"
 
 # LOGIC

@@ -300,6 +300,18 @@ Convergence of the clock path
   less: cl_final_pf at tt read 3.636 with 35 um and 3.705 with 36.2 um
   (sim).
 
+Bias lines
+----------
+
+- **Ripple above 2 mV at ss and ff.** With the 1.35 pF MIM inside xo_bias on
+  each line, the dal run read 0.898, 3.392 and 2.754 mV of peak-to-peak
+  ripple over the ramp at tt, ss and ff (sim, commit 1b0523a), against 2 mV
+  allowed. The top level now adds 2 pF of kit MIM on each line, so vbp and
+  vbn carry 3.35 pF, and the bias bench carries the same MIMs as loads.
+  The dal run then reads 0.582, 1.971 and 1.794 mV (sim), thin at ss. The
+  bias start-up grows from 118.4, 150.9 and 75.6 us to 237.9, 295.3 and
+  145.4 us, inside the 500 us limit, and the loop gain does not move.
+
 Bank kick
 ---------
 
@@ -398,7 +410,11 @@ Open failures
   (design run at tt), so the benches with the crystal now use 1e-3, which
   the ring-down test still holds within 2% of 2 Lm / ESR. The ``dal`` run
   at tt then trips at 0.248 ms, starts the ramp at 1.271 ms and stops with
-  "timestep too small" at 2.796 ms with 25 branches closed (sim).
+  "timestep too small" at 2.796 ms with 25 branches closed (sim). With the
+  squarer's input bias bounded both ways (commit f183ad5) the same run at
+  tt reaches READY at 5.119 ms with 64 branches closed (sim), and so do ss
+  and ff. Which event of the clamped squarer set off the stop at 2.796 ms
+  was not traced.
 - **Settled amplitude spreads 3x over the corners.** The trip bench settles at
   89 mV at tt, 141 mV at ss and about 48 mV at ff, where the comparator never
   trips. No fixed threshold can sit below 0.8 of the smallest amplitude and

@@ -27,13 +27,8 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
-set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-if {[catch {run_folder::check $root $kit $stdcells} message]} {fail $message}
-foreach corner $corners {
-    if {[catch {run_folder::supply $corner}]} {fail "unknown corner $corner"}
-}
+if {[catch {run_folder::kit_paths $root $corners} paths]} {fail $paths}
+lassign $paths kit stdcells
 
 # MODEL COPY
 set out [file join $root build diag]

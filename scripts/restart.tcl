@@ -69,15 +69,10 @@ proc restart::excursion {pins vdd} {
 
 # MAIN
 proc restart::main {corners} {
-    global env root
+    global root
     if {$corners eq ""} {set corners {tt}}
-    if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    if {[catch {run_folder::check $root $kit $stdcells} message]} {fail $message}
-    foreach corner $corners {
-        if {[catch {run_folder::supply $corner}]} {fail "unknown corner $corner"}
-    }
+    if {[catch {run_folder::kit_paths $root $corners} paths]} {fail $paths}
+    lassign $paths kit stdcells
     foreach corner $corners {
         set folder [file join $root build restart $corner]
         file delete -force $folder
@@ -91,6 +86,15 @@ proc restart::main {corners} {
         set figures [run_folder::figures $output]
         if {$status} {
             dict set figures post_error [lindex [split [string trim $output] \n] end]
+        }
+        set events_path [file join $folder dal_events.txt]
+        if {[file exists $events_path]} {
+            set handle [open $events_path]
+            set events [run_folder::figures [read $handle]]
+            close $handle
+            foreach name {t_trip t_ramp_start t_ready} {
+                if {[dict exists $events $name]} {dict set figures $name [dict get $events $name]}
+            }
         }
         set pins_path [file join $folder restart_pins.txt]
         if {[file exists $pins_path]} {

@@ -33,6 +33,18 @@ proc run_folder::check {root kit stdcells} {
     if {![file exists $root/build/rtl/dal_ctrl.vvp]} {error "build/rtl/dal_ctrl.vvp is missing; run make first"}
 }
 
+# The kit's ngspice folder and standard-cell netlist under $PDK_ROOT, after
+# checking them, the build outputs and the corner names.
+proc run_folder::kit_paths {root corners} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    check $root $kit $stdcells
+    foreach corner $corners {supply $corner}
+    return [list $kit $stdcells]
+}
+
 # The deck's includes that lie in the project are typed in, with $ROOT set.
 proc run_folder::inline {root path} {
     set handle [open $path]

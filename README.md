@@ -22,6 +22,9 @@ XIN --+-- xo_pierce gate ---- Rf (pseudo-resistor) ---- xo_pierce drain --+-- XO
                                        (strobed by CLK)          (CLK / 2)  +--> READY
 ```
 
+The squarer's start window (the net window) also clears the comparator's
+flip-flop, so trip stays low until the first CLK edge after it.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -98,6 +101,7 @@ make model CORNER=ss           # the real-number model and its tables at one cor
 make logic                     # the controller's bench and reset test
 make layout rules              # the drawn core and our own LU.b and spacing check
 make diagnostics               # clock and dal benches on a SWIGATE-free model copy
+make restart                   # the warm restart at tt, outside CI
 make crossings                 # rn, bias, clock and trip at the crossed corners
 make curves                    # the datasheet's plots from a sign-off run
 ```
@@ -118,7 +122,7 @@ listed in `signoff/pending`, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (schematics and symbols); the wired schematics were drawn from the placements in `xschem/draft/` by `scripts/draft_schematic.tcl`, which reads a cell's earlier label-joined schematic for its devices, and are edited directly since |
+| `xschem/` | leaf cells (schematics and symbols); the wired schematics were drawn from the placements in `xschem/draft/` by `scripts/draft_schematic.tcl`, which reads a cell's earlier label-joined schematic for its devices; the squarer and the comparator were drawn again that way for their new devices, and the other cells are edited directly |
 | `spice/` | the bank (typed out by `spice/gen_bank.tcl`), the controller's mixed-signal wrapper (typed out by `spice/gen_dal_ctrl.tcl`) and the top level `komlet` |
 | `rtl/` | the controller `dal_ctrl` in SystemVerilog |
 | `model/` | the real-number model of the oscillator's envelope |
