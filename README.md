@@ -48,8 +48,8 @@ BENCH --corner C` on the committed cells. Rows that are not met are listed in
 | rn_3p7 | rn.rn_3p7_kohm | 511.7 | 412.1 | 613.3 | at least 300 kohm | CI, met |
 | rn_1p5 | rn.rn_1p5_kohm | 957.0 | 984.2 | 838.9 | at least 600 kohm | CI, met |
 | load_final | rn.cl_final_pf | 3.705 | | | 3.626 to 3.774 pF at tt | CI, met |
-| bias_startup | bias.start_us | 118.4 | 150.9 | 75.6 | at most 500 us | CI, met |
-| bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | CI, met |
+| bias_startup | bias.start_us | 237.9 | 295.3 | 145.4 | at most 500 us | sim, met |
+| bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | sim, met |
 | threshold, threshold_floor | trip.threshold_ratio | 0.4051 | 0.3686 | 0.5286 | 0.3 to 0.8 | sim, met |
 | threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 224.4, 553.8 | 202.4, 549.0 | 275.5, 521.3 | at most 300, at least 375 mV | sim, met |
 | zero_margin | trip.zero_margin_mv | 164.9 | 8.22 | 190.7 | at least 0 mV | sim, met (thin at ss) |
@@ -58,8 +58,8 @@ BENCH --corner C` on the committed cells. Rows that are not met are listed in
 | startup_ratio | model.startup_ratio | 0.6937 | 0.6456 | 0.8959 | at most 0.7 | model, CI; not met at ff |
 | growth_agreement | model.growth_error_pct | -2.39 | -2.26 | +5.36 | within 15% | model against transistors, CI; met |
 | clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.1 to 100.7%, 0% | 33 edges, 100.5 to 100.8%, 0% | 33 edges, 100.1 to 100.2%, 0% | 32 or 33 edges, 90% and 10% of VDD | sim, met in all 12 cases |
-| main_function_typ, dal rows | dal bench | trip 0.248 ms, ramp from 1.271 ms, stop at 2.796 ms with 25 branches | READY at 5.147 ms, 64 branches | READY at 5.115 ms, 64 branches | trip and 64 branches | CI, not met at tt |
-| dal rows at ss and ff | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | | 1, 6.56, 3.39, 1511, 0.321 | 9, 16.33, 2.76, 1597, 0.934 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; trip_to_sample met, trip_edges met at ss, clock levels met at both |
+| main_function_typ, dal rows | dal bench | trip 0.561 ms, ramp from 1.274 ms, READY at 5.119 ms, 64 branches | trip 0.776 ms, READY at 5.122 ms, 64 branches | trip 0.471 ms, READY at 5.146 ms, 64 branches | trip and 64 branches | sim, met at every corner |
+| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 10.07, 0.582, 1369, 0.598 | 1, 10.22, 1.971, 1530, 0.343 | 3, 7.02, 1.794, 1597, 0.932 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | sim; trip_edges missed at ff, bottom_open missed at every corner, the others met |
 | rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 20 edges | sim, met |
 | rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 555.8 | 458.0 | 653.8 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
 
