@@ -12,9 +12,8 @@ from |R_N| tables of the transistor circuit.
 
 Every figure below names its run and says whether it comes from the
 schematic, the extracted layout or the model. The whole circuit reaches
-READY in ngspice with the kit's model at ss and ff but not yet at tt, so the
-figures that need that run at every corner are missing. They are listed
-under "Not yet met".
+READY in ngspice with the kit's model at tt, ss and ff. What is not met yet
+is listed under "Not yet met".
 
 Block diagram
 -------------
@@ -32,6 +31,9 @@ Block diagram
           |                    v                  |
           +-- xo_detector --> vpk, vth --> xo_comparator --> trip --> dal_ctrl --+--> load_n[63:0]
                                            (sampled on CLK's falling edge)       +--> READY
+
+The squarer's start window also clears the comparator's flip-flop, so trip
+stays low until the first CLK edge after the window.
 
 xo_bias, xo_pierce and xo_detector are drawn in Magic. The banks, the squarer,
 the comparator and the controller are schematic or RTL. The squarer and the
@@ -80,9 +82,11 @@ and HBT at their worst case) and ff (1.32 V, 70 C, best case).
 Electrical characteristics
 --------------------------
 
-From the CI run of ``signoff run signoff/komlet.toml`` and
-``signoff run signoff/komlet_core.toml`` on the commit that carries this
-page.
+The schematic rows come from ``signoff sim signoff/komlet.toml BENCH`` on
+the cells of commit f60f967, bench by bench; the extracted row and the model
+rows from the CI run of commit e3e448a, whose cells they share (the model
+bench reads xo_bias, xo_pierce, xo_detector and the bank unit, which did not
+change since).
 
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
@@ -91,10 +95,13 @@ Parameter                           tt           ss           ff           Limit
 |R_N| at 3.7 pF, drawn core, kohm   555.8        458.0        653.8        at least 300          extracted
 |R_N| at 1.5 pF, kohm               957.0        984.2        838.9        at least 600          schematic
 Load with 64 branches closed, pF    3.705                                  3.626 to 3.774        schematic
-Settled XIN amplitude, 1.5 pF, mV   551.9        544.4        520.3        at least 375          schematic
-Trip amplitude, mV                  224.4        205.9        274.6        at most 300           schematic
-Trip over settled amplitude         0.4066       0.3782       0.5278       0.3 to 0.8            schematic
-Bias start-up, us                   118.4        150.9        75.6         at most 500           schematic
+Settled XIN amplitude, 1.5 pF, mV   553.8        549.0        521.3        at least 375          schematic
+Trip amplitude, mV                  224.4        202.4        275.5        at most 300           schematic
+Trip over settled amplitude         0.4051       0.3686       0.5286       0.3 to 0.8            schematic
+Bias start-up, us                   237.9        295.3        145.4        at most 500           schematic
+READY after enable, ms              5.119        5.122        5.146                              schematic
+Settled supply current, uA          0.598        0.343        0.932        at most 1.5 (tt)      schematic
+Bias-line ripple over the ramp, mV  0.582        1.971        1.794        at most 2             schematic
 Start-up ratio                      0.6937       0.6456       0.8959       at most 0.7           model
 Model growth error, %               -2.39        -2.26        +5.36        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
@@ -119,9 +126,15 @@ branches closed, on the schematic (the ss and ff curves need a run of all three 
 Supply current
 --------------
 
-The settled current after READY is 0.321 uA at ss and 0.934 uA at ff (CI of
-commit e3e448a, schematic). At tt the whole-circuit run stops before READY. xo_bias and
-xo_pierce together draw 468 nA at tt in a design run of the schematic.
+The settled current after READY, from the whole-circuit run with the
+crystal pre-charged to the 1.5 pF amplitude, is 0.598 uA at tt, 0.343 uA at
+ss and 0.932 uA at ff (``signoff sim`` of the dal bench, commit f60f967,
+schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design
+run of the schematic.
+
+XIN and CLK over the load ramp at tt, from the same run (schematic):
+
+.. image:: dal_ramp.png
 
 Warm restart
 ------------
@@ -129,11 +142,13 @@ Warm restart
 EN low powers every block down, clamps both pins to VSS and resets the
 controller, which opens every branch. After EN rises again, the controller
 blanks the trip for 16 divided cycles before it samples it. The rest bench
-checks, at tt, that the controller neither trips nor closes a branch from
-rest, after a supply ramp with EN tied high, and on a warm restart, and that
-CLK runs on the warm restart (26 edges from 1.2 to 2 ms, schematic). The
-restart from the settled 3.7 pF amplitude (about 1 V peak on XIN) until READY
-is not run yet.
+checks, at tt, ss and ff, that the controller neither trips nor closes a
+branch from rest, after a supply ramp with EN tied high, and on a warm
+restart with about 15 mV on XIN, and that CLK runs on the warm restart (26
+edges from 1.2 to 2 ms at every corner, ``signoff sim``, schematic). The
+restart from about the settled 3.7 pF motional current (1 uA, about 1 V
+peak on XIN at enable) is the ``make restart`` target; its results are in
+the README.
 
 Drawn cells
 -----------
@@ -147,16 +162,13 @@ Not yet met
 
 The list in ``signoff/pending`` is the authority. In short:
 
-- The clock path runs clean at every corner and amplitude. The whole
-  circuit reaches READY at ss (5.147 ms) and ff (5.115 ms), but at tt it stops with "timestep too small"
-  at 2.796 ms with 25 branches closed.
-- Over the ramp, trip changes 9 times before branch 0 closes at ff (once at
-  ss), the bias lines ripple by 3.39 mV (ss) and 2.76 mV (ff), and the open
-  bottom plates reach 1.5 to 1.6 V.
-- Two of 20 mismatch samples at tt leave trip set when the trip bench's
-  ramp starts.
+- At ff, trip changes 3 times between enable and the closing of branch 0 in
+  the whole-circuit run (once at tt and ss).
+- The open bottom plates of the banks reach 1.37 to 1.60 V in the cycle
+  before they close, against 20 mV; Rf lowered during the ramp is not built.
 - The start-up ratio misses 0.7 at ff on the model.
-- The rest bench trips once in its supply-ramp case at every corner and in
-  its cold case at tt, and its warm case at 15 mV gives no clock.
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells.
+- At the crossed corners (``make crossings``) the core shows no negative
+  resistance at ff 1.08 V 70 C, the clock bench stops at ss 1.32 V 0 C and
+  0.7 V, and the trip threshold reads 315 mV at ff 1.08 V 70 C.

@@ -174,9 +174,10 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        second stage as it snaps against its starved keeper.
      - serious
      - The keeper is gone. The two starved stages are thick-oxide, with
-       20 fF on each output, and stage 1 is biased from a replica.
+       20 fF on each output, and stage 1 is biased from a replica through
+       a pair that bounds the current both ways.
      - ``clock`` bench at every corner and amplitude (met); ``dal`` to READY
-       (open)
+       (met at every corner, sim)
    * - 13
      - Closing a branch dumps C_u times the open bottom plate's level into
        the pin.
@@ -206,9 +207,10 @@ that is not built or not met yet and is listed in ``signoff/pending``.
    * - 16
      - CLK edges kick the bias lines by 18 to 25 mV.
      - serious
-     - 1.35 pF of kit MIM on each of vbp and vbn.
-     - ``dal.bias_ripple_mv`` on the dal run (row added, open until the run
-       reaches READY)
+     - 1.35 pF of kit MIM on each of vbp and vbn inside xo_bias, and 2 pF
+       more on each at the top level.
+     - ``dal.bias_ripple_mv`` on the dal run (met at every corner, sim;
+       1.971 mV at ss)
    * - 17
      - trip pulses at CLK's rising edges, the controller's sampling edge.
      - serious
@@ -229,7 +231,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        640 bank transistors.
      - moderate
      - One driver per index serves both pins' units, 384 bank transistors.
-     - CPU time of ``dal`` (open until it runs to READY)
+     - CPU time of ``dal`` (README)
    * - 20
      - The plan booked the pins' mutual capacitance in C0.
      - serious
@@ -250,13 +252,14 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - A warm restart clamps the pins on the ESD diodes for milliseconds.
      - serious
      - A restart case that requires READY again.
-     - restart make target (open); the ``clock`` bench at 1 V with the ESD
-       pair
+     - ``make restart`` (results in the README); the ``clock`` bench at 1 V
+       with the ESD pair
    * - 24
      - A restart case that first runs to READY costs about 17 CPU minutes.
      - moderate
-     - The restart case starts with the crystal at the 3.7 pF amplitude.
-     - restart make target (open)
+     - The restart case starts with the crystal at about the 3.7 pF
+       motional current (1 uA).
+     - ``make restart`` (results in the README)
    * - 25
      - The clock path stops with "timestep too small" at every corner with
        the kit's model, and runs clean with the PSP gate current off.
@@ -299,7 +302,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - A 'tool:' row does not fit stops that come from this design on the
        kit's model.
      - moderate
-     - The clock and whole-circuit rows stay pending with the kit model's
-       best figures; diagnostic runs on a model copy are recorded apart.
+     - The clock and whole-circuit rows now run on the kit's model as it
+       is; diagnostic runs on a model copy are recorded apart.
      - ``signoff/pending``; ``make diagnostics``, whose runs are in the
        design notes
