@@ -420,6 +420,22 @@ Open failures
   trips. No fixed threshold can sit below 0.8 of the smallest amplitude and
   above 0.3 of the largest. The core's amplitude limit must be made to depend
   less on the corner before the threshold can be fixed.
+- **Misses at the crossed corners.** ``make crossings`` at commit aefbfb3
+  (doc/crossings.rst, schematic) found four, none mended yet:
+
+  * The core shows no negative resistance at ff 1.08 V 70 C with the MIM and
+    resistors at wcs: the rn bench reads a positive real part of 407 kohm at
+    the pins with the banks open, so it prints no figure. Not traced.
+  * The clock bench stops with "timestep too small" at 1.0 ms at ss 1.32 V
+    0 C with 0.7 V on XIN; the other three amplitudes there run clean.
+  * The trip threshold reads 315.2 mV at ff 1.08 V 70 C, above the 300 mV
+    ceiling; the ratio there is 0.6167.
+  * load_final, a row at tt, reads 3.32 and 3.31 pF with the MIM at bcs and
+    4.07 pF at wcs, because the banks and the fixed MIM follow the kit's MIM
+    spread.
+
+  The bias rows there were taken before the top level's 2 pF bias-line MIMs
+  were added.
 - **Comparisons read as redirection.** In the rest deck, ``let trips =
   v(xdut.trip) > 0.6`` wrote the vector to a file named 0.6 instead of
   comparing, because ngspice's command line takes ``>`` as output
