@@ -3,6 +3,7 @@
 # An event that never happened is written by the deck as a negative time.
 
 source [file join [file dirname [file normalize [info script]]] clock_levels.tcl]
+source [file join [file dirname [file normalize [info script]]] model_measure.tcl]
 
 namespace eval post {}
 
@@ -98,6 +99,17 @@ proc post::trip_timing {rows level t_end} {
     return [list $edges [expr {($sample - $first) * 1e6}]]
 }
 
+# XIN SHIFT
+# rows hold {time xin clk}. XIN's mean over the cycle before t_end less its mean
+# over the cycle before t_start, in mV: the pin's DC shift over the ramp, which
+# follows the bank kicks and the core's self-bias alike, so it is printed only.
+proc post::xin_shift {rows t_start t_end} {
+    set period [expr {1.0 / 32768}]
+    set before [model::mean $rows 1 [expr {$t_start - $period}] $t_start]
+    set after [model::mean $rows 1 [expr {$t_end - $period}] $t_end]
+    return [expr {($after - $before) * 1e3}]
+}
+
 # DAL FIGURES
 proc post::dal {} {
     set folder [environment SIGNOFF_DIR]
@@ -129,7 +141,9 @@ proc post::dal {} {
         puts "$name = [format %.3f [dict get $events $name]]"
     }
 
-    set levels [clock_levels::measure [clock_levels::read_wave [file join $folder dal_wave.txt]] $vdd $start $ready]
+    set wave [clock_levels::read_wave [file join $folder dal_wave.txt]]
+    puts "xin_shift_mv = [format %.2f [xin_shift $wave $start $ready]]"
+    set levels [clock_levels::measure $wave $vdd $start $ready]
     clock_levels::print $levels
 }
 

@@ -1,4 +1,5 @@
 # Post scripts of the dal and rest benches on prepared run folders.
+source [file join $root scripts dal_post.tcl]
 
 proc post_run {script_name folder {vdd 1.2}} {
     set ::env(SIGNOFF_DIR) [case $folder]
@@ -31,6 +32,25 @@ test dal_supply_scales {
     lassign [post_run dal_post.tcl post_dal_ok 1.08] status output
     expect {$status == 0} {($output)}
     near [figure $output clock_high_min_pct] [expr {100 * 1.02 / 1.08}] 0.01
+}
+
+# XIN's bias rises 10 mV a cycle: its mean is 0.624 V over the cycle before the
+# ramp starts (2.9 cycles) and 0.666 V over the cycle before READY (7.1 cycles).
+test dal_xin_shift {
+    lassign [post_figures dal_post.tcl post_dal_ok {xin_shift_mv}] shift
+    near $shift 42.0 0.05
+}
+
+test xin_shift_sign_follows_order {
+    set rows [clock_levels::read_wave [case post_dal_ok/dal_wave.txt]]
+    set period [expr {1.0 / 32768}]
+    near [post::xin_shift $rows [expr {7.1 * $period}] [expr {2.9 * $period}]] -42.0 0.05
+}
+
+test xin_shift_outside_wave_fails {
+    set rows [clock_levels::read_wave [case post_dal_ok/dal_wave.txt]]
+    set period [expr {1.0 / 32768}]
+    expect {[catch {post::xin_shift $rows [expr {0.5 * $period}] [expr {7.1 * $period}]}]}
 }
 
 # trip rises once at 79.5 us, before the ramp starts at 88.5 us, and falls at

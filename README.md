@@ -60,6 +60,7 @@ BENCH --corner C` on the committed cells. Rows that are not met are listed in
 | clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.1 to 100.7%, 0% | 33 edges, 100.5 to 100.8%, 0% | 33 edges, 100.1 to 100.2%, 0% | 32 or 33 edges, 90% and 10% of VDD | sim, met in all 12 cases |
 | main_function_typ, dal rows | dal bench | trip 0.561 ms, ramp from 1.274 ms, READY at 5.119 ms, 64 branches | trip 0.776 ms, READY at 5.122 ms, 64 branches | trip 0.471 ms, READY at 5.146 ms, 64 branches | trip and 64 branches | sim, met at every corner |
 | dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 10.07, 0.582, 1369, 0.598 | 1, 10.22, 1.971, 1530, 0.343 | 3, 7.02, 1.794, 1597, 0.932 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | sim; trip_edges missed at ff, bottom_open missed at every corner, the others met |
+| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -279.8 | -428.4 | -112.6 | none | sim (post script rerun on the dal run folders) |
 | rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 20 edges | sim, met |
 | rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 555.8 | 458.0 | 653.8 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
 
