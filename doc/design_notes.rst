@@ -380,6 +380,22 @@ Reset state
   12 cases, and the trip bench's rows hold (0.4051, 0.3686 and 0.5286 at
   tt, ss and ff, 0.3531 to 0.4437 over the 20 samples).
 
+- **The squarer's window ended first at ff.** In the dal run at ff trip
+  changed three times before branch 0 closed (sim, commit f60f967). A rerun
+  of its first 0.62 ms with more nodes saved showed the squarer's window
+  ending at 0.4295 ms and the detector's hold at 0.4778 ms: the thick-oxide
+  timer on vbph runs relatively faster at ff 70 C than the detector's
+  thin-oxide one on vbp. Until its hold ends, vpk follows XIN's swing, so
+  the comparator set trip at 0.4707 ms, cleared it at 0.4778 ms, as the
+  detector released, and set it again at 0.5008 ms. Tried: the squarer's
+  timer source as the detector's device (thin-oxide PMOS, 0.15 um wide, on
+  vbp) at 1.5 times its length, into the same 1.35 pF, so that the ratio of
+  the two windows would not depend on the corner. The clock bench at ss and
+  0.7 V then stopped with "timestep too small" at 0.745 ms, naming vbp, so
+  the change was reverted and the row stays open. The window's end has to
+  follow the detector's hold by other means, for instance the detector's
+  own hold line, which is a port change of a drawn cell.
+
 Open failures
 -------------
 
