@@ -87,9 +87,21 @@ PSP gate current off (`make diagnostics`, a diagnostic and never a sign-off
 figure), the first cut's clock path gave 33 CLK edges at full swing in all 12
 cases.
 
-The crossed-corner table (`make crossings`, doc/crossings.rst) was made on a
-board variant that was reverted, with the first cut's squarer, and must be
-run again.
+The crossed-corner table (`make crossings`, doc/crossings.rst) was made at
+commit aefbfb3 on the schematic, before the top level's 2 pF bias-line MIMs.
+It lists four misses, which are in `signoff/pending`: load_final (a tt row)
+at the MIM's bcs and wcs ends, no negative resistance at ff 1.08 V 70 C, a
+clock-bench stop at ss 1.32 V 0 C and 0.7 V, and a 315 mV trip threshold at
+ff 1.08 V 70 C.
+
+The warm restart (`make restart`, outside CI; the dal deck with the crystal
+at 1 uA of motional current at enable, tt, schematic, commit f60f967)
+reached READY at 5.119 ms with all 64 branches closed, tripped at 0.558 ms,
+and trip changed once before branch 0 closed. The pins went 602.3 mV beyond
+the rails (XIN 1.81 V peak, on its ESD diode). The bias lines rippled by
+2.98 mV over the ramp and the open bottom plates reached 1887 mV in this
+case, which carries no row. The run took 37 minutes of wall time on a
+loaded machine.
 
 ## Getting started
 
