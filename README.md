@@ -98,7 +98,7 @@ The warm restart (`make restart`, outside CI; the dal deck with the crystal
 at 1 uA of motional current at enable, tt, schematic, commit f60f967)
 reached READY at 5.119 ms with all 64 branches closed, tripped at 0.558 ms,
 and trip changed once before branch 0 closed. The pins went 602.3 mV beyond
-the rails (XIN 1.81 V peak, on its ESD diode). The bias lines rippled by
+the rails (XIN 1.80 V peak, on its ESD diode). The bias lines rippled by
 2.98 mV over the ramp and the open bottom plates reached 1887 mV in this
 case, which carries no row. The run took 37 minutes of wall time on a
 loaded machine.
