@@ -82,19 +82,16 @@ and HBT at their worst case) and ff (1.32 V, 70 C, best case).
 Electrical characteristics
 --------------------------
 
-The schematic rows come from ``signoff sim signoff/komlet.toml BENCH`` on
-the cells of commit f60f967, bench by bench; the extracted row and the model
-rows from the CI run of commit e3e448a, whose cells they share (the model
-bench reads xo_bias, xo_pierce, xo_detector and the bank unit, which did not
-change since).
+From the CI run of ``signoff run signoff/komlet.toml`` and ``signoff run
+signoff/komlet_core.toml`` on commit f60f967 (clean clone).
 
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
-|R_N| at 3.7 pF, kohm               511.7        412.1        613.3        at least 300          schematic
+|R_N| at 3.7 pF, kohm               513.0        413.0        614.2        at least 300          schematic
 |R_N| at 3.7 pF, drawn core, kohm   555.8        458.0        653.8        at least 300          extracted
-|R_N| at 1.5 pF, kohm               957.0        984.2        838.9        at least 600          schematic
-Load with 64 branches closed, pF    3.705                                  3.626 to 3.774        schematic
+|R_N| at 1.5 pF, kohm               961.3        987.7        837.5        at least 600          schematic
+Load with 64 branches closed, pF    3.707                                  3.626 to 3.774        schematic
 Settled XIN amplitude, 1.5 pF, mV   553.8        549.0        521.3        at least 375          schematic
 Trip amplitude, mV                  224.4        202.4        275.5        at most 300           schematic
 Trip over settled amplitude         0.4051       0.3686       0.5286       0.3 to 0.8            schematic
@@ -106,8 +103,7 @@ Start-up ratio                      0.6937       0.6456       0.8959       at mo
 Model growth error, %               -2.39        -2.26        +5.36        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
 
-All rows are from the CI run of commit e3e448a (both configurations). The
-README names the run of each figure.
+The README names the run of each figure.
 
 Start-up
 --------
@@ -129,8 +125,8 @@ Supply current
 The settled current after READY, from the whole-circuit run with the
 crystal pre-charged to the 1.5 pF amplitude, is 0.598 uA at tt, 0.343 uA at
 ss and 0.932 uA at ff (``signoff sim`` of the dal bench, commit f60f967,
-schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design
-run of the schematic.
+schematic; the CI run of that commit gives the same figures). xo_bias and
+xo_pierce together draw 468 nA at tt in a design run of the schematic.
 
 XIN and CLK over the load ramp at tt, from the same run (schematic):
 
