@@ -224,14 +224,17 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - moderate
      - They are kept as reset checks, and the warm case carries the false-trip
        rows. The comparator's flip-flop is cleared through the squarer's
-       start window, which ends after the detector's.
-     - ``rest`` cases 1 to 3 (all rows met at every corner, sim)
+       start window, which ends after the detector's at tt and ss; at ff it
+       ends first (``dal_trip_edges`` open there).
+     - ``rest`` cases 1 to 3 (all rows met at every corner, CI of commit
+       f60f967)
    * - 19
      - The whole-circuit run takes about 30 CPU minutes a corner, mostly in
        640 bank transistors.
      - moderate
      - One driver per index serves both pins' units, 384 bank transistors.
-     - CPU time of ``dal`` (README)
+     - CPU time of ``dal`` (README: about 35 minutes of wall time a corner
+       in CI on a loaded machine, over the 20 minute aim)
    * - 20
      - The plan booked the pins' mutual capacitance in C0.
      - serious
