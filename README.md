@@ -84,7 +84,7 @@ its post log, each rest case 5 to 7, each trip run 5 to 13, each clock case
 2 and the model bench 4 (tt, ff) and 9 (ss). ngspice runs on one thread, so
 these wall times bound the CPU time of each run from above. Later commits
 change the dal post script (it also prints XIN's DC shift) and text, and a
-second CI run was started on commit 3a8b9c0.
+second CI run on commit 3a8b9c0 (clean clone, empty HOME) exited 0 with the same verdicts (komlet SIGNOFF OPEN, 35 of 38 spec items, 3 of 3 faults; komlet_core SIGNOFF PASS) in 45 minutes and 286 CPU minutes.
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
