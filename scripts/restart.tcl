@@ -73,6 +73,7 @@ proc restart::main {corners} {
     if {$corners eq ""} {set corners {tt}}
     if {[catch {run_folder::kit_paths $root $corners} paths]} {fail $paths}
     lassign $paths kit stdcells
+    set failed {}
     foreach corner $corners {
         set folder [file join $root build restart $corner]
         file delete -force $folder
@@ -89,22 +90,21 @@ proc restart::main {corners} {
         }
         set events_path [file join $folder dal_events.txt]
         if {[file exists $events_path]} {
-            set handle [open $events_path]
-            set events [run_folder::figures [read $handle]]
-            close $handle
+            set events [run_folder::read_figures $events_path]
             foreach name {t_trip t_ramp_start t_ready} {
                 if {[dict exists $events $name]} {dict set figures $name [dict get $events $name]}
             }
         }
         set pins_path [file join $folder restart_pins.txt]
         if {[file exists $pins_path]} {
-            set handle [open $pins_path]
-            set pins [run_folder::figures [read $handle]]
-            close $handle
+            set pins [run_folder::read_figures $pins_path]
             if {[catch {excursion $pins $vdd} worst]} {fail "$pins_path: $worst"}
             dict set figures pin_excursion_mv [format %.1f $worst]
         } else {
             dict set figures pin_excursion_mv missing
+        }
+        if {[dict exists $figures post_error] || [dict get $figures pin_excursion_mv] eq "missing"} {
+            lappend failed $corner
         }
         dict set figures wall_s [expr {[clock seconds] - $start}]
         set handle [open [file join $folder restart.txt] w]
@@ -112,6 +112,8 @@ proc restart::main {corners} {
         close $handle
         puts "restart $corner: $figures"
     }
+    # A run that gave no complete figures is recorded above and then fails.
+    if {[llength $failed]} {fail "no complete run at [join $failed {, }]"}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

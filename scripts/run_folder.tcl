@@ -130,3 +130,11 @@ proc run_folder::figures {text} {
     }
     return $result
 }
+
+# The same from a file, which must exist.
+proc run_folder::read_figures {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [figures $text]
+}

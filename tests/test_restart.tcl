@@ -44,3 +44,7 @@ test figures_read_known_lines {
 test unknown_corner_fails {
     expect {[catch {run_folder::supply zz}]}
 }
+
+test read_figures_of_missing_file_fails {
+    expect {[catch {run_folder::read_figures [case no_such_figures.txt]}]}
+}
