@@ -280,7 +280,7 @@ Convergence of the clock path
     M_irn draws. A thick-oxide NMOS here had no headroom at ss. With M_rdn
     at 3 um / 0.5 um, vgn sat only 33 mV above vrep at ff 70 C, and with
     M_rnr as strong as M_rdn the NMOS no longer bounded anything, so both
-    are 8 um long at a 1:10 ratio. Design runs of the squarer alone, with
+    are 8 um long at a 1:10 ratio. Design runs of the squarer alone (schematic), with
     XIN at 0.1 V, then 0.6 V for 0.8 ms, then 0.1 V again, 80 mV lower:
     in1's centre sits 1 mV above vrep at tt at 0.1 V and 33 mV below it at
     0.6 V. The offsets are +17 and +61 mV at ss, and -24 mV and -0.34 V at
@@ -305,10 +305,10 @@ Bias lines
 
 - **Ripple above 2 mV at ss and ff.** With the 1.35 pF MIM inside xo_bias on
   each line, the dal run read 0.898, 3.392 and 2.754 mV of peak-to-peak
-  ripple over the ramp at tt, ss and ff (sim, commit 1b0523a), against 2 mV
+  ripple over the ramp at tt, ss and ff (sim, schematic, commit 1b0523a), against 2 mV
   allowed. The top level now adds 2 pF of kit MIM on each line, so vbp and
   vbn carry 3.35 pF, and the bias bench carries the same MIMs as loads.
-  The dal run then reads 0.582, 1.971 and 1.794 mV (sim), thin at ss. The
+  The dal run then reads 0.582, 1.971 and 1.794 mV (CI of commit f60f967, schematic), thin at ss. The
   bias start-up grows from 118.4, 150.9 and 75.6 us to 237.9, 295.3 and
   145.4 us, inside the 500 us limit, and the loop gain does not move.
 
@@ -381,7 +381,7 @@ Reset state
   tt, ss and ff, 0.3531 to 0.4437 over the 20 samples).
 
 - **The squarer's window ended first at ff.** In the dal run at ff trip
-  changed three times before branch 0 closed (sim, commit f60f967). A rerun
+  changed three times before branch 0 closed (sim and CI of commit f60f967, schematic). A rerun
   of its first 0.62 ms with more nodes saved showed the squarer's window
   ending at 0.4295 ms and the detector's hold at 0.4778 ms: the thick-oxide
   timer on vbph runs relatively faster at ff 70 C than the detector's
@@ -428,7 +428,7 @@ Open failures
   at tt then trips at 0.248 ms, starts the ramp at 1.271 ms and stops with
   "timestep too small" at 2.796 ms with 25 branches closed (sim). With the
   squarer's input bias bounded both ways (commit f183ad5) the same run at
-  tt reaches READY at 5.119 ms with 64 branches closed (sim), and so do ss
+  tt reaches READY at 5.119 ms with 64 branches closed (sim, schematic), and so do ss
   and ff. Which event of the clamped squarer set off the stop at 2.796 ms
   was not traced.
 - **Settled amplitude spreads 3x over the corners.** The trip bench settles at
