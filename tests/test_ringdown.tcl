@@ -55,8 +55,43 @@ test coarse_step_caught {
     expect {abs($tau - $expected_ms) > 0.05 * $expected_ms} {(tau $tau ms)}
 }
 
+# The crystal left with keep of its current over a stretch: a known fraction,
+# which a wrong sign or a missing factor of 2 in the added resistance would miss.
+proc kept_fraction {keep} {
+    global root ringdown_dir
+    set deck [file join $ringdown_dir keep.sp]
+    set handle [open $deck w]
+    puts $handle "crystal with part of its current taken away
+.include [file join $root benches crystal.spice]
+.include [file join $root benches timestep.inc]
+xcrystal a 0 crystal im0=500n kick_cycles=4 keep=$keep keep_from=1m keep_to=1.4m
+.tran {tmax} 1.6m 0 {tmax}
+.control
+set num_threads=1
+run
+let motional = l.xcrystal.lm#branch
+meas tran before max motional from=0.9m to={0.9m + 1/32768}
+meas tran after max motional from=1.5m to={1.5m + 1/32768}
+let fraction = after/before
+echo \"fraction = \$&fraction\"
+.endc
+.end"
+    close $handle
+    catch {exec ngspice -b $deck 2>@1} output
+    return [figure $output fraction]
+}
+
+test keep_takes_current_away {
+    near [kept_fraction 0.5] 0.5 0.01
+    near [kept_fraction 0.25] 0.25 0.01
+}
+
+test keep_of_one_changes_nothing {
+    near [kept_fraction 1] 1.0 0.003
+}
+
 test benches_use_settings {
-    foreach bench {benches/dal.sp benches/rest.sp} {
+    foreach bench {benches/dal.sp benches/rest.sp benches/reenable.sp} {
         set handle [open [file join $root $bench]]
         set text [read $handle]
         close $handle
