@@ -16,8 +16,8 @@ set coarse_settle 1                  ;# cycles before the measured one
 set fine_settle 3                    ;# the DC levels shift with amplitude through the slow Rf
 set most_steps 30
 set enable_at 10e-6
-set start_cycles 10                  ;# describing-function drive from here, after the start window
-set delay_cycles 12                  ;# enable step and start window, before the growth is measured
+set start_cycles 40                  ;# describing-function drive from here, after the core has released the pins
+set delay_cycles 42                  ;# enable step and the release of the pins, before the growth is measured
 set growth_cycles 100
 set duration 2.0                     ;# s of model time
 
@@ -155,7 +155,7 @@ proc send {session text} {
 }
 
 # |R_N| AGAINST DRIVE
-# The drive starts after the start window and steps up from small signal at
+# The drive starts once the core has released the pins and steps up from small signal at
 # cycle starts, where cos(w t) = 1, so a step leaves no offset on the pins. Each point is the last cycle of its step.
 # The sweep ends at the first point below the ESR.
 proc sweep {closed} {

@@ -31,7 +31,7 @@ Cshunt XIN XOUT 1p
 * TEST CURRENT INTO XIN, OUT OF XOUT
 Itest XOUT XIN dc 0 ac 1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000
 
 .control
 set num_threads=1

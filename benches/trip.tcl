@@ -14,7 +14,7 @@ set bracket {0.2 1.6}                ;# drive amplitude search range, uA
 set steps 7
 set settle_cycles 2
 set measure_cycles 2
-set start_window 0.35e-3             ;# enable step, bias start and the blocks' start window
+set start_window 1.2e-3              ;# enable step, bias start and the core's release of the pins
 set blank_cycles 64                  ;# drive held at the ramp start while vpk and the squarer recover from the search
 set early_cycles 3                   ;# a trip this soon after the ramp starts is no measurement
 set ramp_cycles 40

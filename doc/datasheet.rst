@@ -136,15 +136,43 @@ Warm restart
 ------------
 
 EN low powers every block down, clamps both pins to VSS and resets the
-controller, which opens every branch. After EN rises again, the controller
-blanks the trip for 16 divided cycles before it samples it. The rest bench
-checks, at tt, ss and ff, that the controller neither trips nor closes a
-branch from rest, after a supply ramp with EN tied high, and on a warm
-restart with about 15 mV on XIN, and that CLK runs on the warm restart (26
-edges from 1.2 to 2 ms at every corner, ``signoff sim``, schematic). The
-restart from about the settled 3.7 pF motional current (1 uA, about 1 V
-peak on XIN at enable) is the ``make restart`` target; its results are in
-the README.
+controller, which opens every branch. When EN rises, the core's preset
+switches tie XIN to XOUT, so both settle at the core's own bias level, and
+then open slowly: their gate falls at 1.0 to 2.6 V/ms, and their resistance
+grows by e in 0.5 to 1.1 crystal cycles. A crystal that still rings when EN
+rises therefore leaves the pins' DC where the preset put it, whatever the
+phase of its current. The release ends about 0.6 ms after the bias is up at
+tt (0.45 ms at ff, 0.85 ms at ss). The controller then blanks the trip for
+16 divided cycles before it samples it.
+
+The ``reenable`` bench starts the whole circuit with the crystal pre-charged
+to 0.5 uA, drops EN for 0.4 ms in the middle of the ramp (2.6 ms after the
+first enable), and raises it again at points a quarter crystal cycle apart.
+In one set of cases the crystal keeps its current over the power-down; in
+the other it loses half, as over a long power-down. Figures at tt
+(``signoff sim``, schematic):
+
+=========================================== ===================== ================
+Case                                        Figure                Limit
+=========================================== ===================== ================
+0.5 uA left, phases 0 and 2                 READY 5.26 and 5.25   READY, 64
+                                            ms after the          branches
+                                            re-enable, 64
+                                            branches
+Half the current left, four phases          |R_N| seen by the     at least 300
+                                            crystal 666 to 674    kohm
+                                            kohm
+Pins beyond the rails after the re-enable,  113 and 56 mV
+0.5 uA left
+=========================================== ===================== ================
+
+The rest bench checks, at tt, ss and ff, that the controller neither trips
+nor closes a branch from rest, after a supply ramp with EN tied high, and on
+a warm restart with about 15 mV on XIN, and that CLK runs on the warm
+restart (26 edges from 1.2 to 2 ms at every corner, ``signoff sim``,
+schematic). The restart from about the settled 3.7 pF motional current
+(1 uA, about 1 V peak on XIN at enable) is the ``make restart`` target; its
+results are in the README.
 
 Drawn cells
 -----------

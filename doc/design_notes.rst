@@ -396,6 +396,73 @@ Reset state
   follow the detector's hold by other means, for instance the detector's
   own hold line, which is a port change of a drawn cell.
 
+Warm re-enable
+--------------
+
+- **Pins released with the crystal ringing.** The start window tied XIN to
+  XOUT through the two preset switches and let them go at once, about 32 us
+  after the bias came up. A crystal that still rang then drove its motional
+  current into the pins' capacitance from that instant, which offsets their
+  DC by up to i_m / (w C), one way or the other with the phase of the
+  release. In design runs of the bias, core, squarer, detector and open banks
+  without the controller (tt, schematic), a re-enable with 250 nA of
+  motional current left XIN at 0.56 V and XOUT at 0.12 V, or XIN at 0.25 V
+  and XOUT at 0.90 V, and the bounded Rf took milliseconds to bring them
+  back. With half the current left over the power-down, the ``reenable``
+  deck on this circuit read 225, 327, 621 and 642 kohm over its four
+  re-enable phases (design runs with EN first raised at 0.13 ms, schematic);
+  the deck as committed, with EN first raised at 5/fs, stopped with
+  "timestep too small" at 1.64 ms, before the power-down, at all four
+  phases. The oscillation did not die in our runs, as it did in the failing
+  case that was reported: at 0.5 uA the deck reached READY at all four
+  phases on the schematic and at two phases with the extracted core and
+  detector, and a 16 ms run at 250 nA grew at 24 /s (schematic) and 15 /s
+  (extracted core and detector).
+  Fix: the preset switches' gate (pre_gate) is charged in the window and
+  then discharged by two Rf tail units (about 0.9 nA at tt) into 0.6 pF of
+  MIM, so it falls at 1.0, 1.6 and 2.6 V/ms at ss, tt and ff. The switches'
+  resistance then grows by e in about 0.5, 0.8 and 1.1 crystal cycles at
+  ff, tt and ss. A current sine into C in parallel with a resistance that
+  grows by e every half cycle leaves about 3% of i_m / (w C) as a DC
+  offset, and 0.1% at one cycle (a numerical check of that network alone),
+  against up to 100% for a step. The
+  middle node is lifted to VDD only once an inverter with a weak pull-up
+  sees pre_gate below the NMOS threshold, and M_gate_hold then holds
+  pre_gate at VSS. The release ends about 0.45, 0.6 and 0.85 ms after the
+  bias comes up at ff, tt and ss.
+  Results of the ``reenable`` bench (sim, tt, schematic): READY 5.26 and
+  5.25 ms after the re-enable with 0.5 uA left, with 64 branches closed, at
+  phases 0 and 2; 666 to 674 kohm over the four phases with half the
+  current left. The pins reach 113 and 56 mV below VSS after the
+  re-enable at 0.5 uA, against 185 to 215 mV before. The drawn core passes
+  DRC and LVS, and rn_core reads 555.1, 457.4 and 653.0 kohm (extracted).
+- **rn bench without an operating point.** With the new devices the rn
+  bench's operating point failed at tt (gmin and source stepping, then the
+  transient operating point). It also failed or converged as the order of
+  the devices in the netlist changed, and it converged without the squarer,
+  whose chain of stages all sit at their switching points at DC. With
+  itl1=1000 and itl6=1000 (more Newton iterations, no change to the
+  circuit) it converges and gives the figures of the earlier circuit at
+  every corner (sim, schematic).
+- **Benches started inside the release.** The trip bench read its
+  zero-signal margin and began its search 0.35 ms after enable, and the
+  model bench drove its describing-function sweeps from 10 cycles and read
+  the enable transient at 12 cycles, all before the slower release ends.
+  They now start at 1.2 ms, 40 cycles and 42 cycles. The trip bench then
+  reads 0.4044 and 0.3732 at tt and ss, and its zero-signal margin is
+  151.0 and 140.9 mV, against 164.9 and 8.2 mV read at 0.35 ms (sim,
+  schematic).
+- **Start-up ratio at tt.** Before enable, the model bench's transient
+  leaves about 1.9 pA in the crystal. The old abrupt release cancelled most
+  of it at 3.7 pF at that bench's release phase (0.24 pA left at 42
+  cycles), so the static start began lower and took longer. With the
+  kick-free release 1.53 pA is left, and startup_ratio reads 0.7095 at tt,
+  0.6523 at ss and 0.8610 at ff, against 0.6937, 0.6456 and 0.8959 (model,
+  sim, schematic). The old circuit with the new start points reads 0.6581
+  at tt. So the figure at tt moves with pA-level starting currents and was
+  met only through the phase of the old release. growth_error_pct reads
+  +0.70, +0.30 and +5.03 %.
+
 Open failures
 -------------
 
@@ -534,7 +601,9 @@ tied to its own source. The rppd resistor is a serpentine of 50 straight bars
 of 43.4 um (2170 um in all), joined on Metal1 at alternate ends.
 
 ``signoff run signoff/komlet_core.toml`` ends in SIGNOFF PASS: zero DRC
-errors, LVS match on all three cells, the contact fault caught by LVS.
+errors, LVS match on all three cells, the contact fault caught by LVS. The
+figures below come from that run on the core with its slow release of the
+pins (design run before the commit that added it, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -543,8 +612,8 @@ errors, LVS match on all three cells, the contact fault caught by LVS.
      - Area (um2)
      - Wiring (fF)
    * - xo_pierce
-     - 12739
-     - 466
+     - 15468
+     - 592
    * - xo_bias
      - 15151
      - 1033
@@ -561,9 +630,9 @@ errors, LVS match on all three cells, the contact fault caught by LVS.
      - ff
      - Limit
    * - rn_core.rn_3p7_kohm, extracted
-     - 570.1
-     - 470.6
-     - 668.9
+     - 555.1
+     - 457.4
+     - 653.0
      - at least 300 kohm
 
 The same bench on the schematics, with their estimated wire loads, gives
@@ -641,8 +710,8 @@ branches closed from enable:
   is above half its small-signal value and by 1.25 after that, and the sweep
   ends at the first point below the ESR.
 - The enable transient with the crystal at rest, at 1.5 pF and at 3.7 pF.
-  The motional current that it leaves 12 cycles after enable starts the
-  model. At 1.5 pF the same run goes on for 100 cycles and gives the
+  The motional current that it leaves 42 cycles after enable, once the
+  core has released the pins, starts the model. At 1.5 pF the same run goes on for 100 cycles and gives the
   transistors' growth rate.
 - startup_ratio is the time from enable to 98% of the final amplitude with
   the dynamic load over the same with the static load. growth_error_pct

@@ -309,3 +309,10 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        is; diagnostic runs on a model copy are recorded apart.
      - ``signoff/pending``; ``make diagnostics``, whose runs are in the
        design notes
+   * - 31
+     - A re-enable with the crystal ringing releases the pins at any phase,
+       which offsets their DC by up to 0.4 V.
+     - serious
+     - The preset switches open over 0.5 to 1.1 crystal cycles per e-fold
+       of resistance.
+     - ``reenable_ready``, ``reenable_branches``, ``reenable_rn`` at tt

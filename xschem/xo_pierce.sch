@@ -35,11 +35,18 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 760 1060 0 0 {name=M_w1_n w=0.3u l=0.5u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=M_w1_p w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1060 0 0 {name=M_w2_n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 900 0 0 {name=M_w2_p w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1060 0 0 {name=M_w3_n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 900 0 0 {name=M_w3_p w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1060 0 0 {name=M_gate_sink1 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1150 0 0 {name=M_gate_sink2 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1250 0 0 {name=C_gate w=20u l=20u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 900 0 0 {name=M_gate_up w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 990 0 0 {name=M_pre_in w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 990 0 1 {name=M_pre_out w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1000 0 0 {name=M_pre_lift w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1480 0 0 {name=M_lift_sense_p w=0.3u l=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1640 0 0 {name=M_lift_sense_n w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1640 0 0 {name=M_gate_hold w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 1480 0 0 {name=M_lift_drv_p w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 1640 0 0 {name=M_lift_drv_n w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1060 0 0 {name=M_dis_n w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=M_dis_p w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 990 0 0 {name=M_hold_in w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -48,6 +55,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1020 0 0 {name=M_hsrc_p w=0.3u l=0.5u ng=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 990 0 0 {name=M_hold_out w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -260 0 0 0.25 0.25 {}
 T {Rf is a tail-limited pair with a mirror into XIN, so its current stays within the tail current in both directions and the drain swing sets the amplitude.} 100 -220 0 0 0.25 0.25 {}
+T {The preset switches are let go slowly: their resistance grows by e in 0.5 to 1.1 crystal cycles, so a crystal that still rings at enable leaves the pins' DC where the preset put it.} 100 -180 0 0 0.25 0.25 {}
 T {unit width, eight unit lengths, so
 one-eighth of a unit current} 1700 145 0 0 0.18 0.18 {}
 T {eight tail units in
@@ -91,9 +99,9 @@ into the tail at ff 70 C} 2040 1100 0 0 0.18 0.18 {}
 T {preset switch, XIN half. In the window
 both halves tie XIN to XOUT, so the
 core sets both to its own Vgs} 2510 1100 0 0 0.18 0.18 {}
-T {lifts the middle to VDD outside the window,
-so both halves see a negative Vgs while the
-pins swing} 2690 1100 0 0 0.18 0.18 {}
+T {lifts the middle to VDD once both halves
+are off, so they see a negative Vgs while
+the pins swing} 2690 1100 0 0 0.18 0.18 {}
 T {preset switch, XOUT
 half} 2940 1020 0 0 0.18 0.18 {}
 T {holds XOUT at VSS while
@@ -115,10 +123,23 @@ inverter} 720 1200 0 0 0.18 0.18 {}
 T {short channel} 920 820 0 0 0.18 0.18 {}
 T {short channel,
 sharpens the edge} 920 1200 0 0 0.18 0.18 {}
-T {drives the preset
-switch} 1100 820 0 0 0.18 0.18 {}
-T {drives the preset
-switch} 1120 1200 0 0 0.18 0.18 {}
+T {charges pre_gate in the window
+and while disabled} 1060 790 0 0 0.18 0.18 {}
+T {two Rf tail units in series,
+about 0.9 nA at tt} 960 1240 0 0 0.18 0.18 {}
+T {0.6 pF: pre_gate falls at 1.0, 1.6 and
+2.6 V/ms (ss, tt, ff), so the switches'
+resistance grows by e in 0.5 to 1.1
+crystal cycles and a ringing crystal
+leaves the pins' DC where it was} 1280 1250 0 0 0.18 0.18 {}
+T {weak, so pre_off rises only below
+the NMOS threshold, when both preset
+halves are off} 2300 1430 0 0 0.18 0.18 {}
+T {lift driver} 2700 1430 0 0 0.18 0.18 {}
+T {holds pre_gate at VSS once the
+switches are off, which gives the
+enabled circuit one operating point.
+Weaker than M_gate_up} 2200 1720 0 0 0.18 0.18 {}
 T {wire load estimate} 1020 200 0 0 0.18 0.18 {}
 N 1540 0 2700 0 {}
 N 1600 0 1600 70 {}
@@ -222,17 +243,39 @@ N 980 870 980 850 {}
 N 980 1060 980 1090 {}
 N 980 1090 980 1110 {}
 N 980 980 1140 980 {}
-N 1140 900 1140 1060 {}
+N 1140 900 1140 980 {}
 N 1180 930 1180 1030 {}
 N 1180 900 1180 870 {}
 N 1180 870 1180 850 {}
-N 1180 1060 1180 1090 {}
-N 1180 1090 1180 1110 {}
+N 1180 1090 1180 1120 {}
+N 1180 1150 1180 1180 {}
+N 1180 1180 1180 1200 {}
 N 1180 980 1220 980 {}
-N 1220 980 1220 1360 {}
+N 1220 980 1220 1220 {}
+N 1220 1220 1220 1360 {}
+N 1220 1220 1260 1220 {}
+N 1260 1280 1260 1300 {}
 N 1220 1360 2920 1360 {}
 N 2500 990 2500 1360 {}
-N 2680 1000 2680 1360 {}
+N 2680 1000 2680 1330 {}
+N 2540 1480 2540 1640 {}
+N 2580 1510 2580 1610 {}
+N 2580 1480 2580 1450 {}
+N 2580 1450 2580 1430 {}
+N 2580 1640 2580 1670 {}
+N 2580 1670 2580 1690 {}
+N 2500 1560 2540 1560 {}
+N 2580 1560 2640 1560 {}
+N 2640 1480 2640 1560 {}
+N 2640 1560 2640 1640 {}
+N 2680 1510 2680 1610 {}
+N 2680 1480 2680 1450 {}
+N 2680 1450 2680 1430 {}
+N 2680 1640 2680 1670 {}
+N 2680 1670 2680 1690 {}
+N 2680 1560 2740 1560 {}
+N 2420 1640 2420 1670 {}
+N 2420 1670 2420 1690 {}
 N 2920 990 2920 1360 {}
 N 100 100 1560 100 {}
 N 1460 100 1460 -60 {}
@@ -282,6 +325,22 @@ C {lab_pin.sym} 980 850 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1110 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1120 980 0 0 {name=l40 sig_type=std_logic lab=win2}
 C {lab_pin.sym} 1180 850 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 1110 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1220 1360 0 0 {name=l43 sig_type=std_logic lab=win}
+C {lab_pin.sym} 1180 1200 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1060 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 1060 0 0 {name=l46 sig_type=std_logic lab=rf_bias}
+C {lab_pin.sym} 1140 1150 0 0 {name=l47 sig_type=std_logic lab=rf_bias}
+C {lab_wire.sym} 1180 1110 0 1 {name=l48 sig_type=std_logic lab=gate_sink}
+C {lab_pin.sym} 1260 1300 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2680 1330 0 0 {name=l50 sig_type=std_logic lab=lift_gate}
+C {lab_pin.sym} 2500 1560 0 0 {name=l51 sig_type=std_logic lab=pre_gate}
+C {lab_wire.sym} 2610 1560 0 0 {name=l52 sig_type=std_logic lab=pre_off}
+C {lab_pin.sym} 2580 1430 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 1690 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2680 1430 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2680 1690 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2740 1560 0 1 {name=l57 sig_type=std_logic lab=lift_gate}
+C {lab_pin.sym} 2420 1610 0 1 {name=l58 sig_type=std_logic lab=pre_gate}
+C {lab_pin.sym} 2380 1640 0 0 {name=l59 sig_type=std_logic lab=pre_off}
+C {lab_pin.sym} 2420 1690 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1220 1360 0 0 {name=l43 sig_type=std_logic lab=pre_gate}
 C {lab_pin.sym} 1000 190 0 1 {name=l44 sig_type=std_logic lab=VSS}
