@@ -7,9 +7,11 @@ KOMLET whole circuit from enable, crystal pre-charged
 * STIMULUS
 * The burst that pre-charges the crystal runs while EN is low and the pins are
 * held at VSS, and EN rises after it through a real edge. 550 nA of motional
-* current is about the settled 1.5 pF amplitude at every corner (536 to 565 mV
-* on XIN in the trip bench), so the ramp starts right after the blanking; the
-* trip bench's slow ramp covers a trip on a growing envelope.
+* current is about where the trip bench's search for |R_N| = ESR ends at every
+* corner (536 to 565 mV on XIN, read 2 cycles after each drive step, before
+* the pins' DC settles, so below the steady-state amplitude), and the ramp
+* starts right after the blanking; the trip bench's slow ramp covers a trip
+* on a growing envelope.
 .param fs=32768
 .param im0=550n
 .param t_en={5/fs}

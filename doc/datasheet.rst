@@ -89,12 +89,12 @@ signoff/komlet_core.toml`` on commit f60f967 (clean clone).
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
 |R_N| at 3.7 pF, kohm               513.0        413.0        614.2        at least 300          schematic
-|R_N| at 3.7 pF, drawn core, kohm   555.8        458.0        653.8        at least 300          extracted
+|R_N| at 3.7 pF, MIM banks, kohm    555.8        458.0        653.8        at least 300          extracted
 |R_N| at 1.5 pF, kohm               961.3        987.7        837.5        at least 600          schematic
 Load with 64 branches closed, pF    3.707                                  3.626 to 3.774        schematic
-Settled XIN amplitude, 1.5 pF, mV   553.8        549.0        521.3        at least 375          schematic
+XIN at the settling drive, mV       553.8        549.0        521.3        at least 375          schematic
 Trip amplitude, mV                  224.4        202.4        275.5        at most 300           schematic
-Trip over settled amplitude         0.4051       0.3686       0.5286       0.3 to 0.8            schematic
+Trip over XIN at settling drive     0.4051       0.3686       0.5286       0.3 to 0.8            schematic
 Bias start-up, us                   237.9        295.3        145.4        at most 500           schematic
 READY after enable, ms              5.119        5.122        5.146                              schematic
 Settled supply current, uA          0.598        0.343        0.932        at most 1.5 (tt)      schematic
@@ -103,7 +103,16 @@ Start-up ratio                      0.6937       0.6456       0.8959       at mo
 Model growth error, %               -2.39        -2.26        +5.36        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
 
-The README names the run of each figure.
+The README names the run of each figure. In the extracted |R_N| row the
+drawn cells are extracted and the banks are kit MIM capacitors. With the
+real banks and all three drawn cells extracted, the rn bench gave 483.2,
+396.9 and 570.0 kohm (design runs, extracted). The XIN amplitude at the
+settling drive (1.5 pF) is what the trip bench's search for |R_N| = ESR
+reads 2 cycles after each drive step, before the pins' DC has settled
+through the slow Rf, so it lies below the steady-state amplitude. Drives
+held until the DC settles gave about 25% more at ss and 12% more at ff
+(design runs, schematic). The trip ratio is taken against the same
+reading.
 
 Start-up
 --------
@@ -192,7 +201,9 @@ The list in ``signoff/pending`` is the authority. In short:
   before they close, against 20 mV; Rf lowered during the ramp is not built.
 - The start-up ratio misses 0.7 at ff on the model.
 - The whole-circuit configuration still simulates the schematic of the drawn
-  cells.
-- At the crossed corners (``make crossings``) the core shows no negative
-  resistance at ff 1.08 V 70 C, the clock bench stops at ss 1.32 V 0 C and
-  0.7 V, and the trip threshold reads 315 mV at ff 1.08 V 70 C.
+  cells. The drawn detector trips at 341.7 mV at tt, above the 300 mV
+  ceiling, and fails the threshold row at ss: its trip comes above 0.8 of
+  the settled 1.5 pF amplitude.
+- At the crossed corners (``make crossings``) the clock bench stops at ss
+  1.32 V 0 C and 0.7 V, and the trip threshold reads 315 mV at ff 1.08 V
+  70 C.

@@ -504,11 +504,17 @@ Open failures
   above 0.3 of the largest. The core's amplitude limit must be made to depend
   less on the corner before the threshold can be fixed.
 - **Misses at the crossed corners.** ``make crossings`` at commit aefbfb3
-  (doc/crossings.rst, schematic) found four, none mended yet:
+  (doc/crossings.rst, schematic) found three, none mended yet, and one
+  reading that is not a fault of the circuit:
 
-  * The core shows no negative resistance at ff 1.08 V 70 C with the MIM and
-    resistors at wcs: the rn bench reads a positive real part of 407 kohm at
-    the pins with the banks open, so it prints no figure. Not traced.
+  * At ff 1.08 V 70 C with the MIM and resistors at wcs the rn bench reads a
+    positive real part of 407 kohm at the pins with the banks open, so it
+    prints no figure. That is its AC reading at its own operating point,
+    which is not the state of the enabled circuit (the model bench met a
+    second DC solution with EN high too). An enabled transient at exactly
+    that condition, with 10 nA of motional current, read |R_N| of 922.5 kohm
+    with the banks open and 399.0 kohm with all 64 branches closed (design
+    runs, schematic, before the core's slow release).
   * The clock bench stops with "timestep too small" at 1.0 ms at ss 1.32 V
     0 C with 0.7 V on XIN; the other three amplitudes there run clean.
   * The trip threshold reads 315.2 mV at ff 1.08 V 70 C, above the 300 mV
@@ -685,6 +691,22 @@ Failures met while drawing:
   schematic run also needs dynamic gmin stepping, so the bench's operating
   point is marginal. Dropping the extracted junction areas from the detector
   did not help.
+
+- **Drawn detector's threshold at ss (open).** Held 32.768 kHz drives at ss
+  (1.08 V, 0 C, wcs) with the banks open, xo_pierce and xo_detector
+  extracted and each level held 4 ms read vpk minus vth of +41.9, +26.2 and
+  +2.7 mV at 324, 451 and 551 mV of XIN, and trip came only at 660 mV. The
+  settled 1.5 pF amplitude is 685 mV at ss and 583 mV at ff, so that trip is
+  0.81 of its own corner's amplitude and 0.95 of the smallest, and the
+  drawn detector fails the threshold row at ss; the schematic trips from
+  349 mV (design runs before the core's slow release). The shift was traced
+  to the drawn tail net of the detector's level follower (the common source
+  of the pair that feeds xlp), which carries about 173 fF: 87.5 fF to vth,
+  47.8 fF to xlp, 29.8 fF to ota_d and 8 fF to VSS, against a tail current of
+  a few nA. With 300 mV of swing at ss, xlp settles at 0.317 V against
+  0.446 V on the schematic, and vth drops with it. The same capacitors added
+  to the schematic reproduce the shift, and the extracted cell without its
+  wiring capacitors does not.
 
 Real-number model
 -----------------

@@ -52,6 +52,9 @@ runs \`\`signoff sim crossings/komlet_crossings.toml BENCH --corner C\`\` on the
 schematic cells for the rn, bias, clock and trip benches. The corners cross
 the supply and temperature ends, and put the MIM and resistors at the
 opposite end from the MOS (bcs with ss, wcs with ff). Every failure is kept.
+Where the rn bench gives no value, its message describes the AC reading at
+the bench's own operating point, which need not be the state of the enabled
+circuit; the design notes say what is known of each such case.
 "
 puts $handle ".. list-table::\n   :header-rows: 1\n\n   * - Bench\n     - Corner\n     - Row\n     - State\n     - Figure"
 foreach result $results {
