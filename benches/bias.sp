@@ -4,7 +4,7 @@ KOMLET bias start-up, supply current and loop gain
 * Three copies of xo_bias: an enable step, a supply ramp with EN tied high, and an AC
 * copy for the loop gain. Each drives four PMOS and two NMOS unit mirrors, about what
 * the core, squarer, detector and comparator hang on vbp and vbn, and the top level's
-* 2 pF MIMs on each line.
+* 3 pF MIMs on each line.
 .param cbreak=1e-18
 
 .subckt loads VDD VSS vbp vbn probe
@@ -19,8 +19,8 @@ XMn1 source vbn VSS VSS sg13_lv_nmos w=0.3u l=15u ng=1 m=1
 XMn2 source vbn VSS VSS sg13_lv_nmos w=0.3u l=15u ng=1 m=1
 XMs1 source source VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 * the top level's decoupling MIMs on the two lines
-XCp vbp VDD cap_cmim w=36.5u l=36.5u m=1
-XCn vbn VSS cap_cmim w=36.5u l=36.5u m=1
+XCp vbp VDD cap_cmim w=45u l=45u m=1
+XCn vbn VSS cap_cmim w=45u l=45u m=1
 .ends
 
 * ENABLE STEP

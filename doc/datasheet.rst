@@ -42,7 +42,9 @@ sits on a high-impedance node, because the thin-oxide gate current fed their
 outputs back into those nodes. The squarer's input is biased from a replica
 of its first stage through a thick-oxide PMOS and a thin-oxide NMOS in
 series, each bounding the current of one direction, so that the input stays
-centred on the replica's level at any swing.
+centred on the replica's level at any swing. Its preset ends on a short timer of its
+own, about 0.1 ms after enable at ss, while the core still ties the pins, so
+a crystal that rings at enable leaves the input centred.
 
 Ports
 -----

@@ -306,11 +306,21 @@ Bias lines
 - **Ripple above 2 mV at ss and ff.** With the 1.35 pF MIM inside xo_bias on
   each line, the dal run read 0.898, 3.392 and 2.754 mV of peak-to-peak
   ripple over the ramp at tt, ss and ff (sim, schematic, commit 1b0523a), against 2 mV
-  allowed. The top level now adds 2 pF of kit MIM on each line, so vbp and
-  vbn carry 3.35 pF, and the bias bench carries the same MIMs as loads.
+  allowed. The top level then added 2 pF of kit MIM on each line, so vbp
+  and vbn carried 3.35 pF, and the bias bench carries the same MIMs as loads.
   The dal run then reads 0.582, 1.971 and 1.794 mV (CI of commit f60f967, schematic), thin at ss. The
   bias start-up grows from 118.4, 150.9 and 75.6 us to 237.9, 295.3 and
   145.4 us, inside the 500 us limit, and the loop gain does not move.
+- **Ripple above 2 mV at ss again.** The CI run of commit 5262215 read
+  2.142 mV at ss. A rerun of the dal deck at ss with the squarer's preset
+  timer (schematic) read the same 2.142 mV and showed its shape: the
+  ripple grew from about 0.5 to 2.1 mV over the ramp as branches closed,
+  and in each cycle vbp rose by 1.7 mV while XOUT was above about 0.95 V.
+  XOUT peaked at 1.156 V, above the 1.08 V supply, because the bank kicks
+  had moved XIN's DC down by 278 mV; M_src then leaves saturation and its
+  channel charge couples to vbp. Fix: the top-level MIMs grow to 45 um
+  (3 pF), so each line carries 4.4 pF. Rf raised over the ramp
+  (rf_boost, open) would remove the cause.
 
 Bank kick
 ---------
@@ -462,6 +472,25 @@ Warm re-enable
   at tt. So the figure at tt moves with pA-level starting currents and was
   met only through the phase of the old release. growth_error_pct reads
   +0.70, +0.30 and +5.03 %.
+- **The squarer's preset released with XIN ringing.** The CI run of commit
+  5262215 read dal_trip_to_sample at 3.36 us at ss, against at least 5 us.
+  A rerun of the dal deck's first 0.74 ms at ss (schematic) showed CLK high
+  for 59 us at the trip: M_short had preset in1 until the squarer's window
+  ended, 0.5 ms after enable, and with the core's slow release XIN was by
+  then swinging 0.24 V and still growing. Released at an arbitrary phase of
+  that swing, C_in kept the difference, and in1 came out 0.12 V above vrep,
+  which its bounded bias restores only over cycles. The same happened at
+  every corner in design runs of the squarer alone on the dal run's XIN:
+  a 41 us low phase at tt, a 15 us period at ff. Tried: a slow fall of
+  M_short's gate, as in the core. In a design run at ss with a growing sine
+  it left in1 119 mV below vrep and CLK missed a cycle, because the
+  half-on switch rectifies out1's rail-to-rail swing; not kept.
+  Fix: M_short's gate comes from a timer of its own, the window's current
+  source into a sixth of its MIM, so in1 is let go about 0.1 ms after
+  enable at ss, while the core still ties the pins and XIN swings by
+  20 mV. On the dal run's XIN, CLK then toggles on every cycle after
+  0.35 ms at tt and ss and 0.2 ms at ff (design runs of the squarer alone,
+  schematic). The window, which also clears the comparator, is unchanged.
 
 Open failures
 -------------

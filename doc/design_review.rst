@@ -207,7 +207,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
    * - 16
      - CLK edges kick the bias lines by 18 to 25 mV.
      - serious
-     - 1.35 pF of kit MIM on each of vbp and vbn inside xo_bias, and 2 pF
+     - 1.35 pF of kit MIM on each of vbp and vbn inside xo_bias, and 3 pF
        more on each at the top level.
      - ``dal.bias_ripple_mv`` on the dal run (met at every corner, sim;
        1.971 mV at ss)

@@ -7,11 +7,13 @@
 
 * BIAS
 xbias VDD VSS EN vbp vbn en_i bias_ok xo_bias
-* 2 pF of kit MIM more on each bias line, beside the 1.35 pF inside xo_bias:
-* with 1.35 pF alone the dal run read 3.39 mV of ripple on vbp at ss over the
-* ramp, against 2 mV allowed (design review, bias lines)
-xc_vbp vbp VDD cap_cmim w=36.5u l=36.5u m=1
-xc_vbn vbn VSS cap_cmim w=36.5u l=36.5u m=1
+* 3 pF of kit MIM more on each bias line, beside the 1.35 pF inside xo_bias:
+* at the end of the ramp at ss XOUT peaks above VDD, its source device leaves
+* saturation and its gate charge kicks vbp once a cycle; with 1.35 pF alone
+* the dal run read 3.39 mV of ripple on vbp at ss, and 2.14 mV with 2 pF
+* more, against 2 mV allowed (design review, bias lines; design notes)
+xc_vbp vbp VDD cap_cmim w=45u l=45u m=1
+xc_vbn vbn VSS cap_cmim w=45u l=45u m=1
 
 * OSCILLATOR
 xcore VDD VSS XIN XOUT vbp en_i xo_pierce

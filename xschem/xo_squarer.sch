@@ -31,6 +31,22 @@ C {sg13g2_pr/cap_cmim.sym} 1380 480 0 0 {name=C_dly model=cap_cmim w=30u l=30u m
 C {sg13g2_pr/sg13_hv_pmos.sym} 1520 220 0 0 {name=M_rel_p w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 380 0 0 {name=M_rel_n w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3940 330 0 0 {name=M_short w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 900 0 0 {name=M_sdly_src w=0.3u l=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {as M_dly_src: the same
+current on both timers} 1160 800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1060 0 0 {name=M_sdly_clr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clears sdly while
+disabled} 1160 1110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1380 1000 0 0 {name=C_sdly model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {0.22 pF, a sixth of C_dly: in1's
+preset ends about 0.1 ms after
+enable at ss, before the core's
+slow release lets XIN swing} 1400 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 900 0 0 {name=M_sr_p w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {as M_rel_p: long channel limits
+the crowbar current on the ramp} 1560 800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 1060 0 0 {name=M_sr_n w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {as M_rel_n} 1560 1110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 3560 300 1 0 {name=C_in model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 100 0 0 {name=M_rp_src w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=M_rp w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -69,7 +85,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2700 380 0 0 {name=M_vgn_off w=0.3u l=0.45u ng=1 
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -360 0 0 0.25 0.25 {}
 T {Two matched starved inverters and a three-inverter driver. CLK is the inverse of XIN.} 100 -320 0 0 0.25 0.25 {}
 T {Every device whose gate sits on a high-impedance node is thick-oxide (sg13_hv), which has no gate tunnelling current: the thin-oxide gate current fed the stage outputs back into their gigaohm inputs and stopped the transient.} 100 -280 0 0 0.25 0.25 {}
-T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr and M_rnr in series: M_rnr bounds the current that flows from in1 toward vrep and M_rpr the current back, so in1 stays centred on vrep at any swing; M_short presets in1 for about 0.5 ms after enable. The same window, as the output hold, keeps the comparator's flip-flop cleared until it ends.} 100 -240 0 0 0.25 0.25 {}
+T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr and M_rnr in series: M_rnr bounds the current that flows from in1 toward vrep and M_rpr the current back, so in1 stays centred on vrep at any swing; M_short presets in1 from its own short timer, about 0.1 ms after enable at ss: it lets in1 go while the core still ties the pins, so a crystal that rings at enable leaves in1 centred. The longer window, as the output hold, keeps the comparator's flip-flop cleared until it ends.} 100 -240 0 0 0.25 0.25 {}
 T {enable inverter} 120 110 0 0 0.18 0.18 {}
 T {16 nA from vbp into the
 local thick-oxide NMOS
@@ -315,7 +331,6 @@ N 3590 300 3960 300 {}
 N 3960 300 4160 300 {}
 N 3740 250 3740 300 {}
 N 3840 300 3840 330 {}
-N 3920 720 3920 330 {}
 N 3960 360 3960 580 {}
 N 3960 580 4260 580 {}
 N 4260 580 4260 300 {}
@@ -444,3 +459,22 @@ C {lab_pin.sym} 6280 430 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 6380 300 0 0 {name=l67 sig_type=std_logic lab=out4}
 C {lab_pin.sym} 6520 170 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6520 430 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 870 0 0 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 900 0 0 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1100 900 0 0 {name=l202 sig_type=std_logic lab=vbph}
+C {lab_pin.sym} 1140 930 0 0 {name=l203 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 1140 1030 0 0 {name=l204 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 1100 1060 0 0 {name=l205 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1140 1090 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 1060 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 970 0 0 {name=l208 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 1380 1030 0 0 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 870 0 0 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 900 0 0 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 900 0 0 {name=l212 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 1540 930 0 0 {name=l213 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 1540 1030 0 0 {name=l214 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 1500 1060 0 0 {name=l215 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 1540 1090 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 1060 0 0 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3920 330 0 0 {name=l218 sig_type=std_logic lab=sg}

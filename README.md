@@ -99,7 +99,7 @@ figure), the first cut's clock path gave 33 CLK edges at full swing in all 12
 cases.
 
 The crossed-corner table (`make crossings`, doc/crossings.rst) was made at
-commit aefbfb3 on the schematic, before the top level's 2 pF bias-line MIMs.
+commit aefbfb3 on the schematic, before the top level's bias-line MIMs.
 It lists three misses, which are in `signoff/pending`: load_final (a tt row)
 at the MIM's bcs and wcs ends, a clock-bench stop at ss 1.32 V 0 C and
 0.7 V, and a 315 mV trip threshold at ff 1.08 V 70 C. At ff 1.08 V 70 C the
@@ -148,7 +148,7 @@ listed in `signoff/pending`, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (schematics and symbols); the wired schematics were drawn from the placements in `xschem/draft/` by `scripts/draft_schematic.tcl`, which reads a cell's earlier label-joined schematic for its devices; the squarer and the comparator were drawn again that way for their new devices, and the other cells are edited directly |
+| `xschem/` | leaf cells (schematics and symbols); the wired schematics were drawn from the placements in `xschem/draft/` by `scripts/draft_schematic.tcl`, which reads a cell's earlier label-joined schematic for its devices; the squarer and the comparator were drawn again that way for their new devices; the squarer's preset timer was added to its schematic directly, so its draft lacks those five devices, and the other cells are edited directly |
 | `spice/` | the bank (typed out by `spice/gen_bank.tcl`), the controller's mixed-signal wrapper (typed out by `spice/gen_dal_ctrl.tcl`) and the top level `komlet` |
 | `rtl/` | the controller `dal_ctrl` in SystemVerilog |
 | `model/` | the real-number model of the oscillator's envelope |
