@@ -85,24 +85,24 @@ Electrical characteristics
 --------------------------
 
 From the CI run of ``signoff run signoff/komlet.toml`` and ``signoff run
-signoff/komlet_core.toml`` on commit f60f967 (clean clone).
+signoff/komlet_core.toml`` on commit 2a84f91 (clean clone).
 
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
 |R_N| at 3.7 pF, kohm               513.0        413.0        614.2        at least 300          schematic
-|R_N| at 3.7 pF, MIM banks, kohm    555.8        458.0        653.8        at least 300          extracted
+|R_N| at 3.7 pF, MIM banks, kohm    555.1        457.4        653.0        at least 300          extracted
 |R_N| at 1.5 pF, kohm               961.3        987.7        837.5        at least 600          schematic
 Load with 64 branches closed, pF    3.707                                  3.626 to 3.774        schematic
-XIN at the settling drive, mV       553.8        549.0        521.3        at least 375          schematic
-Trip amplitude, mV                  224.4        202.4        275.5        at most 300           schematic
-Trip over XIN at settling drive     0.4051       0.3686       0.5286       0.3 to 0.8            schematic
-Bias start-up, us                   237.9        295.3        145.4        at most 500           schematic
-READY after enable, ms              5.119        5.122        5.146                              schematic
-Settled supply current, uA          0.598        0.343        0.932        at most 1.5 (tt)      schematic
-Bias-line ripple over the ramp, mV  0.582        1.971        1.794        at most 2             schematic
-Start-up ratio                      0.6937       0.6456       0.8959       at most 0.7           model
-Model growth error, %               -2.39        -2.26        +5.36        within 15             model
+XIN at the settling drive, mV       553.0        546.5        521.3        at least 375          schematic
+Trip amplitude, mV                  223.7        204.0        275.5        at most 300           schematic
+Trip over XIN at settling drive     0.4044       0.3733       0.5285       0.3 to 0.8            schematic
+Bias start-up, us                   299.1        368.6        180.5        at most 500           schematic
+READY after enable, ms              5.272        5.275        5.146                              schematic
+Settled supply current, uA          0.602        0.315        0.944        at most 1.5 (tt)      schematic
+Bias-line ripple over the ramp, mV  1.040        1.827        1.526        at most 2             schematic
+Start-up ratio                      0.7095       0.6523       0.8610       at most 0.7           model
+Model growth error, %               +0.70        +0.30        +5.03        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
 
 The README names the run of each figure. In the extracted |R_N| row the
@@ -121,12 +121,12 @@ Start-up
 
 The model integrates the motional-current envelope from enable, once with
 the dynamic load and once with a static 3.7 pF load. The curves below are
-from the ``model`` bench at tt.
+from the ``model`` bench at tt in the CI run of commit 2a84f91.
 
 .. image:: model_envelope.png
 
 |R_N| at the lowest drive of the model's tables at tt, against the number of
-branches closed, on the schematic (the ss and ff curves need a run of all three corners on the committed board):
+branches closed, on the schematic, from the same CI run:
 
 .. image:: rn_load.png
 
@@ -134,12 +134,13 @@ Supply current
 --------------
 
 The settled current after READY, from the whole-circuit run with the
-crystal pre-charged to the 1.5 pF amplitude, is 0.598 uA at tt, 0.343 uA at
-ss and 0.932 uA at ff (``signoff sim`` of the dal bench, commit f60f967,
-schematic; the CI run of that commit gives the same figures). xo_bias and
-xo_pierce together draw 468 nA at tt in a design run of the schematic.
+crystal pre-charged to the 1.5 pF amplitude, is 0.602 uA at tt, 0.315 uA at
+ss and 0.944 uA at ff (the dal bench in the CI run of commit 2a84f91,
+schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
+of the schematic, before the core's slow release and the squarer's preset
+timer.
 
-XIN and CLK over the load ramp at tt, from the same run (schematic):
+XIN and CLK over the load ramp at tt, from the same CI run (schematic):
 
 .. image:: dal_ramp.png
 
@@ -153,34 +154,36 @@ then open slowly: their gate falls at 1.0 to 2.6 V/ms, and their resistance
 grows by e in 0.5 to 1.1 crystal cycles. A crystal that still rings when EN
 rises therefore leaves the pins' DC where the preset put it, whatever the
 phase of its current. The release ends about 0.6 ms after the bias is up at
-tt (0.45 ms at ff, 0.85 ms at ss). The controller then blanks the trip for
+tt (0.45 ms at ff, 0.85 ms at ss). The squarer lets its input go earlier, about
+0.1 ms after enable at ss, while the pins are still tied, so its input
+stays centred as XIN's swing grows and CLK follows every cycle. The controller then blanks the trip for
 16 divided cycles before it samples it.
 
 The ``reenable`` bench starts the whole circuit with the crystal pre-charged
 to 0.5 uA, drops EN for 0.4 ms in the middle of the ramp (2.6 ms after the
 first enable), and raises it again at points a quarter crystal cycle apart.
 In one set of cases the crystal keeps its current over the power-down; in
-the other it loses half, as over a long power-down. Figures at tt
-(``signoff sim``, schematic):
+the other it loses half, as over a long power-down. Figures at tt (CI run
+of commit 2a84f91, schematic):
 
 =========================================== ===================== ================
 Case                                        Figure                Limit
 =========================================== ===================== ================
-0.5 uA left, phases 0 and 2                 READY 5.26 and 5.25   READY, 64
+0.5 uA left, phases 0 and 2                 READY 5.02 and 5.12   READY, 64
                                             ms after the          branches
                                             re-enable, 64
                                             branches
 Half the current left, four phases          |R_N| seen by the     at least 300
-                                            crystal 666 to 674    kohm
+                                            crystal 665 to 673    kohm
                                             kohm
-Pins beyond the rails after the re-enable,  113 and 56 mV
+Pins beyond the rails after the re-enable,  114 and 53 mV
 0.5 uA left
 =========================================== ===================== ================
 
 The rest bench checks, at tt, ss and ff, that the controller neither trips
 nor closes a branch from rest, after a supply ramp with EN tied high, and on
 a warm restart with about 15 mV on XIN, and that CLK runs on the warm
-restart (26 edges from 1.2 to 2 ms at every corner, ``signoff sim``,
+restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit 2a84f91,
 schematic). The restart from about the settled 3.7 pF motional current
 (1 uA, about 1 V peak on XIN at enable) is the ``make restart`` target; its
 results are in the README.
@@ -199,9 +202,9 @@ The list in ``signoff/pending`` is the authority. In short:
 
 - At ff, trip changes 3 times between enable and the closing of branch 0 in
   the whole-circuit run (once at tt and ss).
-- The open bottom plates of the banks reach 1.37 to 1.60 V in the cycle
+- The open bottom plates of the banks reach 1.42 to 1.60 V in the cycle
   before they close, against 20 mV; Rf lowered during the ramp is not built.
-- The start-up ratio misses 0.7 at ff on the model.
+- The start-up ratio misses 0.7 at tt and ff on the model.
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells. The drawn detector trips at 341.7 mV at tt, above the 300 mV
   ceiling, and fails the threshold row at ss: its trip comes above 0.8 of

@@ -320,7 +320,9 @@ Bias lines
   had moved XIN's DC down by 278 mV; M_src then leaves saturation and its
   channel charge couples to vbp. Fix: the top-level MIMs grow to 45 um
   (3 pF), so each line carries 4.4 pF. Rf raised over the ramp
-  (rf_boost, open) would remove the cause.
+  (rf_boost, open) would remove the cause. The CI run of commit 2a84f91
+  reads 1.040, 1.827 and 1.526 mV at tt, ss and ff, and the bias start-up
+  299.1, 368.6 and 180.5 us (schematic).
 
 Bank kick
 ---------
@@ -491,6 +493,8 @@ Warm re-enable
   20 mV. On the dal run's XIN, CLK then toggles on every cycle after
   0.35 ms at tt and ss and 0.2 ms at ff (design runs of the squarer alone,
   schematic). The window, which also clears the comparator, is unchanged.
+  The CI run of commit 2a84f91 reads dal_trip_to_sample at 16.78, 14.04
+  and 9.00 us at tt, ss and ff (schematic).
 
 Open failures
 -------------

@@ -39,7 +39,7 @@ flip-flop, so trip stays low until the first CLK edge after it.
 
 The figures come from the schematic netlists (xschem, with estimated wire
 loads) unless a row says extracted or model. Each names its run: "CI" is
-`.ci/run` in a clean clone of commit f60f967, and "sim" is `signoff sim
+`.ci/run` in a clean clone of commit 2a84f91, and "sim" is `signoff sim
 signoff/komlet.toml BENCH --corner C` on the committed cells. Rows that are not met are listed in
 `signoff/pending` with their reasons.
 
@@ -47,22 +47,23 @@ signoff/komlet.toml BENCH --corner C` on the committed cells. Rows that are not 
 |---|---|---|---|---|---|---|
 | rn_3p7 | rn.rn_3p7_kohm | 513.0 | 413.0 | 614.2 | at least 300 kohm | CI, met |
 | rn_1p5 | rn.rn_1p5_kohm | 961.3 | 987.7 | 837.5 | at least 600 kohm | CI, met |
-| load_final | rn.cl_final_pf | 3.707 | | | 3.626 to 3.774 pF at tt | CI, met |
-| bias_startup | bias.start_us | 237.9 | 295.3 | 145.4 | at most 500 us | CI, met |
+| load_final | rn.cl_final_pf | 3.707 | | | 3.626 to 3.774 pF at tt | CI, met (small-signal reading) |
+| bias_startup | bias.start_us | 299.1 | 368.6 | 180.5 | at most 500 us | CI, met |
 | bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | CI, met |
-| threshold, threshold_floor | trip.threshold_ratio | 0.4051 | 0.3686 | 0.5286 | 0.3 to 0.8 | CI, met |
-| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 224.4, 553.8 | 202.4, 549.0 | 275.5, 521.3 | at most 300, at least 375 mV | CI, met |
-| zero_margin | trip.zero_margin_mv | 164.9 | 8.22 | 190.7 | at least 0 mV | CI, met (thin at ss) |
-| trip_ramp_edges, trip_ramp_to_sample | trip.trip_edges, trip.trip_to_sample_us | 1, 16.03 | 1, 16.63 | 1, 9.61 | exactly 1, at least 5 us | CI, met |
-| threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3531 to 0.4437 (sigma 0.0243) | | | 0.3 to 0.8 | CI, met |
-| startup_ratio | model.startup_ratio | 0.6937 | 0.6456 | 0.8959 | at most 0.7 | model, CI; not met at ff |
-| growth_agreement | model.growth_error_pct | -2.39 | -2.26 | +5.36 | within 15% | model against transistors, CI; met |
-| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.1 to 100.7%, 0% | 33 edges, 100.5 to 100.8%, 0% | 33 edges, 100.1 to 100.2%, 0% | 32 or 33 edges, 90% and 10% of VDD | CI, met in all 12 cases |
-| main_function_typ, dal rows | dal bench | trip 0.561 ms, ramp from 1.274 ms, READY at 5.119 ms, 64 branches | trip 0.776 ms, READY at 5.122 ms, 64 branches | trip 0.471 ms, READY at 5.146 ms, 64 branches | trip and 64 branches | CI, met at every corner |
-| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 10.07, 0.582, 1369, 0.598 | 1, 10.22, 1.971, 1530, 0.343 | 3, 7.02, 1.794, 1597, 0.932 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; trip_edges missed at ff, bottom_open missed at every corner, the others met |
-| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -279.8 | -428.4 | -112.6 | none | sim (post script rerun on the dal run folders) |
+| threshold, threshold_floor | trip.threshold_ratio | 0.4044 | 0.3733 | 0.5285 | 0.3 to 0.8 | CI, met |
+| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 223.7, 553.0 | 204.0, 546.5 | 275.5, 521.3 | at most 300, at least 375 mV | CI, met |
+| zero_margin | trip.zero_margin_mv | 151.0 | 140.9 | 162.0 | at least 0 mV | CI, met |
+| trip_ramp_edges, trip_ramp_to_sample | trip.trip_edges, trip.trip_to_sample_us | 1, 16.02 | 1, 16.50 | 1, 9.61 | exactly 1, at least 5 us | CI, met |
+| threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3789 to 0.4226 | | | 0.3 to 0.8 | CI, met |
+| startup_ratio | model.startup_ratio | 0.7095 | 0.6523 | 0.8610 | at most 0.7 | model, CI; not met at tt and ff |
+| growth_agreement | model.growth_error_pct | +0.70 | +0.30 | +5.03 | within 15% | model against transistors, CI; met |
+| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.1 to 100.5%, 0% | 33 edges, 100.7 to 101.0%, 0% | 33 edges, 100.1 to 100.2%, 0% | 32 or 33 edges, 90% and 10% of VDD | CI, met in all 12 cases |
+| main_function_typ, dal rows | dal bench | trip 0.738 ms, ramp from 1.428 ms, READY at 5.272 ms, 64 branches | trip 0.708 ms, READY at 5.275 ms, 64 branches | trip 0.439 ms, READY at 5.146 ms, 64 branches | trip and 64 branches | CI, met at every corner |
+| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 16.78, 1.040, 1420, 0.602 | 1, 14.04, 1.827, 1512, 0.315 | 3, 9.00, 1.526, 1598, 0.944 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; trip_edges missed at ff, bottom_open missed at every corner, the others met |
+| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -160.7 | -250.4 | -111.6 | none | CI (dal post log) |
 | rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 20 edges | CI, met |
-| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 555.8 | 458.0 | 653.8 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
+| reenable rows | reenable bench, EN low for 0.4 ms in the ramp | READY 5.018 and 5.125 ms after the re-enable with 0.5 uA left, 64 branches (phases 0 and 2); 665.5 to 672.8 kohm with half the current left (four phases) | | | READY, 64 branches; at least 300 kohm (tt) | CI, met |
+| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 555.1 | 457.4 | 653.0 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
 
 trip.settled_mv is the XIN amplitude that the trip bench's search for
 |R_N| = ESR reads 2 cycles after each drive step, before the pins' DC has
@@ -78,19 +79,17 @@ bias clamped in1's peak after a large swing, so CLK stopped (design notes,
 convergence of the clock path). With in1's bias bounded both ways, the
 whole circuit also reaches READY at tt.
 
-The CI run of commit f60f967 (clean clone, empty HOME) exited 0.
-signoff/komlet.toml ended in SIGNOFF OPEN: 35 of its 38 spec items passed,
-and the three that failed (startup_ratio at ff, dal_trip_edges at ff and
-dal_bottom_open) are listed in `signoff/pending`; all three planted faults
-were caught. signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave
-177 passed, 0 failed. The run took 63 minutes on 8 cores and 316 CPU minutes
-(user time), over the aim of 150, while other runs loaded the same machine.
-Each dal corner took about 35 minutes of wall time from its first file to
-its post log, each rest case 5 to 7, each trip run 5 to 13, each clock case
-2 and the model bench 4 (tt, ff) and 9 (ss). ngspice runs on one thread, so
-these wall times bound the CPU time of each run from above. Later commits
-change the dal post script (it also prints XIN's DC shift) and text, and a
-second CI run on commit 3a8b9c0 (clean clone, empty HOME) exited 0 with the same verdicts (komlet SIGNOFF OPEN, 35 of 38 spec items, 3 of 3 faults; komlet_core SIGNOFF PASS) in 45 minutes and 286 CPU minutes.
+The CI run of commit 2a84f91 (clean clone, empty HOME) exited 0.
+signoff/komlet.toml ended in SIGNOFF OPEN: 38 of its 41 spec items passed,
+and the three that failed (startup_ratio at tt and ff, dal_trip_edges at ff
+and dal_bottom_open) are listed in `signoff/pending`; all three planted
+faults were caught. signoff/komlet_core.toml ended in SIGNOFF PASS. The
+tests gave 183 passed, 0 failed. The run took 102 minutes on 8 cores and
+644 CPU minutes (user time), over the aim of 150. Each dal corner took 35
+(tt), 66 (ss) and 34 (ff) minutes of wall time from its first file to its
+post log, each reenable case 27 to 40 and the model bench 10 (tt), 18 (ss)
+and 8 (ff). ngspice runs on one thread, so these wall times bound the CPU
+time of each run from above. Later commits change only text.
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
@@ -108,13 +107,13 @@ state of the enabled circuit; an enabled transient there shows the core's
 negative resistance (design notes).
 
 The warm restart (`make restart`, outside CI; the dal deck with the crystal
-at 1 uA of motional current at enable, tt, schematic, commit f60f967)
-reached READY at 5.119 ms with all 64 branches closed, tripped at 0.558 ms,
-and trip changed once before branch 0 closed. The pins went 602.3 mV beyond
-the rails (XIN 1.80 V peak, on its ESD diode). The bias lines rippled by
-2.98 mV over the ramp and the open bottom plates reached 1887 mV in this
+at 1 uA of motional current at enable, tt, schematic, commit 2a84f91)
+reached READY at 5.241 ms with all 64 branches closed, tripped at 0.676 ms,
+and trip changed once before branch 0 closed. The pins went 473.1 mV beyond
+the rails (XIN 1.673 V peak, on its ESD diode). The bias lines rippled by
+2.494 mV over the ramp and the open bottom plates reached 1886 mV in this
 case, which carries no row. The run took 37 minutes of wall time on a
-loaded machine.
+machine loaded by a CI run.
 
 ## Getting started
 
