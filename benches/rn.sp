@@ -28,21 +28,32 @@ Xbank VDD 0 XIN XOUT
 Xboard XIN XOUT VDD 0 board
 Cshunt XIN XOUT 1p
 
-* TEST CURRENT INTO XIN, OUT OF XOUT
+* SMALL-SIGNAL TEST CURRENT INTO XIN, OUT OF XOUT
 Itest XOUT XIN dc 0 ac 1
 
+* HELD DESCRIBING-FUNCTION DRIVE
+* A sinusoidal motional current into XIN, out of XOUT, stands for the
+* crystal's arm at each drive level (uA peak on node amp). It ramps up over
+* 1 ms to the first level and then holds three levels around the settled
+* point, 3 ms the first and 2.5 ms the others, so that the pins' DC levels
+* have settled through Rf and the reading is that of the running oscillator.
+.param drive1=1.0 drive2=1.1 drive3=1.2
+Vamp amp 0 dc 0 pwl(0 0 1m {drive1} 4m {drive1} 4.1m {drive2} 6.5m {drive2} 6.6m {drive3} 9m {drive3})
+Bdrive XOUT XIN I = 1e-6 * v(amp) * cos(6.283185307179586 * 32768 * time)
+
 .option method=gear reltol=1e-4 itl1=1000 itl6=1000
+.save v(XIN) v(XOUT) v(amp)
 
 .control
 set num_threads=1
 let w = 2*pi*32768
-let failed = 0
+let period = 1/32768
 let rn_open = 0
 let rn_closed = 0
 let cl_open = 0
 let cl_closed = 0
 
-* ALL BRANCHES OPEN
+* ALL BRANCHES OPEN, SMALL SIGNAL
 op
 ac lin 1 32768 32768
 let z = v(XIN) - v(XOUT)
@@ -50,7 +61,7 @@ let rn_open = -real(z)
 let zload = 1/(1/z - j(w*1e-12))
 let cl_open = -1/(w*imag(zload))
 
-* ALL BRANCHES CLOSED
+* ALL BRANCHES CLOSED, SMALL SIGNAL
 alterparam closed=1
 reset
 op
@@ -63,27 +74,32 @@ let cl_closed = -1/(w*imag(zload))
 * A negative or vanishing |R_N| means the core does not oscillate, so no figure is printed.
 if rn_open <= 1e3
   echo "error: R_N with all branches open is $&rn_open ohm, not negative"
-  let failed = 1
+  quit 1
 end
 if rn_closed <= 1e3
   echo "error: R_N with all branches closed is $&rn_closed ohm, not negative"
-  let failed = 1
+  quit 1
 end
 if cl_open <= 0 | cl_closed <= cl_open
   echo "error: load $&cl_open F open and $&cl_closed F closed"
-  let failed = 1
-end
-if failed = 0
-  let rn_1p5_kohm = rn_open/1e3
-  let rn_3p7_kohm = rn_closed/1e3
-  let cl_start_pf = cl_open*1e12
-  let cl_final_pf = cl_closed*1e12
-  echo "rn_1p5_kohm = $&rn_1p5_kohm"
-  echo "rn_3p7_kohm = $&rn_3p7_kohm"
-  echo "cl_start_pf = $&cl_start_pf"
-  echo "cl_final_pf = $&cl_final_pf"
-else
   quit 1
 end
+
+let rn_1p5_kohm = rn_open/1e3
+let rn_3p7_kohm = rn_closed/1e3
+let cl_start_pf = cl_open*1e12
+let cl_final_small_pf = cl_closed*1e12
+echo "rn_1p5_kohm = $&rn_1p5_kohm"
+echo "rn_3p7_kohm = $&rn_3p7_kohm"
+echo "cl_start_pf = $&cl_start_pf"
+echo "cl_final_small_pf = $&cl_final_small_pf"
+
+* ALL BRANCHES CLOSED, HELD DRIVE
+* At 100 steps a cycle; no crystal is simulated, so Gear's damping does not
+* enter. scripts/rn_post.tcl reads the load at the settled amplitude from the
+* wave.
+let step = period/100
+tran 10n 9m 0 $&step
+wrdata rn_wave.txt v(XIN) v(XOUT) v(amp)
 .endc
 .end

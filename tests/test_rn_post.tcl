@@ -1,0 +1,149 @@
+# The rn bench's reading of the load at the settled amplitude, on waves with
+# known impedances written here.
+source [file join $root scripts rn_post.tcl]
+
+set rn_dir [file join $root build tests rn]
+set rn_omega [expr {2.0 * acos(-1) * 32768}]
+
+# The impedance that a series load of 3.6, 3.7 and 3.8 pF (with the resistance
+# that puts Re Z at -100, -60 and -20 kohm) shows with C0 = 1 pF across it,
+# as {drive R X} in uA and ohm, worked out once by a separate calculation.
+set rn_holds {
+    {1.0 -100000.0 -1058507.261}
+    {1.1 -60000.0 -1034350.986}
+    {1.2 -20000.0 -1011983.907}
+}
+
+# Writes folder/rn_wave.txt as the deck does: XIN, XOUT and the drive in uA,
+# each after its own time column, at 100 points a cycle over 9 ms. The drive
+# ramps over 1 ms to the first level, holds it to 4 ms, and steps over 0.1 ms
+# to each next level, held to 6.5 and 9 ms. drift is the fraction by which
+# the last hold's reactance grows over that hold.
+proc rn_wave {name holds {drift 0} {swap 0} {stop 9e-3}} {
+    global rn_dir rn_omega
+    set folder [file join $rn_dir $name]
+    file mkdir $folder
+    lassign $holds first second third
+    set corners [list 0 0 1e-3 [lindex $first 0] 4e-3 [lindex $first 0] 4.1e-3 [lindex $second 0] \
+        6.5e-3 [lindex $second 0] 6.6e-3 [lindex $third 0] 9e-3 [lindex $third 0]]
+    set step [expr {1.0 / 32768 / 100}]
+    set lines {}
+    for {set index 0} {$index * $step <= $stop + 1e-12} {incr index} {
+        set time [expr {$index * $step}]
+        set level 0.0
+        for {set k 0} {$k + 3 < [llength $corners]} {incr k 2} {
+            lassign [lrange $corners $k [expr {$k + 3}]] t0 l0 t1 l1
+            if {$time >= $t0 && $time <= $t1} {
+                set level [expr {$l0 + ($l1 - $l0) * ($time - $t0) / ($t1 - $t0)}]
+                break
+            }
+        }
+        set hold [expr {$time < 4.05e-3 ? $first : ($time < 6.55e-3 ? $second : $third)}]
+        lassign $hold - resistance reactance
+        if {$time > 6.6e-3} {
+            set reactance [expr {$reactance * (1.0 + $drift * ($time - 6.6e-3) / 2.4e-3)}]
+        }
+        set phase [expr {$rn_omega * $time}]
+        set difference [expr {$level * 1e-6 * ($resistance * cos($phase) - $reactance * sin($phase))}]
+        set xin [expr {0.45 + $difference}]
+        set xout 0.4
+        if {$swap} {
+            lassign [list $xout $xin] xin xout
+        }
+        lappend lines [format "%.10e %.10e %.10e %.10e %.10e %.10e" $time $xin $time $xout $time $level]
+    }
+    set handle [open [file join $folder rn_wave.txt] w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $folder
+}
+
+proc rn_post_run {folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set result [script rn_post.tcl]
+    unset ::env(SIGNOFF_DIR)
+    return $result
+}
+
+test series_load_known {
+    near [expr {[rn::series_load -60000.0 -1034350.986] * 1e12}] 3.7 1e-6
+    near [expr {[rn::series_load -100000.0 -1058507.261] * 1e12}] 3.6 1e-6
+}
+
+test series_load_not_capacitive_fails {
+    expect {[catch {rn::series_load -60000.0 1e6}]}
+    expect {[catch {rn::series_load 0.0 0.0}]}
+}
+
+# Load, drive and amplitude that are parabolas in Re Z are read exactly at
+# -ESR between the holds.
+test settled_point_between_holds {
+    set points {}
+    foreach r {-100e3 -70e3 -40e3} {
+        set x [expr {($r + 60e3) / 1e3}]
+        lappend points [list [expr {1.0 + 0.004 * $x}] $r [expr {3.7e-12 + 2e-15 * $x + 1e-17 * $x * $x}] [expr {0.6 + 0.002 * $x}]]
+    }
+    lassign [rn::settled $points] drive load amplitude
+    near $drive 1.0 1e-12
+    near [expr {$load * 1e12}] 3.7 1e-9
+    near $amplitude 0.6 1e-12
+}
+
+test settled_point_order {
+    set points {{1.0 -100e3 3.6e-12 0.5} {1.1 -60e3 3.7e-12 0.6} {1.2 -20e3 3.8e-12 0.7}}
+    near [expr {[lindex [rn::settled $points] 1] * 1e12}] 3.7 1e-9
+    expect {[catch {rn::settled [lreverse $points]}]}
+    expect {[catch {rn::settled [lrange $points 0 1]}]}
+}
+
+test settled_point_outside_fails {
+    expect {[catch {rn::settled {{1.0 -100e3 3.6e-12 0.5} {1.1 -90e3 3.7e-12 0.6} {1.2 -80e3 3.8e-12 0.7}}}]}
+    expect {[catch {rn::settled {{1.0 -50e3 3.6e-12 0.5} {1.1 -40e3 3.7e-12 0.6} {1.2 -30e3 3.8e-12 0.7}}}]}
+}
+
+test holds_of_drive_column {
+    set rows {{0 0} {0.5e-3 0.5} {1e-3 1.0} {2e-3 1.0} {2.5e-3 1.0} {2.6e-3 1.1} {3e-3 1.1} {4e-3 1.1} {4.5e-3 1.1}}
+    expect {[rn::holds $rows 1] eq {{1.0 2.5e-3} {1.1 4.5e-3}}} {([rn::holds $rows 1])}
+}
+
+# WHOLE POST SCRIPT
+# The middle hold sits at -ESR, so its 3.7 pF, 1.1 uA and XIN amplitude come out.
+test post_known_wave {
+    lassign [rn_post_run [rn_wave known $rn_holds]] status output
+    expect {$status == 0} {($output)}
+    near [figure $output cl_final_pf] 3.7 2e-4
+    near [figure $output drive_settled_ua] 1.1 1e-4
+    near [figure $output xin_settled_mv] [expr {1.1e-6 * hypot(60000.0, 1034350.986) * 1e3}] 1.0
+}
+
+test post_swapped_pins_fail {
+    lassign [rn_post_run [rn_wave swapped $rn_holds 0 1]] status output
+    expect {$status != 0} {($output)}
+}
+
+test post_unsettled_hold_fails {
+    lassign [rn_post_run [rn_wave drifting $rn_holds 0.02]] status output
+    expect {$status != 0} {($output)}
+    expect {[string match "*not settled*" $output]} {($output)}
+}
+
+test post_two_holds_fail {
+    lassign [rn_post_run [rn_wave short $rn_holds 0 0 6.5e-3]] status output
+    expect {$status != 0} {($output)}
+}
+
+test post_missing_wave_fails {
+    file mkdir [file join $rn_dir empty]
+    file delete -force [file join $rn_dir empty rn_wave.txt]
+    lassign [rn_post_run [file join $rn_dir empty]] status output
+    expect {$status != 0} {($output)}
+}
+
+test post_garbled_wave_fails {
+    set folder [rn_wave garbled $rn_holds]
+    set handle [open [file join $folder rn_wave.txt] a]
+    puts $handle "9.1e-3 0.4x 9.1e-3 0.4 9.1e-3 1.2"
+    close $handle
+    lassign [rn_post_run $folder] status output
+    expect {$status != 0} {($output)}
+}
