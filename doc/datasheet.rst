@@ -93,7 +93,7 @@ Parameter                           tt           ss           ff           Limit
 |R_N| at 3.7 pF, kohm               513.0        413.0        614.2        at least 300          schematic
 |R_N| at 3.7 pF, MIM banks, kohm    555.1        457.4        653.0        at least 300          extracted
 |R_N| at 1.5 pF, kohm               961.3        987.7        837.5        at least 600          schematic
-Load with 64 branches closed, pF    3.707                                  3.626 to 3.774        schematic
+Load with 64 branches closed, pF    3.7525                                 3.626 to 3.774        schematic
 XIN at the settling drive, mV       553.0        546.5        521.3        at least 375          schematic
 Trip amplitude, mV                  223.7        204.0        275.5        at most 300           schematic
 Trip over XIN at settling drive     0.4044       0.3733       0.5285       0.3 to 0.8            schematic

@@ -75,11 +75,31 @@ Load banks
   signal admittance that the crystal sees depends on gm as well as on the
   capacitors. The first bench took 1.0 pF off the series capacitance, which
   mixes the crystal's C0 into the figure. It now takes C0 out of the
-  admittance and reads the series capacitance of what is left. The figure is
-  still the small-signal one, with the core at full gm, while the crystal at
-  its settled amplitude sees a core whose large-signal |R_N| has fallen to the
-  ESR. A describing-function reading of the load at the settled amplitude is
-  still to come.
+  admittance and reads the series capacitance of what is left.
+- **Bank fitted to the small-signal load.** The fixed MIM and the unit were
+  fitted to the load that an AC analysis at the bias point reads (3.707 pF at
+  tt), where the core's full gm shifts the reactance that the crystal sees.
+  At the settled amplitude the large-signal |R_N| has fallen to the ESR, and
+  the crystal sees nearly the passive load, half a pin's capacitance plus the
+  pins' mutual capacitance. The rn bench now holds a describing-function
+  drive until the pins' DC settles and interpolates to Re Z = -ESR; it read
+  4.114 pF at tt (sim, schematic). The open bank, and so the 1.5 pF start,
+  is left as it was, and the unit MIM is refitted:
+
+  * Attempt 1, unit 6.28 um (about 0.9 pF less on each closed pin): 3.703 pF
+    at tt (sim). The static 3.7 pF start in the model is then faster, and the
+    start-up ratio, a listed miss, rose from 0.7095 to 0.7840 at tt (+10.5%)
+    and from 0.8610 to 0.9456 at ff (+9.8%; model bench, sim). Left out.
+  * Attempt 2, unit 6.37 um: 3.7525 pF at tt, small-signal 3.2675 pF,
+    rn_3p7 599.6 kohm and rn_1p5 961.3 kohm at tt, cl_start_pf 0.9704 pF
+    against 0.9706 pF before (sim). The start-up ratio reads 0.7743 at tt
+    (+9.1%), 0.9353 at ff (+8.6%) and 0.6689 at ss (0.6523 before, still
+    met; model bench, sim). Kept.
+
+  At ss the holds settle more slowly (the load still moves about 2 fF in the
+  last 0.25 ms of the second hold, design run of attempt 1), so the ss
+  figure may read low, by an estimated 0.01 to 0.02 pF; the row is a tt
+  row.
 
 Squarer, detector and comparator
 --------------------------------

@@ -316,3 +316,9 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - The preset switches open over 0.5 to 1.1 crystal cycles per e-fold
        of resistance.
      - ``reenable_ready``, ``reenable_branches``, ``reenable_rn`` at tt
+   * - 32
+     - The bank was fitted to the small-signal load; at the settled amplitude
+       the closed bank gave 4.11 pF.
+     - serious
+     - The load is read at the settled amplitude, and the unit MIM refitted.
+     - ``rn.cl_final_pf`` at tt

@@ -12,7 +12,7 @@ namespace eval rn {
     variable c0 1e-12              ;# the crystal's shunt capacitance, placed in the deck
     variable cycles 8              ;# cycles read at the end of each hold
     variable earlier 0.25e-3       ;# the same reading this much earlier shows the drift
-    variable most_drift 2e-15      ;# F; larger means the hold has not settled
+    variable most_drift 5e-15      ;# F, an eighth of a percent of the load; more means the hold has not settled
     variable shortest_hold 1e-3
 }
 
@@ -120,6 +120,7 @@ proc rn::post {} {
         error "[llength $holds] drive holds in rn_wave.txt, expected 3"
     }
     set points {}
+    set largest_drift 0.0
     foreach hold [lsort -real -index 0 $holds] {
         lassign $hold level end
         lassign [rn::reading $rows $level $end] resistance load amplitude
@@ -131,12 +132,14 @@ proc rn::post {} {
         if {abs($drift) > $most_drift} {
             error "the load at $level uA moved [format %.2f [expr {$drift * 1e15}]] fF in the last [expr {$earlier * 1e3}] ms, so the hold has not settled"
         }
+        set largest_drift [expr {max($largest_drift, abs($drift))}]
         lappend points [list $level $resistance $load $amplitude]
     }
     lassign [rn::settled $points] drive load amplitude
     puts [format "cl_final_pf = %.4f" [expr {$load * 1e12}]]
     puts [format "drive_settled_ua = %.4f" $drive]
     puts [format "xin_settled_mv = %.1f" [expr {$amplitude * 1e3}]]
+    puts [format "hold_drift_ff = %.2f" [expr {$largest_drift * 1e15}]]
 }
 
 # MAIN

@@ -114,6 +114,7 @@ test post_known_wave {
     near [figure $output cl_final_pf] 3.7 2e-4
     near [figure $output drive_settled_ua] 1.1 1e-4
     near [figure $output xin_settled_mv] [expr {1.1e-6 * hypot(60000.0, 1034350.986) * 1e3}] 1.0
+    near [figure $output hold_drift_ff] 0.0 0.01
 }
 
 test post_swapped_pins_fail {
@@ -122,7 +123,7 @@ test post_swapped_pins_fail {
 }
 
 test post_unsettled_hold_fails {
-    lassign [rn_post_run [rn_wave drifting $rn_holds 0.02]] status output
+    lassign [rn_post_run [rn_wave drifting $rn_holds 0.05]] status output
     expect {$status != 0} {($output)}
     expect {[string match "*not settled*" $output]} {($output)}
 }

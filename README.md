@@ -47,7 +47,7 @@ signoff/komlet.toml BENCH --corner C` on the committed cells. Rows that are not 
 |---|---|---|---|---|---|---|
 | rn_3p7 | rn.rn_3p7_kohm | 513.0 | 413.0 | 614.2 | at least 300 kohm | CI, met |
 | rn_1p5 | rn.rn_1p5_kohm | 961.3 | 987.7 | 837.5 | at least 600 kohm | CI, met |
-| load_final | rn.cl_final_pf | 4.114 | | | 3.626 to 3.774 pF at tt | sim, not met (at the settled amplitude; the small-signal reading is 3.707) |
+| load_final | rn.cl_final_pf | 3.7525 | | | 3.626 to 3.774 pF at tt | sim, met (at the settled amplitude; small-signal 3.2675) |
 | bias_startup | bias.start_us | 299.1 | 368.6 | 180.5 | at most 500 us | CI, met |
 | bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | CI, met |
 | threshold, threshold_floor | trip.threshold_ratio | 0.4044 | 0.3733 | 0.5285 | 0.3 to 0.8 | CI, met |
