@@ -12,8 +12,9 @@ from |R_N| tables of the transistor circuit.
 
 Every figure below names its run and says whether it comes from the
 schematic, the extracted layout or the model. The whole circuit reaches
-READY in ngspice with the kit's model at tt, ss and ff. What is not met yet
-is listed under "Not yet met".
+READY in ngspice with the kit's model at tt and ss; at ff the run of the
+committed cells stops with "timestep too small" at 0.42 ms (see "Not yet
+met"). What is not met yet is listed under "Not yet met".
 
 Block diagram
 -------------
@@ -85,24 +86,24 @@ Electrical characteristics
 --------------------------
 
 From the CI run of ``signoff run signoff/komlet.toml`` and ``signoff run
-signoff/komlet_core.toml`` on commit 2a84f91 (clean clone).
+signoff/komlet_core.toml`` on commit eb993f0 (clean clone).
 
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
-|R_N| at 3.7 pF, kohm               513.0        413.0        614.2        at least 300          schematic
-|R_N| at 3.7 pF, MIM banks, kohm    555.1        457.4        653.0        at least 300          extracted
-|R_N| at 1.5 pF, kohm               961.3        987.7        837.5        at least 600          schematic
-Load with 64 branches closed, pF    3.7525                                 3.626 to 3.774        schematic
+|R_N| at 3.7 pF, kohm               599.6        488.7        705.2        at least 300          schematic
+|R_N| at 3.7 pF, MIM banks, kohm    598.2        495.8        698.1        at least 300          extracted
+|R_N| at 1.5 pF, kohm               961.3        987.7        837.4        at least 600          schematic
+Load with 64 branches closed, pF    3.7525       3.9274       3.4312       3.626 to 3.774 (tt)   schematic
 XIN at the settling drive, mV       553.0        546.5        521.3        at least 375          schematic
 Trip amplitude, mV                  223.7        204.0        275.5        at most 300           schematic
 Trip over XIN at settling drive     0.4044       0.3733       0.5285       0.3 to 0.8            schematic
 Bias start-up, us                   299.1        368.6        180.5        at most 500           schematic
-READY after enable, ms              5.272        5.275        5.146                              schematic
-Settled supply current, uA          0.602        0.315        0.944        at most 1.5 (tt)      schematic
-Bias-line ripple over the ramp, mV  1.040        1.827        1.526        at most 2             schematic
-Start-up ratio                      0.7095       0.6523       0.8610       at most 0.7           model
-Model growth error, %               +0.70        +0.30        +5.03        within 15             model
+READY after enable, ms              5.272        5.275        no value                           schematic
+Settled supply current, uA          0.600        0.350        no value     at most 1.5 (tt)      schematic
+Bias-line ripple over the ramp, mV  1.044        1.688        no value     at most 2             schematic
+Start-up ratio                      0.7743       0.6689       0.9353       at most 0.7           model
+Model growth error, %               +0.73        +0.02        +0.45        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
 
 The README names the run of each figure. In the extracted |R_N| row the
@@ -116,12 +117,23 @@ held until the DC settles gave about 25% more at ss and 12% more at ff
 (design runs, schematic). The trip ratio is taken against the same
 reading.
 
+The load with 64 branches closed is the one at the oscillation's settled
+amplitude, which sets the frequency: the rn bench holds a sinusoidal
+motional current at 1.0, 1.1 and 1.2 uA until the pins' DC levels have
+settled, and interpolates the load to the drive at which Re Z equals -60
+kohm, the crystal's ESR. There XIN swings 620.5, 564.3 and 645.0 mV at tt,
+ss and ff (same CI run, schematic; the MIM at its worst and best case at ss
+and ff). An AC analysis at the bias point reads 3.2675, 3.6203 and 2.8589
+pF, because there the core's full gm shifts the reactance that the crystal
+sees. At ss the holds still move by up to 2.1 fF in their last 0.25 ms, so
+the ss figure may read low by an estimated 0.01 to 0.02 pF.
+
 Start-up
 --------
 
 The model integrates the motional-current envelope from enable, once with
 the dynamic load and once with a static 3.7 pF load. The curves below are
-from the ``model`` bench at tt in the CI run of commit 2a84f91.
+from the ``model`` bench at tt in the CI run of commit eb993f0.
 
 .. image:: model_envelope.png
 
@@ -134,9 +146,10 @@ Supply current
 --------------
 
 The settled current after READY, from the whole-circuit run with the
-crystal pre-charged to the 1.5 pF amplitude, is 0.602 uA at tt, 0.315 uA at
-ss and 0.944 uA at ff (the dal bench in the CI run of commit 2a84f91,
-schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
+crystal pre-charged to the 1.5 pF amplitude, is 0.600 uA at tt and 0.350 uA
+at ss (the dal bench in the CI run of commit eb993f0, schematic); at ff that
+run stopped before READY, and the CI run of commit 2a84f91, with the
+earlier 7.0 um bank unit, read 0.944 uA. xo_bias and xo_pierce together draw 468 nA at tt in a design run
 of the schematic, before the core's slow release and the squarer's preset
 timer.
 
@@ -164,7 +177,7 @@ to 0.5 uA, drops EN for 0.4 ms in the middle of the ramp (2.6 ms after the
 first enable), and raises it again at points a quarter crystal cycle apart.
 In one set of cases the crystal keeps its current over the power-down; in
 the other it loses half, as over a long power-down. Figures at tt (CI run
-of commit 2a84f91, schematic):
+of commit eb993f0, schematic):
 
 =========================================== ===================== ================
 Case                                        Figure                Limit
@@ -174,7 +187,7 @@ Case                                        Figure                Limit
                                             re-enable, 64
                                             branches
 Half the current left, four phases          |R_N| seen by the     at least 300
-                                            crystal 665 to 673    kohm
+                                            crystal 666 to 673    kohm
                                             kohm
 Pins beyond the rails after the re-enable,  114 and 53 mV
 0.5 uA left
@@ -183,7 +196,7 @@ Pins beyond the rails after the re-enable,  114 and 53 mV
 The rest bench checks, at tt, ss and ff, that the controller neither trips
 nor closes a branch from rest, after a supply ramp with EN tied high, and on
 a warm restart with about 15 mV on XIN, and that CLK runs on the warm
-restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit 2a84f91,
+restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit eb993f0,
 schematic). The restart from about the settled 3.7 pF motional current
 (1 uA, about 1 V peak on XIN at enable) is the ``make restart`` target; its
 results are in the README.
@@ -200,10 +213,14 @@ Not yet met
 
 The list in ``signoff/pending`` is the authority. In short:
 
-- At ff, trip changes 3 times between enable and the closing of branch 0 in
-  the whole-circuit run (once at tt and ss).
-- The open bottom plates of the banks reach 1.42 to 1.60 V in the cycle
-  before they close, against 20 mV; Rf lowered during the ramp is not built.
+- At ff the whole-circuit run stops with "timestep too small" at 0.42 ms,
+  at the squarer's first clock edges after the pins' release, since the bank
+  unit was refitted for the final load; with the earlier unit it reached
+  READY there, and trip changed 3 times between enable and the closing of
+  branch 0 (once at tt and ss).
+- The open bottom plates of the banks reach 1.42 and 1.50 V at tt and ss in
+  the cycle before they close, against 20 mV; Rf lowered during the ramp is
+  not built.
 - The start-up ratio misses 0.7 at tt and ff on the model.
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells. The drawn detector trips at 341.7 mV at tt, above the 300 mV

@@ -319,6 +319,17 @@ Convergence of the clock path
   fixed MIM grew from 35 um to 36.2 um because the new squarer loads XIN
   less: cl_final_pf at tt read 3.636 with 35 um and 3.705 with 36.2 um
   (sim).
+- **Whole-circuit stop at ff after the bank unit's refit.** The CI run of
+  commit eb993f0 (unit MIM 6.37 um) stopped the dal bench at ff with
+  "timestep too small" at 0.4177 ms, "cause unrecorded". In a copy of that
+  run folder with every node saved, the last steps are the first CLK edges
+  after the pins' release: the squarer's out2 sits near mid-rail (0.62 to
+  0.60 V at 1.32 V) and out3 jumps from 0.14 to 0.50 V within 15 ns; out2,
+  out3 and out4 drive only thick-oxide gates, which carry no gate current in
+  the kit's model. The same folder with the 7.0 um unit ran past 0.45 ms
+  (design run), and the CI run of commit 2a84f91 with that unit reached
+  READY at ff. Not traced further and not mended yet; the dal rows at ff
+  give no value until it is.
 
 Bias lines
 ----------

@@ -209,8 +209,9 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - serious
      - 1.35 pF of kit MIM on each of vbp and vbn inside xo_bias, and 3 pF
        more on each at the top level.
-     - ``dal.bias_ripple_mv`` on the dal run (met at every corner, CI of
-       commit 2a84f91; 1.827 mV at ss)
+     - ``dal.bias_ripple_mv`` on the dal run (met at tt and ss, CI of
+       commit eb993f0, 1.688 mV at ss; no value at ff, where the run
+       stopped)
    * - 17
      - trip pulses at CLK's rising edges, the controller's sampling edge.
      - serious
@@ -227,14 +228,14 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        start window, which ends after the detector's at tt and ss; at ff it
        ends first (``dal_trip_edges`` open there).
      - ``rest`` cases 1 to 3 (all rows met at every corner, CI of commit
-       2a84f91)
+       eb993f0)
    * - 19
      - The whole-circuit run takes about 30 CPU minutes a corner, mostly in
        640 bank transistors.
      - moderate
      - One driver per index serves both pins' units, 384 bank transistors.
-     - CPU time of ``dal`` (README: 35, 66 and 34 minutes of wall time at
-       tt, ss and ff in CI on a loaded machine, over the 20 minute aim)
+     - CPU time of ``dal`` (README: 24 and 56 minutes of wall time at
+       tt and ss in CI on a loaded machine, over the 20 minute aim)
    * - 20
      - The plan booked the pins' mutual capacitance in C0.
      - serious

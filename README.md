@@ -39,15 +39,15 @@ flip-flop, so trip stays low until the first CLK edge after it.
 
 The figures come from the schematic netlists (xschem, with estimated wire
 loads) unless a row says extracted or model. Each names its run: "CI" is
-`.ci/run` in a clean clone of commit 2a84f91, and "sim" is `signoff sim
+`.ci/run` in a clean clone of commit eb993f0, and "sim" is `signoff sim
 signoff/komlet.toml BENCH --corner C` on the committed cells. Rows that are not met are listed in
 `signoff/pending` with their reasons.
 
 | Row | Figure | tt | ss | ff | Limit | Run, state |
 |---|---|---|---|---|---|---|
-| rn_3p7 | rn.rn_3p7_kohm | 513.0 | 413.0 | 614.2 | at least 300 kohm | CI, met |
-| rn_1p5 | rn.rn_1p5_kohm | 961.3 | 987.7 | 837.5 | at least 600 kohm | CI, met |
-| load_final | rn.cl_final_pf | 3.7525 | | | 3.626 to 3.774 pF at tt | sim, met (at the settled amplitude; small-signal 3.2675) |
+| rn_3p7 | rn.rn_3p7_kohm | 599.6 | 488.7 | 705.2 | at least 300 kohm | CI, met |
+| rn_1p5 | rn.rn_1p5_kohm | 961.3 | 987.7 | 837.4 | at least 600 kohm | CI, met |
+| load_final | rn.cl_final_pf | 3.7525 | 3.9274 | 3.4312 | 3.626 to 3.774 pF at tt | CI, met (at the settled amplitude; small-signal 3.2675, 3.6203 and 2.8589) |
 | bias_startup | bias.start_us | 299.1 | 368.6 | 180.5 | at most 500 us | CI, met |
 | bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | CI, met |
 | threshold, threshold_floor | trip.threshold_ratio | 0.4044 | 0.3733 | 0.5285 | 0.3 to 0.8 | CI, met |
@@ -55,15 +55,15 @@ signoff/komlet.toml BENCH --corner C` on the committed cells. Rows that are not 
 | zero_margin | trip.zero_margin_mv | 151.0 | 140.9 | 162.0 | at least 0 mV | CI, met |
 | trip_ramp_edges, trip_ramp_to_sample | trip.trip_edges, trip.trip_to_sample_us | 1, 16.02 | 1, 16.50 | 1, 9.61 | exactly 1, at least 5 us | CI, met |
 | threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3789 to 0.4226 | | | 0.3 to 0.8 | CI, met |
-| startup_ratio | model.startup_ratio | 0.7095 | 0.6523 | 0.8610 | at most 0.7 | model, CI; not met at tt and ff |
-| growth_agreement | model.growth_error_pct | +0.70 | +0.30 | +5.03 | within 15% | model against transistors, CI; met |
+| startup_ratio | model.startup_ratio | 0.7743 | 0.6689 | 0.9353 | at most 0.7 | model, CI; not met at tt and ff |
+| growth_agreement | model.growth_error_pct | +0.73 | +0.02 | +0.45 | within 15% | model against transistors, CI; met |
 | clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.1 to 100.5%, 0% | 33 edges, 100.7 to 101.0%, 0% | 33 edges, 100.1 to 100.2%, 0% | 32 or 33 edges, 90% and 10% of VDD | CI, met in all 12 cases |
-| main_function_typ, dal rows | dal bench | trip 0.738 ms, ramp from 1.428 ms, READY at 5.272 ms, 64 branches | trip 0.708 ms, READY at 5.275 ms, 64 branches | trip 0.439 ms, READY at 5.146 ms, 64 branches | trip and 64 branches | CI, met at every corner |
-| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 16.78, 1.040, 1420, 0.602 | 1, 14.04, 1.827, 1512, 0.315 | 3, 9.00, 1.526, 1598, 0.944 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; trip_edges missed at ff, bottom_open missed at every corner, the others met |
-| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -160.7 | -250.4 | -111.6 | none | CI (dal post log) |
+| main_function_typ, dal rows | dal bench | trip 0.738 ms, ramp from 1.428 ms, READY at 5.272 ms, 64 branches | trip 0.708 ms, READY at 5.275 ms, 64 branches | no value: the run stopped with "timestep too small" at 0.4177 ms | trip and 64 branches | CI; met at tt and ss, no value at ff (`dal_ff_stop` in `signoff/pending`) |
+| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 16.63, 1.044, 1416, 0.600 | 1, 14.04, 1.688, 1495, 0.350 | no value (stop at 0.4177 ms) | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; bottom_open missed at tt and ss, the others met at tt and ss; no value at ff |
+| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -150.9 | -222.0 | no value | none | CI (dal post log) |
 | rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 20 edges | CI, met |
-| reenable rows | reenable bench, EN low for 0.4 ms in the ramp | READY 5.018 and 5.125 ms after the re-enable with 0.5 uA left, 64 branches (phases 0 and 2); 665.5 to 672.8 kohm with half the current left (four phases) | | | READY, 64 branches; at least 300 kohm (tt) | CI, met |
-| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 555.1 | 457.4 | 653.0 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
+| reenable rows | reenable bench, EN low for 0.4 ms in the ramp | READY 5.018 and 5.124 ms after the re-enable with 0.5 uA left, 64 branches (phases 0 and 2); 665.7 to 673.1 kohm with half the current left (four phases) | | | READY, 64 branches; at least 300 kohm (tt) | CI, met |
+| rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 598.2 | 495.8 | 698.1 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
 
 trip.settled_mv is the XIN amplitude that the trip bench's search for
 |R_N| = ESR reads 2 cycles after each drive step, before the pins' DC has
@@ -79,17 +79,21 @@ bias clamped in1's peak after a large swing, so CLK stopped (design notes,
 convergence of the clock path). With in1's bias bounded both ways, the
 whole circuit also reaches READY at tt.
 
-The CI run of commit 2a84f91 (clean clone, empty HOME) exited 0.
-signoff/komlet.toml ended in SIGNOFF OPEN: 38 of its 41 spec items passed,
-and the three that failed (startup_ratio at tt and ff, dal_trip_edges at ff
-and dal_bottom_open) are listed in `signoff/pending`; all three planted
-faults were caught. signoff/komlet_core.toml ended in SIGNOFF PASS. The
-tests gave 183 passed, 0 failed. The run took 102 minutes on 8 cores and
-644 CPU minutes (user time), over the aim of 150. Each dal corner took 35
-(tt), 66 (ss) and 34 (ff) minutes of wall time from its first file to its
-post log, each reenable case 27 to 40 and the model bench 10 (tt), 18 (ss)
-and 8 (ff). ngspice runs on one thread, so these wall times bound the CPU
-time of each run from above. Later commits change only text.
+The CI run of commit eb993f0 (clean clone, empty HOME) exited 1, because
+signoff/komlet.toml ended in SIGNOFF FAIL: the dal run at ff stopped with
+"timestep too small" at 0.4177 ms, so six dal rows that were met there
+before give no value at ff (`dal_ff_stop` in `signoff/pending`; design
+notes, convergence of the clock path). 32 of its 41 spec items passed; the
+other misses are listed in `signoff/pending` (startup_ratio at tt and ff,
+dal_trip_edges at ff, which gave no value, and dal_bottom_open). All three
+planted faults were caught. signoff/komlet_core.toml ended in SIGNOFF PASS.
+The tests gave 195 passed, 0 failed. The run took 102 minutes on 8 cores
+and 650 CPU minutes (user time), over the aim of 150. The dal bench took 24
+(tt) and 56 (ss) minutes of wall time from its first file to its post log,
+each reenable case 26 to 39, the model bench 7 (tt), 16 (ss) and 7 (ff),
+and the rn bench, with its held drive, 15 (tt), 37 (ss) and 15 (ff).
+ngspice runs on one thread, so these wall times bound the CPU time of each
+run from above. Later commits change only text.
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
@@ -99,8 +103,8 @@ cases.
 
 The crossed-corner table (`make crossings`, doc/crossings.rst) was made at
 commit aefbfb3 on the schematic, before the top level's bias-line MIMs.
-It lists three misses, which are in `signoff/pending`: load_final (a tt row)
-at the MIM's bcs and wcs ends, a clock-bench stop at ss 1.32 V 0 C and
+It lists three misses, which are in `signoff/pending`: load_final (a tt row,
+then read small-signal with the 7.0 um unit) at the MIM's bcs and wcs ends, a clock-bench stop at ss 1.32 V 0 C and
 0.7 V, and a 315 mV trip threshold at ff 1.08 V 70 C. At ff 1.08 V 70 C the
 rn bench prints no figure, because its AC operating point there is not the
 state of the enabled circuit; an enabled transient there shows the core's
