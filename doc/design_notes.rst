@@ -326,10 +326,13 @@ Convergence of the clock path
   after the pins' release: the squarer's out2 sits near mid-rail (0.62 to
   0.60 V at 1.32 V) and out3 jumps from 0.14 to 0.50 V within 15 ns; out2,
   out3 and out4 drive only thick-oxide gates, which carry no gate current in
-  the kit's model. The same folder with the 7.0 um unit ran past 0.45 ms
-  (design run), and the CI run of commit 2a84f91 with that unit reached
-  READY at ff. Not traced further and not mended yet; the dal rows at ff
-  give no value until it is.
+  the kit's model. The same folder ran past 0.45 ms with the 7.0 um unit,
+  with 6.36 um or 6.38 um units, and with 6.37 um at reltol 1e-4 in place
+  of the deck's 1e-3 (design runs), and the CI run of commit 2a84f91 with
+  the 7.0 um unit reached READY at ff. The stop thus sits on a narrow path of
+  the solver, not on a level that the circuit reaches, and picking another
+  unit size would only move it. Not mended yet; the dal rows at ff give no
+  value until it is.
 
 Bias lines
 ----------
