@@ -331,7 +331,11 @@ Convergence of the clock path
   of the deck's 1e-3 (design runs), and the CI run of commit 2a84f91 with
   the 7.0 um unit reached READY at ff. The stop thus sits on a narrow path of
   the solver, not on a level that the circuit reaches, and picking another
-  unit size would only move it. Not mended yet; the dal rows at ff give no
+  unit size would only move it. The whole dal deck at reltol 1e-4 is no
+  way out either: at ff it passed 0.4177 ms, tripped at 0.439 ms and then
+  stopped at 1.363 ms, as the second branch closed, and at tt it stopped at
+  1.428 ms, as the first branch closed, both with "trouble with node xin"
+  (design runs, 6.37 um unit). Not mended yet; the dal rows at ff give no
   value until it is.
 
 Bias lines
