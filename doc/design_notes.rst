@@ -335,8 +335,10 @@ Convergence of the clock path
   way out either: at ff it passed 0.4177 ms, tripped at 0.439 ms and then
   stopped at 1.363 ms, as the second branch closed, and at tt it stopped at
   1.428 ms, as the first branch closed, both with "trouble with node xin"
-  (design runs, 6.37 um unit). Not mended yet; the dal rows at ff give no
-  value until it is.
+  (design runs, 6.37 um unit). On a copy of the kit's models with SWIGATE
+  = 0 the window also ran past 0.45 ms (diagnostic run), which, on so narrow
+  a path, does not by itself name the gate current. Not mended yet; the dal
+  rows at ff give no value until it is.
 
 Bias lines
 ----------
