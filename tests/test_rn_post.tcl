@@ -17,9 +17,12 @@ set rn_holds {
 # Writes folder/rn_wave.txt as the deck does: XIN, XOUT and the drive in uA,
 # each after its own time column, at 100 points a cycle over 9 ms. The drive
 # ramps over 1 ms to the first level, holds it to 4 ms, and steps over 0.1 ms
-# to each next level, held to 6.5 and 9 ms. drift is the fraction by which
-# the last hold's reactance grows over that hold.
-proc rn_wave {name holds {drift 0} {swap 0} {stop 9e-3}} {
+# to each next level, held to 6.5 and 9 ms. drift maps a hold's index (0 to
+# 2) to the rate, per second, at which its reactance grows from the hold's
+# start.
+set rn_hold_starts {1e-3 4.1e-3 6.6e-3}
+proc rn_wave {name holds {drift {}} {swap 0} {stop 9e-3}} {
+    global rn_hold_starts
     global rn_dir rn_omega
     set folder [file join $rn_dir $name]
     file mkdir $folder
@@ -38,10 +41,11 @@ proc rn_wave {name holds {drift 0} {swap 0} {stop 9e-3}} {
                 break
             }
         }
-        set hold [expr {$time < 4.05e-3 ? $first : ($time < 6.55e-3 ? $second : $third)}]
-        lassign $hold - resistance reactance
-        if {$time > 6.6e-3} {
-            set reactance [expr {$reactance * (1.0 + $drift * ($time - 6.6e-3) / 2.4e-3)}]
+        set index_hold [expr {$time < 4.05e-3 ? 0 : ($time < 6.55e-3 ? 1 : 2)}]
+        lassign [lindex $holds $index_hold] - resistance reactance
+        set start [lindex $rn_hold_starts $index_hold]
+        if {[dict exists $drift $index_hold] && $time > $start} {
+            set reactance [expr {$reactance * (1.0 + [dict get $drift $index_hold] * ($time - $start))}]
         }
         set phase [expr {$rn_omega * $time}]
         set difference [expr {$level * 1e-6 * ($resistance * cos($phase) - $reactance * sin($phase))}]
@@ -117,19 +121,42 @@ test post_known_wave {
     near [figure $output hold_drift_ff] 0.0 0.01
 }
 
+# Drifts within the bound: the printed drift is the larger one, whichever hold
+# carries it. Expected: the load at the reactance of each window's middle.
+proc rn_expected_drift {hold rate end} {
+    global rn_holds rn_hold_starts
+    lassign [lindex $rn_holds $hold] - resistance reactance
+    set start [lindex $rn_hold_starts $hold]
+    set loads {}
+    foreach middle [list [expr {$end - 4.0 / 32768}] [expr {$end - 0.25e-3 - 4.0 / 32768}]] {
+        lappend loads [rn::series_load $resistance [expr {$reactance * (1.0 + $rate * ($middle - $start))}]]
+    }
+    return [expr {abs([lindex $loads 0] - [lindex $loads 1]) * 1e15}]
+}
+
+test post_largest_drift_either_hold {
+    foreach {first last} {0.5 1.5 1.5 0.5} {
+        lassign [rn_post_run [rn_wave drift_$first $rn_holds [dict create 0 $first 2 $last]]] status output
+        expect {$status == 0} {($output)}
+        set expected [expr {max([rn_expected_drift 0 $first 4e-3], [rn_expected_drift 2 $last 9e-3])}]
+        expect {$expected > 1.0 && $expected < 5.0} {($expected)}
+        near [figure $output hold_drift_ff] $expected [expr {0.1 * $expected}]
+    }
+}
+
 test post_swapped_pins_fail {
-    lassign [rn_post_run [rn_wave swapped $rn_holds 0 1]] status output
+    lassign [rn_post_run [rn_wave swapped $rn_holds {} 1]] status output
     expect {$status != 0} {($output)}
 }
 
 test post_unsettled_hold_fails {
-    lassign [rn_post_run [rn_wave drifting $rn_holds 0.05]] status output
+    lassign [rn_post_run [rn_wave drifting $rn_holds [dict create 2 [expr {0.05 / 2.4e-3}]]]] status output
     expect {$status != 0} {($output)}
     expect {[string match "*not settled*" $output]} {($output)}
 }
 
 test post_two_holds_fail {
-    lassign [rn_post_run [rn_wave short $rn_holds 0 0 6.5e-3]] status output
+    lassign [rn_post_run [rn_wave short $rn_holds {} 0 6.5e-3]] status output
     expect {$status != 0} {($output)}
 }
 
