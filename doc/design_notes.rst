@@ -149,6 +149,13 @@ Benches
   bank transistors, so the ``dal`` bench runs for most of an hour a corner.
   The trip bench stands in kit MIMs for the open banks, which the rn bench
   measures on their own.
+- **Held-drive readings scattered by their window ends.** The first reading
+  of the load at the settled amplitude used ngspice's ``meas avg`` over
+  8-cycle windows, whose ends fall between time points; the load moved by up
+  to 11 fF between windows 0.25 ms apart (design runs, tt, ss and ff), which
+  looked like an unsettled hold. The rn post script now integrates the
+  fundamental with the window ends interpolated (``model::impedance``), and
+  holds at tt and ff now move by at most 0.13 fF (design runs and CI).
 
 Convergence of the clock path
 -----------------------------

@@ -93,7 +93,8 @@ and 650 CPU minutes (user time), over the aim of 150. The dal bench took 24
 each reenable case 26 to 39, the model bench 7 (tt), 16 (ss) and 7 (ff),
 and the rn bench, with its held drive, 15 (tt), 37 (ss) and 15 (ff).
 ngspice runs on one thread, so these wall times bound the CPU time of each
-run from above. Later commits change only text.
+run from above. Later commits change only text and add one test of the
+rn post script (196 tests pass locally).
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
