@@ -328,24 +328,71 @@ Convergence of the clock path
   (sim).
 - **Whole-circuit stop at ff after the bank unit's refit.** The CI run of
   commit eb993f0 (unit MIM 6.37 um) stopped the dal bench at ff with
-  "timestep too small" at 0.4177 ms, "cause unrecorded". In a copy of that
-  run folder with every node saved, the last steps are the first CLK edges
-  after the pins' release: the squarer's out2 sits near mid-rail (0.62 to
-  0.60 V at 1.32 V) and out3 jumps from 0.14 to 0.50 V within 15 ns; out2,
-  out3 and out4 drive only thick-oxide gates, which carry no gate current in
-  the kit's model. The same folder ran past 0.45 ms with the 7.0 um unit,
-  with 6.36 um or 6.38 um units, and with 6.37 um at reltol 1e-4 in place
-  of the deck's 1e-3 (design runs), and the CI run of commit 2a84f91 with
-  the 7.0 um unit reached READY at ff. The stop thus sits on a narrow path of
-  the solver, not on a level that the circuit reaches, and picking another
-  unit size would only move it. The whole dal deck at reltol 1e-4 is no
-  way out either: at ff it passed 0.4177 ms, tripped at 0.439 ms and then
-  stopped at 1.363 ms, as the second branch closed, and at tt it stopped at
-  1.428 ms, as the first branch closed, both with "trouble with node xin"
-  (design runs, 6.37 um unit). On a copy of the kit's models with SWIGATE
-  = 0 the window also ran past 0.45 ms (diagnostic run), which, on so narrow
-  a path, does not by itself name the gate current. Not mended yet; the dal
-  rows at ff give no value until it is.
+  "timestep too small" at 0.4177 ms, "cause unrecorded". The same folder ran
+  past that point with 6.36 or 6.38 um units, at reltol 1e-4, and on the
+  SWIGATE-free model copy, and the CI run of commit 2a84f91 (7.0 um unit)
+  reached READY at ff, so the stop sits on one step of the solver's path,
+  not on a level that the circuit reaches. The whole dal deck at reltol
+  1e-4 is no way out: it stopped at ff at 1.363 ms and at tt at 1.428 ms,
+  as branches closed, with "trouble with node xin".
+
+  What the design runs of that deck at ff showed (kit model as it is,
+  schematic):
+
+  * With ``set ngdebug`` ngspice reports a NaN node at the failing step:
+    one Newton iterate went NaN, and each retry at an eighth of the step
+    starts from it, since the kit's OSDI transistors read their voltages
+    from the last iterate, until the step is below delmin. ``.option
+    itl4=30`` and ``itl4=100`` stop at the same point on the same path, and
+    ``.option klu`` in place of Sparse only moves the path.
+  * The run repeats exactly when stopped after a count of time points and
+    resumed (``stop after 11600``, then ``resume``), so a change can be
+    tried from the same state. With SWIGATE set to 0 by ``altermod`` on
+    every thin-oxide device, on the comparator's, on its slave latch's ten
+    or on the bias cell's, the run went on to 0.45 ms; on the squarer's,
+    detector's, core's, bank's (384), load inverters', master latch's or
+    output inverter's, or on any part of the slave latch alone, it stopped
+    at the same point. On the clock-bench stop of attempt 1 below the same
+    test went on with any group, so it names no device: the NaN belongs to
+    the one step.
+  * Both stops traced sit at the same edge: out2 falls at about 0.7 V/us
+    through the first buffer's threshold and out3 speeds up (7.7 to 18
+    V/us over the last accepted steps of 15 to 40 ns), so the next trial
+    step must flip the first buffer, the second and the CLK driver at once.
+  * How often the stop strikes was counted on the clock bench at 16
+    amplitudes from 45 mV to 1.1 V at each corner (48 runs of 5 ms, CLK
+    edges counted from 4 to 5 ms; a scratch sweep of the bench's deck, not a
+    make target): the committed cells stopped once (ss at 0.3 V, 2.02 ms),
+    and with ``.option klu`` once in 15 runs (tt at 0.5 V). Every other run
+    gave 33 edges.
+
+  Attempts, each judged on the clock bench's own twelve cases first:
+
+  * Attempt 1: every logic device of the comparator (local clock, run NOR,
+    enables, flip-flop and output, 34 devices) thick-oxide at 0.45 um. The
+    dal runs at tt and ff reached READY at 5.272 and 5.177 ms with 64
+    branches (ss was stopped unfinished to free the machine), but the clock
+    bench stopped at tt and 1 V at 0.4145 ms, at the out3 edge, once in 17
+    sweep runs. Not kept.
+  * Attempt 2: 20 fF of MIM on out3, as on out1 and out2, so that the first
+    buffer's output is slewed by its own current. The dal run at ff reached
+    READY at 5.146 ms with 64 branches, but the clock bench stopped at ss
+    and 1 V (2.08 ms) and at ss and 0.8 V (3.60 ms), twice in 44 sweep
+    runs. Not kept.
+  * Attempt 3 (not built yet): a charge tolerance below the charge that a
+    femtofarad node swings. ngspice's default ``chgtol`` of 1e-14 C is more
+    than the about 4e-15 C that out3 or out4 swings, so at those nodes the
+    truncation-error tolerance is set by chgtol rather than by their own
+    charge, and a trial step may cross much of their edge. With
+    ``.option chgtol=1e-16`` on the committed cells all 48 runs of the
+    clock sweep gave 33 edges, at about twice the time points a run; dal
+    runs at tt and ff with it were started and are not recorded yet. It is
+    not in the benches: it about doubles the time points, and the
+    whole-circuit runs are already over their budget (run_time in the
+    pending list), so it waits for those dal runs.
+
+  Not mended: the dal rows at ff give no value (dal_ff_stop in the pending
+  list).
 
 Bias lines
 ----------
