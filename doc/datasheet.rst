@@ -214,10 +214,13 @@ Not yet met
 The list in ``signoff/pending`` is the authority. In short:
 
 - At ff the whole-circuit run stops with "timestep too small" at 0.42 ms,
-  at the squarer's first clock edges after the pins' release, since the bank
-  unit was refitted for the final load; with the earlier unit it reached
-  READY there, and trip changed 3 times between enable and the closing of
-  branch 0 (once at tt and ss).
+  at a CLK edge where one Newton iterate of ngspice goes NaN. The stop
+  first came with the bank unit's refit for the final load, which moved the
+  solver's path; with the earlier unit the run reached READY there, and
+  trip changed 3 times between enable and the closing of branch 0 (once at
+  tt and ss). The clock bench stops the same way in about one of 48 design
+  runs over 16 amplitudes and the three corners (design notes, convergence
+  of the clock path).
 - The open bottom plates of the banks reach 1.42 and 1.50 V at tt and ss in
   the cycle before they close, against 20 mV; Rf lowered during the ramp is
   not built.

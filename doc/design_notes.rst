@@ -365,6 +365,27 @@ Convergence of the clock path
     make target): the committed cells stopped once (ss at 0.3 V, 2.02 ms),
     and with ``.option klu`` once in 15 runs (tt at 0.5 V). Every other run
     gave 33 edges.
+  * A diagnostic copy of the kit's PSP source, compiled with OpenVAF in a
+    scratch folder and never used by a bench that signs off, prints every
+    evaluation in which a device's internal drain, gate or body node lies
+    more than 50 V from its source. On the clock bench at tt and 1 V it
+    printed 16 such Newton iterates after t = 0 with the committed
+    comparator, all in the flip-flop at two CLK edges (about 80 V), and the
+    run went on; with attempt 1's thick-oxide comparator it printed 733, on
+    the local clock, the flip-flop, the output inverter and the CLK driver,
+    and the last 32 fell in the failing trial step at 0.414646 ms, where the
+    output inverter's drain reached about 1 kV and its internal body node
+    5.3 kV. ngspice limits the Newton step of its built-in devices, but the
+    kit's OSDI transistors have no such limit, so a node of a few fF at a
+    CLK edge can be thrown hundreds of volts in one iteration. The NaN most
+    likely grows from such an iterate, though the copy's own test for
+    non-finite currents and charges printed nothing, so where the first NaN
+    arises is not shown. In the dal deck at ff on that copy, whose compiled
+    arithmetic differs slightly from the kit's file so that the run took
+    another path and passed 0.45 ms, 4 such iterates fell at 0.385 ms, on
+    the squarer's stage 2, whose node sink2 (between M_n2 and its current
+    source) was thrown about 1 kV. The count of these iterates is a far
+    finer measure than the count of stops.
 
   Attempts, each judged on the clock bench's own twelve cases first:
 
@@ -379,20 +400,22 @@ Convergence of the clock path
     READY at 5.146 ms with 64 branches, but the clock bench stopped at ss
     and 1 V (2.08 ms) and at ss and 0.8 V (3.60 ms), twice in 44 sweep
     runs. Not kept.
-  * Attempt 3 (not built yet): a charge tolerance below the charge that a
+  * Attempt 3: a bench charge tolerance below the charge that a
     femtofarad node swings. ngspice's default ``chgtol`` of 1e-14 C is more
     than the about 4e-15 C that out3 or out4 swings, so at those nodes the
     truncation-error tolerance is set by chgtol rather than by their own
     charge, and a trial step may cross much of their edge. With
     ``.option chgtol=1e-16`` on the committed cells all 48 runs of the
-    clock sweep gave 33 edges, at about twice the time points a run; dal
-    runs at tt and ff with it were started and are not recorded yet. It is
-    not in the benches: it about doubles the time points, and the
-    whole-circuit runs are already over their budget (run_time in the
-    pending list), so it waits for those dal runs.
+    clock sweep gave 33 edges, at about twice the time points a run. The
+    dal run at ff with it (committed cells) passed the old stop, tripped at
+    0.439 ms and stopped at 2.095 ms, with 13 branches closed, "trouble with
+    node xin", as the reltol 1e-4 runs did at a closing branch. Not kept:
+    it moves the whole-circuit stop to the branch closings.
 
   Not mended: the dal rows at ff give no value (dal_ff_stop in the pending
-  list).
+  list). The next step is to bring the count of such iterates to zero on
+  the clock bench, node by node, and only then to judge a change by the
+  whole-circuit runs.
 
 Bias lines
 ----------

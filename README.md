@@ -39,7 +39,8 @@ flip-flop, so trip stays low until the first CLK edge after it.
 
 The figures come from the schematic netlists (xschem, with estimated wire
 loads) unless a row says extracted or model. Each names its run: "CI" is
-`.ci/run` in a clean clone of commit eb993f0, and "sim" is `signoff sim
+`.ci/run` in a clean clone of commit 96c88f5 (the circuit of commit
+eb993f0), and "sim" is `signoff sim
 signoff/komlet.toml BENCH --corner C` on the committed cells. Rows that are not met are listed in
 `signoff/pending` with their reasons.
 
@@ -71,30 +72,37 @@ settled through the slow Rf, so it lies below the steady-state amplitude
 (held drives gave about 25% more at ss and 12% more at ff, design runs).
 The threshold ratio is taken against the same reading.
 
-The clock path runs clean with the kit's model since the squarer and the
-comparator use thick-oxide devices on every high-impedance gate (design
-notes, attempt 5). In the CI run of commit e3e448a two of the 20 mismatch
+The clock bench's twelve cases run clean with the kit's model since the
+squarer and the comparator use thick-oxide devices on every high-impedance
+gate (design notes, attempt 5). Over 16 amplitudes at each corner (48
+design runs) the bench stopped once, at ss and 0.3 V, with the same NaN
+Newton iterate that stops the dal run at ff (design notes, convergence of
+the clock path). In the CI run of commit e3e448a two of the 20 mismatch
 samples of the trip bench read a threshold ratio of 0: the squarer's input
 bias clamped in1's peak after a large swing, so CLK stopped (design notes,
 convergence of the clock path). With in1's bias bounded both ways, the
 whole circuit also reaches READY at tt.
 
-The CI run of commit eb993f0 (clean clone, empty HOME) exited 1, because
+The CI run of commit 96c88f5 (clean clone, empty HOME) exited 1, because
 signoff/komlet.toml ended in SIGNOFF FAIL: the dal run at ff stopped with
 "timestep too small" at 0.4177 ms, so six dal rows that were met there
 before give no value at ff (`dal_ff_stop` in `signoff/pending`; design
-notes, convergence of the clock path). 32 of its 41 spec items passed; the
-other misses are listed in `signoff/pending` (startup_ratio at tt and ff,
-dal_trip_edges at ff, which gave no value, and dal_bottom_open). All three
-planted faults were caught. signoff/komlet_core.toml ended in SIGNOFF PASS.
-The tests gave 195 passed, 0 failed. The run took 102 minutes on 8 cores
-and 650 CPU minutes (user time), over the aim of 150. The dal bench took 24
-(tt) and 56 (ss) minutes of wall time from its first file to its post log,
-each reenable case 26 to 39, the model bench 7 (tt), 16 (ss) and 7 (ff),
-and the rn bench, with its held drive, 15 (tt), 37 (ss) and 15 (ff).
-ngspice runs on one thread, so these wall times bound the CPU time of each
-run from above. Later commits change only text and add one test of the
-rn post script (196 tests pass locally).
+notes, convergence of the clock path). The circuit is that of commit
+eb993f0; the figures compared with that commit's CI run (rn, the trip and
+bias benches, the model, the clock edge counts, rest, the reenable |R_N| and
+the dal runs at tt and ss) are equal. 32 of its
+41 spec items passed; the other misses are listed in `signoff/pending`
+(startup_ratio at tt and ff, dal_trip_edges at ff, which gave no value, and
+dal_bottom_open). All three planted faults were caught.
+signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave 196 passed, 0
+failed. The run took 107 minutes on 8 cores and 694 CPU minutes (user
+time), over the aim of 150; one design run of the dal deck shared the
+machine for part of it. The dal bench took 28 (tt) and 63 (ss) minutes of
+wall time from its first file to its post log, each reenable case 26 to 39,
+the model bench 8 (tt), 18 (ss) and 8 (ff), and the rn bench, with its held
+drive, 19 (tt), 42 (ss) and 19 (ff). ngspice runs on one thread, so these
+wall times bound the CPU time of each run from above. Later commits change
+only text.
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
