@@ -34,7 +34,7 @@ Bias and core
 -------------
 
 - **The planned bias resistor gives too little gm.** With the source of the
-  K = 8 device above its bulk, gm_ref R stayed near 1.3 over every W/L we
+  K = 8 device above its bulk, gm_ref R stayed near 1.3 over every W/L
   tried, so 1.4 Mohm gave either 110 nA or 1.1 uS, not both. The rppd
   resistor is 1.12 Mohm, which gives 112 nA and 1.1 uS at tt.
 - **Pseudo-resistor blocking both ways.** The first Rf was two diode-connected
@@ -164,7 +164,7 @@ Convergence of the clock path
   (bias, squarer, detector and comparator strobed by its own CLK, XIN from a
   sine through 10 kohm) stopped with "timestep too small" within about 1 ms at
   tt, also with the squarer alone and ideal bias sources. In a diagnostic copy
-  of the kit's lv model we switched the PSP gate-current terms off per device:
+  of the kit's lv model the PSP gate-current terms were switched off per device:
   the runs ran clean with the channel gate current (IGINV) off and still
   stopped with only the overlap gate current (IGOV) off. In a reduced deck of
   two starved inverters (8 transistors) the stop went away when the channel
@@ -542,7 +542,7 @@ Warm re-enable
   re-enable phases (design runs with EN first raised at 0.13 ms, schematic);
   the deck as committed, with EN first raised at 5/fs, stopped with
   "timestep too small" at 1.64 ms, before the power-down, at all four
-  phases. The oscillation did not die in our runs, as it did in the failing
+  phases. The oscillation did not die in these runs, as it did in the failing
   case that was reported: at 0.5 uA the deck reached READY at all four
   phases on the schematic and at two phases with the extracted core and
   detector, and a 16 ms run at 250 nA grew at 24 /s (schematic) and 15 /s
