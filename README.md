@@ -90,11 +90,10 @@ before give no value at ff (`dal_ff_stop` in `signoff/pending`; design
 notes, convergence of the clock path). The circuit is that of commit
 eb993f0; the figures compared with that commit's CI run (rn, the trip and
 bias benches, the model, the clock edge counts, rest, the reenable |R_N| and
-the dal runs at tt and ss) are equal. 32 of its
-41 spec items passed; the other misses are listed in `signoff/pending`
-(startup_ratio at tt and ff, dal_trip_edges at ff, which gave no value, and
-dal_bottom_open). All three planted faults were caught.
-signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave 196 passed, 0
+the dal runs at tt and ss) are equal. 32 of its 41 spec items passed; the
+other misses are listed in `signoff/pending` (startup_ratio at tt and ff,
+dal_trip_edges at ff, which gave no value, and dal_bottom_open). All three
+planted faults were caught. signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave 196 passed, 0
 failed. The run took 107 minutes on 8 cores and 694 CPU minutes (user
 time), over the aim of 150; one design run of the dal deck shared the
 machine for part of it. The dal bench took 28 (tt) and 63 (ss) minutes of
