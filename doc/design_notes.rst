@@ -412,10 +412,36 @@ Convergence of the clock path
     node xin", as the reltol 1e-4 runs did at a closing branch. Not kept:
     it moves the whole-circuit stop to the branch closings.
 
-  Not mended: the dal rows at ff give no value (dal_ff_stop in the pending
-  list). The next step is to bring the count of such iterates to zero on
-  the clock bench, node by node, and only then to judge a change by the
-  whole-circuit runs.
+  * Attempt 4, kept: the iterates counted node by node. The diagnostic
+    copy now prints the device's name, and the clock bench was run on it at
+    eight cases (tt at 70 mV and 1 V, ss at 45 mV, 0.3, 0.8 and 1 V, ff at
+    70 mV and 1 V; design runs, schematic). Counted after t = 0, the
+    committed cells gave 1566 evaluations with a terminal more than 50 V
+    from the source, at 26 to 60 time points a run, up to 86 kV (out4 at tt
+    and 70 mV). They sat on out4 and CLK (the squarer's second buffer and
+    driver), on ckb and ckd (the comparator's local clock, with no MIM and
+    minimum-length drivers), on the flip-flop's nodes and on trip. Each of
+    these nodes had a few fF and a driver of tens of microamperes, so one
+    Newton step across an edge moves it by the driver's current times the
+    step over its capacitance: hundreds of volts at a step of tens of ns.
+    Steps, on the same eight cases:
+
+    - 20 fF of MIM on out3, out4, ckb and ckd: 192 iterates, none at tt
+      and 1 V or at ff; the rest on ckd, the flip-flop and trip at ss.
+    - With the local clock's four devices and the output inverter 2 um
+      long in place of 0.13 um, and 20 fF on trip as well: 62 iterates, at
+      most 4 time points a run and at most 337 V, all but 4 of them on the
+      slave latch at ss.
+    - The flip-flop's 20 devices 1 um long as well: 107. Not kept.
+
+    Kept: the second step. The kit's model as it is then gave 33 CLK edges
+    in all 48 runs of the clock sweep, with no stop (16 amplitudes from
+    45 mV to 1.1 V at each corner, 5 ms each, edges counted from 4 to
+    5 ms), against one stop in 48 with the committed cells. The dal run at
+    ff on it (design run, schematic) tripped at 0.4389 ms, reached READY at
+    5.146 ms with 64 branches and read trip_edges 1 (3 in the CI of commit
+    2a84f91), trip_to_sample 9.16 us, bias ripple 1.529 mV and bottom_open
+    1591 mV. The MIMs add about 0.8 nA each at 32 kHz.
 
 Bias lines
 ----------

@@ -274,7 +274,10 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        In the fifth attempt every device whose gate sits on a
        high-impedance node in the squarer and comparator is thick-oxide,
        which has no gate current in the kit's model, and the clock path runs
-       clean in all 12 cases.
+       clean in all 12 cases. The nodes that a CLK edge drives hard (out3,
+       out4, ckb, ckd and trip) carry 20 fF, with 2 um drivers on the last
+       three, which cut the Newton iterates thrown more than 50 V from 1566
+       to 62 in eight clock-bench cases (design notes).
      - ``clock`` rows (met at every corner and amplitude); ``make
        diagnostics`` on a SWIGATE-free copy
    * - 26

@@ -39,10 +39,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1700 380 0 0 {name=M_g_sink w=0.15u l=150u ng=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 420 0 0 {name=M_o2_off w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 220 0 0 {name=M_d_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 380 0 0 {name=M_d_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=M_c1p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M_c1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=M_c2p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=M_c2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=M_c1p w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M_c1n w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=M_c2p w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=M_c2n w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=M_t1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 300 2 0 {name=M_t1p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 220 0 0 {name=M_m1p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -61,8 +61,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 6460 220 0 0 {name=M_s2p w=0.15u l=0.13u ng=1 m=1
 C {sg13g2_pr/sg13_lv_nmos.sym} 6460 380 0 0 {name=M_s2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6960 300 0 0 {name=M_t4n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7280 300 2 0 {name=M_t4p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7580 220 0 0 {name=M_op w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7580 380 0 0 {name=M_on w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7580 220 0 0 {name=M_op w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7580 380 0 0 {name=M_on w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3940 220 0 0 {name=M_m2pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3740 500 0 1 {name=M_m2nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3020 500 0 0 {name=C_m1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
@@ -81,10 +81,12 @@ T {No dynamic node and no regenerative latch decides on the analog input: the fl
 T {The preamplifier's inputs and the gates fed from the high-impedance nodes o1 and o2 are thick-oxide (sg13_hv), which has no gate tunnelling current, so the output swing cannot feed back into those nodes.} 100 -780 0 0 0.25 0.25 {}
 T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} 100 -740 0 0 0.25 0.25 {}
 T {run, the NOR of en_b and the squarer's start window (hold), clears both latches, so trip stays low until the first CLK edge after the window: in a supply ramp with EN tied high the flip-flop powered up set.} 100 -700 0 0 0.25 0.25 {}
-T {local clock} 140 110 0 0 0.18 0.18 {}
-T {local clock} 140 460 0 0 0.18 0.18 {}
-T {local clock} 340 110 0 0 0.18 0.18 {}
-T {local clock} 340 460 0 0 0.18 0.18 {}
+T {local clock, 2 um long: with
+C_ckb its edge is slow enough
+for the solver (design notes)} 140 60 0 0 0.18 0.18 {}
+T {as M_c1p} 140 460 0 0 0.18 0.18 {}
+T {as M_c1p, into C_ckd} 340 110 0 0 0.18 0.18 {}
+T {as M_c1p} 340 460 0 0 0.18 0.18 {}
 T {NOR of en_b and hold,
 minimum size: logic
 levels only} 360 -560 0 0 0.18 0.18 {}
@@ -174,8 +176,9 @@ T {slave loop, closed
 while CLK is high} 6900 360 0 0 0.18 0.18 {}
 T {slave loop, closed
 while CLK is high} 7160 190 0 0 0.18 0.18 {}
-T {output buffer} 7520 110 0 0 0.18 0.18 {}
-T {output buffer} 7520 460 0 0 0.18 0.18 {}
+T {output buffer, 2 um long
+into C_trip, as M_c1p} 7520 80 0 0 0.18 0.18 {}
+T {as M_op} 7520 460 0 0 0.18 0.18 {}
 T {wire load
 estimate} 7700 400 0 0 0.18 0.18 {}
 N 180 220 180 380 {}
@@ -460,3 +463,16 @@ C {lab_pin.sym} 7260 300 0 0 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 7600 170 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 7600 430 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 7680 390 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=C_ckb model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 770 0 1 {name=l_cka sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 260 830 0 1 {name=l_ckb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 460 800 0 0 {name=C_ckd model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 460 770 0 1 {name=l_cda sig_type=std_logic lab=ckd}
+C {lab_pin.sym} 460 830 0 1 {name=l_cdb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 7640 800 0 0 {name=C_trip model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 7640 770 0 1 {name=l_cta sig_type=std_logic lab=trip}
+C {lab_pin.sym} 7640 830 0 1 {name=l_ctb sig_type=std_logic lab=VSS}
+T {about 20 fF each on ckb, ckd and trip: with minimum
+drivers into a few fF, one Newton iterate threw these
+nodes hundreds of volts at a CLK edge (design notes,
+convergence of the clock path)} 100 880 0 0 0.18 0.18 {}

@@ -478,3 +478,15 @@ C {lab_pin.sym} 1500 1060 0 0 {name=l215 sig_type=std_logic lab=sdly}
 C {lab_pin.sym} 1540 1090 0 0 {name=l216 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 1060 0 0 {name=l217 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3920 330 0 0 {name=l218 sig_type=std_logic lab=sg}
+C {sg13g2_pr/cap_cmim.sym} 6140 700 0 0 {name=C_out3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 6140 670 0 1 {name=l_c3a sig_type=std_logic lab=out3}
+C {lab_pin.sym} 6140 730 0 1 {name=l_c3b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 6380 700 0 0 {name=C_out4 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 6380 670 0 1 {name=l_c4a sig_type=std_logic lab=out4}
+C {lab_pin.sym} 6380 730 0 1 {name=l_c4b sig_type=std_logic lab=VSS}
+T {20 fF on out3 and out4: the
+buffers' drive into a few fF of gate
+let one Newton iterate throw these
+nodes hundreds of volts at a CLK
+edge; with the MIM it moves them
+volts (design notes, convergence)} 6160 760 0 0 0.18 0.18 {}

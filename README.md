@@ -75,9 +75,9 @@ The threshold ratio is taken against the same reading.
 The clock bench's twelve cases run clean with the kit's model since the
 squarer and the comparator use thick-oxide devices on every high-impedance
 gate (design notes, attempt 5). Over 16 amplitudes at each corner (48
-design runs) the bench stopped once, at ss and 0.3 V, with the same NaN
-Newton iterate that stops the dal run at ff (design notes, convergence of
-the clock path). In the CI run of commit e3e448a two of the 20 mismatch
+design runs) the bench ran without a stop and with 33 edges in every run
+once the clock path's hard-driven nodes carried 20 fF; before, it stopped
+once, at ss and 0.3 V (design notes, convergence of the clock path). In the CI run of commit e3e448a two of the 20 mismatch
 samples of the trip bench read a threshold ratio of 0: the squarer's input
 bias clamped in1's peak after a large swing, so CLK stopped (design notes,
 convergence of the clock path). With in1's bias bounded both ways, the
@@ -100,8 +100,9 @@ machine for part of it. The dal bench took 28 (tt) and 63 (ss) minutes of
 wall time from its first file to its post log, each reenable case 26 to 39,
 the model bench 8 (tt), 18 (ss) and 8 (ff), and the rn bench, with its held
 drive, 19 (tt), 42 (ss) and 19 (ff). ngspice runs on one thread, so these
-wall times bound the CPU time of each run from above. Later commits change
-only text.
+wall times bound the CPU time of each run from above. A later commit puts
+20 fF on the clock path's hard-driven nodes (design notes, convergence of
+the clock path), and the table above is still that of commit 96c88f5.
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
