@@ -12,9 +12,8 @@ from |R_N| tables of the transistor circuit.
 
 Every figure below names its run and says whether it comes from the
 schematic, the extracted layout or the model. The whole circuit reaches
-READY in ngspice with the kit's model at tt and ss; at ff the run of the
-committed cells stops with "timestep too small" at 0.42 ms (see "Not yet
-met"). What is not met yet is listed under "Not yet met".
+READY in ngspice with the kit's model at tt, ss and ff. What is not met yet
+is listed under "Not yet met".
 
 Block diagram
 -------------
@@ -40,7 +39,10 @@ xo_bias, xo_pierce and xo_detector are drawn in Magic. The banks, the squarer,
 the comparator and the controller are schematic or RTL. The squarer and the
 comparator use the kit's thick-oxide MOS (sg13_hv) for every device whose gate
 sits on a high-impedance node, because the thin-oxide gate current fed their
-outputs back into those nodes. The squarer's input is biased from a replica
+outputs back into those nodes. The nodes that a CLK edge drives hard (the
+squarer's last two buffer inputs, the comparator's local clock and trip)
+carry about 20 fF of MIM, with 2 um long drivers in the comparator, so that
+ngspice can follow their edges with the kit's model. The squarer's input is biased from a replica
 of its first stage through a thick-oxide PMOS and a thin-oxide NMOS in
 series, each bounding the current of one direction, so that the input stays
 centred on the replica's level at any swing. Its preset ends on a short timer of its
@@ -86,22 +88,22 @@ Electrical characteristics
 --------------------------
 
 From the CI run of ``signoff run signoff/komlet.toml`` and ``signoff run
-signoff/komlet_core.toml`` on commit eb993f0 (clean clone).
+signoff/komlet_core.toml`` on commit edc659b (clean clone).
 
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
 |R_N| at 3.7 pF, kohm               599.6        488.7        705.2        at least 300          schematic
 |R_N| at 3.7 pF, MIM banks, kohm    598.2        495.8        698.1        at least 300          extracted
-|R_N| at 1.5 pF, kohm               961.3        987.7        837.4        at least 600          schematic
-Load with 64 branches closed, pF    3.7525       3.9274       3.4312       3.626 to 3.774 (tt)   schematic
-XIN at the settling drive, mV       553.0        546.5        521.3        at least 375          schematic
-Trip amplitude, mV                  223.7        204.0        275.5        at most 300           schematic
-Trip over XIN at settling drive     0.4044       0.3733       0.5285       0.3 to 0.8            schematic
+|R_N| at 1.5 pF, kohm               961.2        987.7        837.4        at least 600          schematic
+Load with 64 branches closed, pF    3.7523       3.9266       3.4312       3.626 to 3.774 (tt)   schematic
+XIN at the settling drive, mV       553.1        546.6        521.3        at least 375          schematic
+Trip amplitude, mV                  223.7        204.1        275.5        at most 300           schematic
+Trip over XIN at settling drive     0.4045       0.3734       0.5286       0.3 to 0.8            schematic
 Bias start-up, us                   299.1        368.6        180.5        at most 500           schematic
-READY after enable, ms              5.272        5.275        no value                           schematic
-Settled supply current, uA          0.600        0.350        no value     at most 1.5 (tt)      schematic
-Bias-line ripple over the ramp, mV  1.044        1.688        no value     at most 2             schematic
+READY after enable, ms              5.272        5.306        5.146                              schematic
+Settled supply current, uA          0.607        0.352        0.958        at most 1.5 (tt)      schematic
+Bias-line ripple over the ramp, mV  1.044        1.687        1.529        at most 2             schematic
 Start-up ratio                      0.7743       0.6689       0.9353       at most 0.7           model
 Model growth error, %               +0.73        +0.02        +0.45        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
@@ -121,11 +123,11 @@ The load with 64 branches closed is the one at the oscillation's settled
 amplitude, which sets the frequency: the rn bench holds a sinusoidal
 motional current at 1.0, 1.1 and 1.2 uA until the pins' DC levels have
 settled, and interpolates the load to the drive at which Re Z equals -60
-kohm, the crystal's ESR. There XIN swings 620.5, 564.3 and 645.0 mV at tt,
+kohm, the crystal's ESR. There XIN swings 620.7, 564.8 and 645.0 mV at tt,
 ss and ff (same CI run, schematic; the MIM at its worst and best case at ss
-and ff). An AC analysis at the bias point reads 3.2675, 3.6203 and 2.8589
+and ff). An AC analysis at the bias point reads 3.2674, 3.6203 and 2.8589
 pF, because there the core's full gm shifts the reactance that the crystal
-sees. At ss the holds still move by up to 2.1 fF in their last 0.25 ms, so
+sees. At ss the holds still move by up to 2.4 fF in their last 0.25 ms, so
 the ss figure may read low by an estimated 0.01 to 0.02 pF.
 
 Start-up
@@ -133,7 +135,7 @@ Start-up
 
 The model integrates the motional-current envelope from enable, once with
 the dynamic load and once with a static 3.7 pF load. The curves below are
-from the ``model`` bench at tt in the CI run of commit eb993f0.
+from the ``model`` bench at tt in the CI run of commit edc659b.
 
 .. image:: model_envelope.png
 
@@ -146,10 +148,8 @@ Supply current
 --------------
 
 The settled current after READY, from the whole-circuit run with the
-crystal pre-charged to the 1.5 pF amplitude, is 0.600 uA at tt and 0.350 uA
-at ss (the dal bench in the CI run of commit eb993f0, schematic); at ff that
-run stopped before READY, and the CI run of commit 2a84f91, with the
-earlier 7.0 um bank unit, read 0.944 uA. xo_bias and xo_pierce together draw 468 nA at tt in a design run
+crystal pre-charged to the 1.5 pF amplitude, is 0.607, 0.352 and 0.958 uA at
+tt, ss and ff (the dal bench in the CI run of commit edc659b, schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
 of the schematic, before the core's slow release and the squarer's preset
 timer.
 
@@ -177,7 +177,7 @@ to 0.5 uA, drops EN for 0.4 ms in the middle of the ramp (2.6 ms after the
 first enable), and raises it again at points a quarter crystal cycle apart.
 In one set of cases the crystal keeps its current over the power-down; in
 the other it loses half, as over a long power-down. Figures at tt (CI run
-of commit eb993f0, schematic):
+of commit edc659b, schematic):
 
 =========================================== ===================== ================
 Case                                        Figure                Limit
@@ -196,7 +196,7 @@ Pins beyond the rails after the re-enable,  114 and 53 mV
 The rest bench checks, at tt, ss and ff, that the controller neither trips
 nor closes a branch from rest, after a supply ramp with EN tied high, and on
 a warm restart with about 15 mV on XIN, and that CLK runs on the warm
-restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit eb993f0,
+restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit edc659b,
 schematic). The restart from about the settled 3.7 pF motional current
 (1 uA, about 1 V peak on XIN at enable) is the ``make restart`` target; its
 results are in the README.
@@ -213,16 +213,8 @@ Not yet met
 
 The list in ``signoff/pending`` is the authority. In short:
 
-- At ff the whole-circuit run stops with "timestep too small" at 0.42 ms,
-  at a CLK edge where one Newton iterate of ngspice goes NaN. The stop
-  first came with the bank unit's refit for the final load, which moved the
-  solver's path; with the earlier unit the run reached READY there, and
-  trip changed 3 times between enable and the closing of branch 0 (once at
-  tt and ss). The clock bench stops the same way in about one of 48 design
-  runs over 16 amplitudes and the three corners (design notes, convergence
-  of the clock path).
-- The open bottom plates of the banks reach 1.42 and 1.50 V at tt and ss in
-  the cycle before they close, against 20 mV; Rf lowered during the ramp is
+- The open bottom plates of the banks reach 1.42, 1.50 and 1.59 V at tt, ss
+  and ff in the cycle before they close, against 20 mV; Rf lowered during the ramp is
   not built.
 - The start-up ratio misses 0.7 at tt and ff on the model.
 - The whole-circuit configuration still simulates the schematic of the drawn

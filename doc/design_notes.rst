@@ -441,7 +441,11 @@ Convergence of the clock path
     ff on it (design run, schematic) tripped at 0.4389 ms, reached READY at
     5.146 ms with 64 branches and read trip_edges 1 (3 in the CI of commit
     2a84f91), trip_to_sample 9.16 us, bias ripple 1.529 mV and bottom_open
-    1591 mV. The MIMs add about 0.8 nA each at 32 kHz.
+    1591 mV. The MIMs add about 0.8 nA each at 32 kHz. The CI run of
+    commit edc659b read the same at ff and reached READY at tt and ss too
+    (5.272 and 5.306 ms, 64 branches, trip_edges 1 at every corner); the
+    settled current at tt went from 0.600 to 0.607 uA, and the clock bench
+    read 0 trip edges below the threshold and 1 above it in all 12 cases.
 
 Bias lines
 ----------

@@ -39,29 +39,28 @@ flip-flop, so trip stays low until the first CLK edge after it.
 
 The figures come from the schematic netlists (xschem, with estimated wire
 loads) unless a row says extracted or model. Each names its run: "CI" is
-`.ci/run` in a clean clone of commit 96c88f5 (the circuit of commit
-eb993f0), and "sim" is `signoff sim
+`.ci/run` in a clean clone of commit edc659b, and "sim" is `signoff sim
 signoff/komlet.toml BENCH --corner C` on the committed cells. Rows that are not met are listed in
 `signoff/pending` with their reasons.
 
 | Row | Figure | tt | ss | ff | Limit | Run, state |
 |---|---|---|---|---|---|---|
 | rn_3p7 | rn.rn_3p7_kohm | 599.6 | 488.7 | 705.2 | at least 300 kohm | CI, met |
-| rn_1p5 | rn.rn_1p5_kohm | 961.3 | 987.7 | 837.4 | at least 600 kohm | CI, met |
-| load_final | rn.cl_final_pf | 3.7525 | 3.9274 | 3.4312 | 3.626 to 3.774 pF at tt | CI, met (at the settled amplitude; small-signal 3.2675, 3.6203 and 2.8589) |
+| rn_1p5 | rn.rn_1p5_kohm | 961.2 | 987.7 | 837.4 | at least 600 kohm | CI, met |
+| load_final | rn.cl_final_pf | 3.7523 | 3.9266 | 3.4312 | 3.626 to 3.774 pF at tt | CI, met (at the settled amplitude; small-signal 3.2674, 3.6203 and 2.8589) |
 | bias_startup | bias.start_us | 299.1 | 368.6 | 180.5 | at most 500 us | CI, met |
 | bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | CI, met |
-| threshold, threshold_floor | trip.threshold_ratio | 0.4044 | 0.3733 | 0.5285 | 0.3 to 0.8 | CI, met |
-| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 223.7, 553.0 | 204.0, 546.5 | 275.5, 521.3 | at most 300, at least 375 mV | CI, met |
+| threshold, threshold_floor | trip.threshold_ratio | 0.4045 | 0.3734 | 0.5286 | 0.3 to 0.8 | CI, met |
+| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 223.7, 553.1 | 204.1, 546.6 | 275.5, 521.3 | at most 300, at least 375 mV | CI, met |
 | zero_margin | trip.zero_margin_mv | 151.0 | 140.9 | 162.0 | at least 0 mV | CI, met |
-| trip_ramp_edges, trip_ramp_to_sample | trip.trip_edges, trip.trip_to_sample_us | 1, 16.02 | 1, 16.50 | 1, 9.61 | exactly 1, at least 5 us | CI, met |
-| threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3789 to 0.4226 | | | 0.3 to 0.8 | CI, met |
+| trip_ramp_edges, trip_ramp_to_sample | trip.trip_edges, trip.trip_to_sample_us | 1, 16.10 | 1, 16.70 | 1, 9.62 | exactly 1, at least 5 us | CI, met |
+| threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3625 to 0.4226 | | | 0.3 to 0.8 | CI, met |
 | startup_ratio | model.startup_ratio | 0.7743 | 0.6689 | 0.9353 | at most 0.7 | model, CI; not met at tt and ff |
 | growth_agreement | model.growth_error_pct | +0.73 | +0.02 | +0.45 | within 15% | model against transistors, CI; met |
-| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.1 to 100.5%, 0% | 33 edges, 100.7 to 101.0%, 0% | 33 edges, 100.1 to 100.2%, 0% | 32 or 33 edges, 90% and 10% of VDD | CI, met in all 12 cases |
-| main_function_typ, dal rows | dal bench | trip 0.738 ms, ramp from 1.428 ms, READY at 5.272 ms, 64 branches | trip 0.708 ms, READY at 5.275 ms, 64 branches | no value: the run stopped with "timestep too small" at 0.4177 ms | trip and 64 branches | CI; met at tt and ss, no value at ff (`dal_ff_stop` in `signoff/pending`) |
-| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 16.63, 1.044, 1416, 0.600 | 1, 14.04, 1.688, 1495, 0.350 | no value (stop at 0.4177 ms) | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; bottom_open missed at tt and ss, the others met at tt and ss; no value at ff |
-| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -150.9 | -222.0 | no value | none | CI (dal post log) |
+| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.2%, 0% | 33 edges, 100.5 to 100.6%, 0% | 33 edges, 100.1%, 0% | 32 or 33 edges, 90% and 10% of VDD | CI, met in all 12 cases |
+| main_function_typ, dal rows | dal bench | trip 0.738 ms, ramp from 1.428 ms, READY at 5.272 ms, 64 branches | trip 0.708 ms, ramp from 1.460 ms, READY at 5.306 ms, 64 branches | trip 0.439 ms, ramp from 1.302 ms, READY at 5.146 ms, 64 branches | trip and 64 branches | CI, met |
+| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 16.78, 1.044, 1416, 0.607 | 1, 14.34, 1.687, 1495, 0.352 | 1, 9.16, 1.529, 1591, 0.958 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; bottom_open missed at every corner, the others met |
+| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -150.9 | -221.9 | -93.3 | none | CI (dal post log) |
 | rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 20 edges | CI, met |
 | reenable rows | reenable bench, EN low for 0.4 ms in the ramp | READY 5.018 and 5.124 ms after the re-enable with 0.5 uA left, 64 branches (phases 0 and 2); 665.7 to 673.1 kohm with half the current left (four phases) | | | READY, 64 branches; at least 300 kohm (tt) | CI, met |
 | rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 598.2 | 495.8 | 698.1 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
@@ -83,26 +82,23 @@ bias clamped in1's peak after a large swing, so CLK stopped (design notes,
 convergence of the clock path). With in1's bias bounded both ways, the
 whole circuit also reaches READY at tt.
 
-The CI run of commit 96c88f5 (clean clone, empty HOME) exited 1, because
-signoff/komlet.toml ended in SIGNOFF FAIL: the dal run at ff stopped with
-"timestep too small" at 0.4177 ms, so six dal rows that were met there
-before give no value at ff (`dal_ff_stop` in `signoff/pending`; design
-notes, convergence of the clock path). The circuit is that of commit
-eb993f0; the figures compared with that commit's CI run (rn, the trip and
-bias benches, the model, the clock edge counts, rest, the reenable |R_N| and
-the dal runs at tt and ss) are equal. 32 of its 41 spec items passed; the
-other misses are listed in `signoff/pending` (startup_ratio at tt and ff,
-dal_trip_edges at ff, which gave no value, and dal_bottom_open). All three
-planted faults were caught. signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave 196 passed, 0
-failed. The run took 107 minutes on 8 cores and 694 CPU minutes (user
-time), over the aim of 150; one design run of the dal deck shared the
-machine for part of it. The dal bench took 28 (tt) and 63 (ss) minutes of
-wall time from its first file to its post log, each reenable case 26 to 39,
-the model bench 8 (tt), 18 (ss) and 8 (ff), and the rn bench, with its held
-drive, 19 (tt), 42 (ss) and 19 (ff). ngspice runs on one thread, so these
-wall times bound the CPU time of each run from above. A later commit puts
-20 fF on the clock path's hard-driven nodes (design notes, convergence of
-the clock path), and the table above is still that of commit 96c88f5.
+The CI run of commit edc659b (clean clone, empty HOME) exited 1. The whole
+circuit reached READY with 64 branches at tt, ss and ff, and every figure
+in the table above comes from it. signoff/komlet.toml ended in SIGNOFF
+FAIL with 39 of its 42 spec items passed: startup_ratio and dal_bottom_open
+miss and are listed in `signoff/pending`, and the third failed item was the
+pending row of dal_trip_edges, which now reads 1 at every corner, so that
+nothing failed under it. That row is now gone from `signoff/pending`, and
+no CI run since is recorded here. All three planted faults were caught.
+signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave 196 passed,
+0 failed. The run took 130 minutes on 8 cores and 805 CPU minutes (user
+time), over the aim of 150; a design run of the dal deck at ss shared the
+machine for its first 34 minutes. The dal bench took 31 (tt), 68 (ss) and
+32 (ff) minutes of wall time from its first file to its post log, each
+reenable case 29 to 46, the model bench 9 (tt), 19 (ss) and 9 (ff), and the
+rn bench, with its held drive, 21 (tt), 41 (ss) and 22 (ff). ngspice runs
+on one thread, so these wall times bound the CPU time of each run from
+above.
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
