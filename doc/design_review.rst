@@ -209,16 +209,16 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - serious
      - 1.35 pF of kit MIM on each of vbp and vbn inside xo_bias, and 3 pF
        more on each at the top level.
-     - ``dal.bias_ripple_mv`` on the dal run (met at tt and ss, CI of
-       commit eb993f0, 1.688 mV at ss; no value at ff, where the run
-       stopped)
+     - ``dal.bias_ripple_mv`` on the dal run (met at every corner, CI of
+       commit edc659b, 1.687 mV at ss)
    * - 17
      - trip pulses at CLK's rising edges, the controller's sampling edge.
      - serious
      - trip comes from a static flip-flop clocked on CLK's falling edge.
-     - ``dal.trip_edges`` and ``dal.trip_to_sample_us``; on the ``trip``
-       bench's slow ramp ``trip_ramp_edges`` and ``trip_ramp_to_sample``
-       (met at every corner, sim); the clock bench prints trip's edges
+     - ``dal.trip_edges`` and ``dal.trip_to_sample_us`` (met at every
+       corner, CI of commit edc659b); on the ``trip`` bench's slow ramp
+       ``trip_ramp_edges`` and ``trip_ramp_to_sample`` (met at every
+       corner, sim); the clock bench prints trip's edges
    * - 18
      - The rest bench's cold and ramp cases cannot fail, because no clock
        runs there.
