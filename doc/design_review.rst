@@ -278,8 +278,9 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        out4, ckb, ckd and trip) carry 20 fF, with 2 um drivers on the last
        three, which cut the Newton iterates thrown more than 50 V from 1566
        to 62 in eight clock-bench cases (design notes).
-     - ``clock`` rows (met at every corner and amplitude); ``make
-       diagnostics`` on a SWIGATE-free copy
+     - ``clock`` rows (met at every corner and amplitude); ``dal`` to
+       READY at every corner (met, CI of commit edc659b, schematic);
+       ``make diagnostics`` on a SWIGATE-free copy
    * - 26
      - A trip_edges row over the whole dal run fails on a correct comparator.
      - serious

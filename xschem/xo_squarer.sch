@@ -487,6 +487,7 @@ C {lab_pin.sym} 6380 730 0 1 {name=l_c4b sig_type=std_logic lab=VSS}
 T {20 fF on out3 and out4: the
 buffers' drive into a few fF of gate
 let one Newton iterate throw these
-nodes hundreds of volts at a CLK
-edge; with the MIM it moves them
-volts (design notes, convergence)} 6160 760 0 0 0.18 0.18 {}
+nodes up to 86 kV at a CLK edge;
+with the MIM, at most about 65 V in
+the same runs (design notes,
+convergence of the clock path)} 6160 760 0 0 0.18 0.18 {}
