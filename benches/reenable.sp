@@ -29,7 +29,7 @@ ren en_source EN 1k
 
 * DEVICE AND LOADS
 xdut VDD 0 EN XIN XOUT CLK READY komlet
-xcrystal XIN XOUT crystal im0={im0} keep={keep} keep_from={t_off} keep_to={t_on}
+xcrystal XIN XOUT crystal im0={im0} keep={keep} keep_from={t_off} keep_to={t_on} gear_loss={gear_loss}
 xboard XIN XOUT VDD 0 board
 xclk_load clk_next CLK VDD_LOADS 0 sg13g2_inv_1
 xready_load ready_next READY VDD_LOADS 0 sg13g2_inv_1

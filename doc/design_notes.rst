@@ -142,13 +142,39 @@ Benches
 - **Trapezoidal integration on the ESD diodes.** At 400 steps a cycle,
   trapezoidal integration rang on the internal node of the ESD diodes' series
   resistance (a time constant below 1 ps) and stopped the whole-circuit run.
-  Every bench with the crystal now uses Gear at 800 steps a cycle, which the
-  ring-down test proves.
+  Every bench with the crystal now uses Gear at 400 steps a cycle, with the
+  3.72 kohm that Gear adds to the crystal's arm there taken out of its series
+  resistor (``gear_loss``), which the ring-down test proves.
 - **Simulation time of the whole circuit.** The whole-circuit run takes about
   35 time points per microsecond and 12 ms of CPU per point, mostly in the
   bank transistors, so the ``dal`` bench runs for most of an hour a corner.
   The trip bench stands in kit MIMs for the open banks, which the rn bench
   measures on their own.
+- **CI over its two hours.** The CI run of the submission at commit 941770b
+  did not finish within its 7200 s: the spec check alone took 6252 s there.
+  In the CI run of commit edc659b here it took 6659 s and the planted faults
+  1111 s more (130 minutes in all, 805 CPU minutes on 8 cores). Three causes,
+  read from the run folders' times and ngspice's ``rusage``: (1) at ss every
+  deck with the banks ran about twice as long as at tt (dal 68 against 31
+  minutes), because SPARSE 1.3 pivoted on the first solution's values and
+  filled the matrix with 19559 entries against 1670 at tt, so that the LU
+  factor took as long as the devices (228 against 97 s for 0.4 ms of the
+  dal deck); (2) the whole circuit steps at its limit, T/800, on nearly
+  every time point (10906 points in 0.4 ms, 2.2 Newton iterations each),
+  so its cost is that limit; (3) signoff starts the runs in the order of the
+  rows, and the re-enable runs (46 minutes each for the two that run to
+  READY) began at 62 minutes, behind the trip bench's 20 mismatch samples and
+  the rest runs. Fix: KLU for every simulation (ss ran the same 0.4 ms in
+  115 s; at tt a 1.5 ms dal window gives the same trip and ramp times to
+  seven digits); Gear at T/400 with Gear's own loss taken out of the crystal's
+  series resistor (a 1.5 ms dal window at tt ran in 290 s against 444 s);
+  the re-enable rows first among the project's rows. Tried and not kept:
+  reltol 1e-3 in the trip bench (the threshold ratio of the mismatch samples
+  spread from 0.18 to 0.42 against 0.36 to 0.42, and tt stopped on the ESD
+  diode), the trip bench with ngspice's default chgtol (trip_to_sample read
+  21.3 us against 16.1 us), reltol 1e-3 in the rn bench (stopped at 7.0 ms on
+  the ESD diode), and trapezoidal integration at T/400 (the average supply
+  current read 26, 22 and -107 uA at tt, ss and ff).
 - **Held-drive readings scattered by their window ends.** The first reading
   of the load at the settled amplitude used ngspice's ``meas avg`` over
   8-cycle windows, whose ends fall between time points; the load moved by up

@@ -67,7 +67,8 @@ that covers it. A run named as "to come" is not built yet and is listed in
        trip, and the growth rate reads 17% low.
      - serious
      - Every bench with the crystal includes one set of integration settings,
-       Gear at 800 steps a cycle, which the ring-down test proves.
+       Gear at 400 steps a cycle with Gear's own loss taken out of the
+       crystal's series resistor, which the ring-down test proves.
      - ``tests/test_ringdown.tcl``: the crystal alone decays with 315 ms
        within 2%, and a coarse step is seen to fail
    * - 7
@@ -233,9 +234,9 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - The whole-circuit run takes about 30 CPU minutes a corner, mostly in
        640 bank transistors.
      - moderate
-     - One driver per index serves both pins' units, 384 bank transistors.
-     - CPU time of ``dal`` (README: 24 and 56 minutes of wall time at
-       tt and ss in CI on a loaded machine, over the 20 minute aim)
+     - One driver per index serves both pins' units, 384 bank transistors;
+       Gear at T/400 with its loss allowed for, and KLU.
+     - CPU time of ``dal`` in the README
    * - 20
      - The plan booked the pins' mutual capacitance in C0.
      - serious

@@ -11,7 +11,7 @@ proc ringdown_tau {settings cycles} {
     puts $handle "crystal ring-down
 .include [file join $root benches crystal.spice]
 .include $settings
-xcrystal a 0 crystal im0=100n kick_cycles=4
+xcrystal a 0 crystal im0=100n kick_cycles=4 gear_loss={gear_loss}
 .tran {tmax} {(4 + $cycles)/32768} 0 {tmax}
 .control
 set num_threads=1
@@ -49,7 +49,7 @@ test kick_sets_motional_current {
 test coarse_step_caught {
     set coarse [file join $ringdown_dir coarse.inc]
     set handle [open $coarse w]
-    puts $handle ".option method=gear reltol=1e-4\n.param tmax={1/(32768*300)}"
+    puts $handle ".option method=gear reltol=1e-4\n.param tmax={1/(32768*300)}\n.param gear_loss=0"
     close $handle
     lassign [ringdown_tau $coarse 300] tau first
     expect {abs($tau - $expected_ms) > 0.05 * $expected_ms} {(tau $tau ms)}
@@ -64,7 +64,7 @@ proc kept_fraction {keep} {
     puts $handle "crystal with part of its current taken away
 .include [file join $root benches crystal.spice]
 .include [file join $root benches timestep.inc]
-xcrystal a 0 crystal im0=500n kick_cycles=4 keep=$keep keep_from=1m keep_to=1.4m
+xcrystal a 0 crystal im0=500n kick_cycles=4 keep=$keep keep_from=1m keep_to=1.4m gear_loss={gear_loss}
 .tran {tmax} 1.6m 0 {tmax}
 .control
 set num_threads=1
@@ -90,6 +90,23 @@ test keep_of_one_changes_nothing {
     near [kept_fraction 1] 1.0 0.003
 }
 
+# The allowance must be the loss that Gear itself adds at the settings' step:
+# the same ring-down with the allowance set to 0 loses the ESR and gear_loss.
+test allowance_is_gear_loss {
+    set handle [open [file join $root benches timestep.inc]]
+    set text [read $handle]
+    close $handle
+    expect {[regexp {\.param gear_loss=([0-9.]+)k} $text -> allowance_k]}
+    set bare [file join $ringdown_dir bare.inc]
+    set handle [open $bare w]
+    puts $handle [regsub {\.param gear_loss=[0-9.]+k} $text {.param gear_loss=0}]
+    close $handle
+    lassign [ringdown_tau $bare 300] tau first
+    # The arm's loss from its decay: 2 Lm / tau, with 2 Lm = expected_ms * ESR.
+    set loss [expr {$expected_ms * 60e3 / $tau}]
+    near [expr {($loss - 60e3) / 1e3}] $allowance_k [expr {0.03 * $allowance_k}]
+}
+
 test benches_use_settings {
     foreach bench {benches/dal.sp benches/rest.sp benches/reenable.sp} {
         set handle [open [file join $root $bench]]
@@ -97,5 +114,6 @@ test benches_use_settings {
         close $handle
         expect {[string match *timestep.inc* $text]} {($bench)}
         expect {![regexp -nocase {method\s*=\s*trap} $text]} {($bench)}
+        expect {[string match {*crystal*gear_loss=\{gear_loss\}*} $text]} {($bench)}
     }
 }
