@@ -168,7 +168,10 @@ Benches
   115 s; at tt a 1.5 ms dal window gives the same trip and ramp times to
   seven digits); Gear at T/400 with Gear's own loss taken out of the crystal's
   series resistor (a 1.5 ms dal window at tt ran in 290 s against 444 s);
-  the re-enable rows first among the project's rows. Tried and not kept:
+  the re-enable rows first among the project's rows. The rn deck keeps
+  SPARSE: with KLU its operating point at tt failed with a singular matrix
+  at an open unit's bottom plate (CI run of commit 1f155db, stopped after
+  16 minutes), while ss ran in 14 minutes against 41. Tried and not kept:
   reltol 1e-3 in the trip bench (the threshold ratio of the mismatch samples
   spread from 0.18 to 0.42 against 0.36 to 0.42, and tt stopped on the ESD
   diode), the trip bench with ngspice's default chgtol (trip_to_sample read
