@@ -170,8 +170,11 @@ Benches
   series resistor (a 1.5 ms dal window at tt ran in 290 s against 444 s);
   the re-enable rows first among the project's rows. The rn deck keeps
   SPARSE: with KLU its operating point at tt failed with a singular matrix
-  at an open unit's bottom plate (CI run of commit 1f155db, stopped after
-  16 minutes), while ss ran in 14 minutes against 41. Tried and not kept:
+  at an open unit's bottom plate (CI run of commit 1f155db, ended after
+  16 minutes), while ss ran in 14 minutes against 41. The model bench
+  keeps SPARSE as well: with KLU its enable run at ss ran past the bench's
+  30 minutes, and the transistors' growth rate moved by 9% at tt and 4% at
+  ff (CI run of commit 294e0c9, spec check 4050 s). Tried and not kept:
   reltol 1e-3 in the trip bench (the threshold ratio of the mismatch samples
   spread from 0.18 to 0.42 against 0.36 to 0.42, and tt stopped on the ESD
   diode), the trip bench with ngspice's default chgtol (trip_to_sample read
