@@ -88,7 +88,7 @@ Electrical characteristics
 --------------------------
 
 From the CI run of ``signoff run signoff/komlet.toml`` and ``signoff run
-signoff/komlet_core.toml`` on commit edc659b (clean clone).
+signoff/komlet_core.toml`` on commit 7b1eee8 (clean clone).
 
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
@@ -97,13 +97,13 @@ Parameter                           tt           ss           ff           Limit
 |R_N| at 3.7 pF, MIM banks, kohm    598.2        495.8        698.1        at least 300          extracted
 |R_N| at 1.5 pF, kohm               961.2        987.7        837.4        at least 600          schematic
 Load with 64 branches closed, pF    3.7523       3.9266       3.4312       3.626 to 3.774 (tt)   schematic
-XIN at the settling drive, mV       553.1        546.6        521.3        at least 375          schematic
+XIN at the settling drive, mV       552.9        546.6        521.2        at least 375          schematic
 Trip amplitude, mV                  223.7        204.1        275.5        at most 300           schematic
-Trip over XIN at settling drive     0.4045       0.3734       0.5286       0.3 to 0.8            schematic
+Trip over XIN at settling drive     0.4045       0.3734       0.5285       0.3 to 0.8            schematic
 Bias start-up, us                   299.1        368.6        180.5        at most 500           schematic
 READY after enable, ms              5.272        5.306        5.146                              schematic
-Settled supply current, uA          0.607        0.352        0.958        at most 1.5 (tt)      schematic
-Bias-line ripple over the ramp, mV  1.044        1.687        1.529        at most 2             schematic
+Settled supply current, uA          0.604        0.352        0.958        at most 1.5 (tt)      schematic
+Bias-line ripple over the ramp, mV  1.042        1.694        1.539        at most 2             schematic
 Start-up ratio                      0.7743       0.6689       0.9353       at most 0.7           model
 Model growth error, %               +0.73        +0.02        +0.45        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
@@ -148,12 +148,13 @@ Supply current
 --------------
 
 The settled current after READY, from the whole-circuit run with the
-crystal pre-charged to the 1.5 pF amplitude, is 0.607, 0.352 and 0.958 uA at
-tt, ss and ff (the dal bench in the CI run of commit edc659b, schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
+crystal pre-charged to the 1.5 pF amplitude, is 0.604, 0.352 and 0.958 uA at
+tt, ss and ff (the dal bench in the CI run of commit 7b1eee8, schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
 of the schematic, before the core's slow release and the squarer's preset
 timer.
 
-XIN and CLK over the load ramp at tt, from the same CI run (schematic):
+XIN and CLK over the load ramp at tt, from the CI run of commit edc659b
+(schematic):
 
 .. image:: dal_ramp.png
 
@@ -177,7 +178,7 @@ to 0.5 uA, drops EN for 0.4 ms in the middle of the ramp (2.6 ms after the
 first enable), and raises it again at points a quarter crystal cycle apart.
 In one set of cases the crystal keeps its current over the power-down; in
 the other it loses half, as over a long power-down. Figures at tt (CI run
-of commit edc659b, schematic):
+of commit 7b1eee8, schematic):
 
 =========================================== ===================== ================
 Case                                        Figure                Limit
@@ -187,16 +188,16 @@ Case                                        Figure                Limit
                                             re-enable, 64
                                             branches
 Half the current left, four phases          |R_N| seen by the     at least 300
-                                            crystal 666 to 673    kohm
+                                            crystal 667 to 673    kohm
                                             kohm
-Pins beyond the rails after the re-enable,  114 and 53 mV
+Pins beyond the rails after the re-enable,  116 and 53 mV
 0.5 uA left
 =========================================== ===================== ================
 
 The rest bench checks, at tt, ss and ff, that the controller neither trips
 nor closes a branch from rest, after a supply ramp with EN tied high, and on
 a warm restart with about 15 mV on XIN, and that CLK runs on the warm
-restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit edc659b,
+restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit 7b1eee8,
 schematic). The restart from about the settled 3.7 pF motional current
 (1 uA, about 1 V peak on XIN at enable) is the ``make restart`` target; its
 results are in the README.

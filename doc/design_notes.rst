@@ -181,6 +181,9 @@ Benches
   21.3 us against 16.1 us), reltol 1e-3 in the rn bench (stopped at 7.0 ms on
   the ESD diode), and trapezoidal integration at T/400 (the average supply
   current read 26, 22 and -107 uA at tt, ss and ff).
+  The CI run of commit 7b1eee8 took 88 minutes of wall time and 581 CPU
+  minutes (spec check 4192 s, planted faults 1021 s), with the dal bench at
+  18, 17 and 18 minutes a corner.
 - **Held-drive readings scattered by their window ends.** The first reading
   of the load at the settled amplitude used ngspice's ``meas avg`` over
   8-cycle windows, whose ends fall between time points; the load moved by up
