@@ -992,61 +992,112 @@ Start-up ratio
 --------------
 
 The figures below are model figures from the ``model`` bench on the
-schematic cells of this commit (``signoff sim signoff/komlet.toml model
---corner C``).
+schematic cells as they stand: at tt and ff from design runs of commit
+f5fd13a (``signoff sim``), which gave the same ratios as the CI run of
+commit 7b1eee8, and at ss from that CI run, whose log keeps only the ratio
+and the growth error.
 
 ======  ===========  ==========  =============  =====================  ================
 Corner  Dynamic, ms  Static, ms  startup_ratio  Growth, model / MOS    growth_error_pct
 ======  ===========  ==========  =============  =====================  ================
-tt      659.2        941.0       0.7006         46.30 / 47.50 per s    -2.53
-ss      836.5        1293.8      0.6466         47.79 / 49.09 per s    -2.65
-ff      603.2        655.3       0.9206         39.93 / 38.35 per s    +4.13
+tt      607.83       785.00      0.7743         48.22 / 47.87 per s    +0.73
+ss                               0.6689                                +0.02
+ff      574.80       614.55      0.9353         41.85 / 41.66 per s    +0.45
 ======  ===========  ==========  =============  =====================  ================
 
 The times run from enable to 98% of the final amplitude.
 
-Attempt 1 is the circuit as it stands; no cell was changed for the row. The
-row is missed at tt by 0.0006 and at ff by 0.22, and met at ss:
+Failures met on this row:
 
-- The amplitude limit is soft. At 3.7 pF and tt, |R_N| falls from 491 kohm
-  at 0.16 uA to the ESR at 1.20 uA, so both starts spend hundreds of
+- **Attempt 1: the circuit as it stood.** No cell was changed for the row.
+  The model bench on the schematic cells of that time read:
+
+  ======  ===========  ==========  =============  =====================  ================
+  Corner  Dynamic, ms  Static, ms  startup_ratio  Growth, model / MOS    growth_error_pct
+  ======  ===========  ==========  =============  =====================  ================
+  tt      659.2        941.0       0.7006         46.30 / 47.50 per s    -2.53
+  ss      836.5        1293.8      0.6466         47.79 / 49.09 per s    -2.65
+  ff      603.2        655.3       0.9206         39.93 / 38.35 per s    +4.13
+  ======  ===========  ==========  =============  =====================  ================
+
+  The row was missed at tt by 0.0006 and at ff by 0.22, and met at ss. The
+  amplitude limit is soft: at 3.7 pF and tt, |R_N| fell from 491 kohm at
+  0.16 uA to the ESR at 1.20 uA, so both starts spent hundreds of
   milliseconds on the last part of the growth, which the light load does not
-  shorten.
-- The trip comes at about 0.35 uA at tt, 0.48 of the settled 1.5 pF current
-  (0.736 uA), in line with the trip bench's threshold_ratio of 0.407.
-- At ff the light load gains nothing: the small-signal |R_N| is 814 kohm at
-  1.5 pF against 1008 kohm with 16 branches closed, and |R_N| falls
-  from about 0.04 uA on. The enable step also leaves more motional current
-  on the full load (5.8 pA) than on the light one (3.6 pA).
-- The first tt run, with finer drive steps (1.6 and 1.15), gave 0.7115, so
-  the sweep's step size moves the tt figure by about 0.01.
+  shorten. The trip came at about 0.35 uA at tt, 0.48 of the settled 1.5 pF
+  current (0.736 uA). At ff the light load gained nothing: the small-signal
+  |R_N| was 814 kohm at 1.5 pF against 1008 kohm with 16 branches closed,
+  and |R_N| fell from about 0.04 uA on. A first tt run with finer drive
+  steps (1.6 and 1.15) gave 0.7115, so the sweep's step size moves the tt
+  figure by about 0.01. The ``rn`` bench then read 1129.8 kohm at 1.5 pF at
+  ff while its deck carried a 1 Tohm node shunt, and 797.7 kohm without it,
+  in line with the 784 kohm that the growth of the transistor transient
+  gave, so the shunt made the difference.
+- **Attempt 2: a VSS pin between the crystal pins.** The board model had
+  0.05 pF between the pins and 0.35 pF from each pin to ground, in place of
+  0.2 pF and 0.3 pF, because the mutual capacitance is multiplied by the
+  core's gain at the pins and weighs most at the light load. The ratio read
+  0.6644 at tt and 0.8591 at ff (model bench, ``signoff sim``, schematic);
+  the ``rn`` bench gave rn_3p7 of 529.0, 448.1 and 588.5 kohm, rn_1p5 of
+  1176.2, 1179.7 and 1394.7 kohm at tt, ss and ff and cl_final of 3.658 pF
+  at tt. It was reverted after CI: the trip bench at ss found trip still set
+  when its slow ramp began (the detector's zero-signal margin read 8.27 mV
+  at ss after the start window), so threshold_floor read 0 at ss.
+- **Refit of the bank unit.** The unit's refit to 6.37 um for the load at the
+  settled amplitude (load banks, above) made the closed bank lighter, and the
+  static start faster: the ratio rose to 0.7743 at tt, 0.6689 at ss and
+  0.9353 at ff, so the row missed at tt again. The light load kept |R_N| at
+  only 1.6 times that with all branches closed at tt (961.2 against 599.6
+  kohm) and 1.2 times at ff (837.4 against 705.2).
+- **Attempt 3: the gain device at twice the reference's current density.**
+  The gain device was two reference units (0.3 by 15 um fingers) at the
+  reference's current density, with gm of 1.99, 2.21 and 2.39 uS at ss, tt
+  and ff, at or above the 1.5 pF optimum. Above it, |R_N| at 1.5 pF gains
+  nothing from gm while |R_N| at 3.7 pF keeps rising, and XOUT swings
+  sqrt(1 + (gm / (w C2))^2) times XIN, 4.2 times at 1.5 pF and tt, so the
+  light load's drain reaches the rails first and its |R_N| compresses from
+  about 0.08 uA of motional current (0.04 uA at ff). The attempt kept the
+  220 nA and made the device one reference width, 0.3 by 18 um: gm 1.39,
+  1.52 and 1.62 uS at ss, tt and ff, XIN's bias level 0.47 V at tt
+  against 0.36 V (operating points, schematic). The load at the settled
+  amplitude fell to 3.5064 pF at tt, so the unit was refitted to 6.72 um
+  (3.7161 pF; rn bench, design runs). Model bench on the schematic cells
+  (``signoff sim``, design runs):
 
-The figure at tt therefore sits on the limit, and ff needs a core whose
-|R_N| peaks at the light load, as the architecture's budget for gm_opt asks.
+  ==================================  ===========  ===========  ===========
+  Gain device, unit                   tt           ss           ff
+  ==================================  ===========  ===========  ===========
+  0.3 by 15 um, one finger; 6.37 um   0.6187                    0.7355
+  0.6 by 22 um, two fingers; 6.37 um  0.6844                    0.8056
+  0.3 by 18 um, one finger; 6.37 um   0.5786       0.5211       0.6918
+  0.3 by 18 um, one finger; 6.72 um   0.5443                    0.6567
+  ==================================  ===========  ===========  ===========
 
-The small-signal |R_N| at 1.5 pF from the sweeps agrees with the growth of
-the transistor transients (784 kohm from 38.35 /s at ff). The ``rn`` bench
-read 1129.8 kohm at ff while its deck carried a 1 Tohm node shunt. Without
-the shunt it reads 797.7 kohm (sim, with the thick-oxide squarer), so the
-shunt made the difference.
-
-The bench takes 9.1 (tt), 16.8 (ss) and 8.7 (ff) CPU minutes, with two
-ngspice processes at a time (5.0, 8.7 and 4.9 minutes of wall time), against
-a budget of 5 CPU minutes a corner. The 384 bank transistors take about
-nine tenths of every time point, and the 100-cycle growth run at T/400 alone
-takes about four CPU minutes at tt.
-
-Attempt 2 takes most of the pins' mutual capacitance away with a VSS pin
-between XIN and XOUT, which the datasheet now requires: the board model has
-0.05 pF between the pins and 0.35 pF from each pin to ground, in place of
-0.2 pF and 0.3 pF. The mutual capacitance is multiplied by the core's gain
-at the pins, so it weighs most at the light load. Model figures from the
-``model`` bench with that board (``signoff sim``, schematic cells): the ratio
-is 0.6644 at tt (met) and 0.8591 at ff (missed). The ``rn`` bench with it
-gives rn_3p7 of 529.0, 448.1 and 588.5 kohm and rn_1p5 of 1176.2, 1179.7 and
-1394.7 kohm at tt, ss and ff, and cl_final of 3.658 pF at tt. The board change was reverted after CI: with it the
-trip bench at ss found trip still set when its slow ramp began (the
-detector's zero-signal margin read 8.27 mV at ss after the start window),
-so threshold_floor read 0 at ss. With the 0.2 pF board restored the same
-bench at ss reads a threshold ratio of 0.3701 (``signoff sim``, schematic).
-Attempt 3, gm at ff brought down toward the 1.5 pF optimum, is not made yet.
+  rn_3p7 read 314.8 kohm at ss (small-signal, schematic). Left out: the
+  whole circuit at ff (dal bench, 6.37 um unit) set trip at 0.429 ms and
+  cleared it twice before branch 0 closed, so trip_edges read 5 against
+  exactly 1, and XIN's DC shift over the ramp grew from -222.4 to -299.0
+  mV at ss. With XIN's bias 0.1 V higher, xlp started from vbn 0.1 V below
+  XIN's bias, and the detector's margin (vth - vpk) read -70 to +53 mV
+  from 0.40 to 0.50 ms while the pre-charged crystal swung XIN from -0.01
+  to 1.02 V (design run of the first 0.75 ms at ff). Presetting xlp to a diode-tied copy of the gain device in the start window
+  (design run of the first 0.75 ms at ff) set xlp at XIN's level, but after
+  the window xlp fell from 0.456 to 0.297 V while XIN's mean stayed near
+  0.49 V, and trip still changed three times. Where xlp goes after the
+  window at this swing, perhaps through the follower's tail running out of
+  headroom near the top of XIN, is not traced.
+- **Attempt 4, under way: 1.5 reference units at the reference's density.**
+  The gain device 0.45 by 15 um and its source 1.5 PMOS units (1.5 by 8
+  um, 165 nA), so that it runs at the reference's current density and XIN's
+  bias stays at vbn (0.365, 0.393 and 0.346 V at tt, ss and ff), with gm of
+  1.47, 1.62 and 1.73 uS at ss, tt and ff (operating points, schematic), and
+  the unit at 6.61 um. Design runs on the schematic cells (``signoff sim``):
+  startup_ratio 0.6413 at tt and 0.7197 at ff (model bench); small-signal
+  rn_3p7 423.2, 343.2 and 503.2 kohm and rn_1p5 920.5, 890.9 and 867.0 kohm
+  at tt, ss and ff. Not kept yet: the rn bench at tt gave no load, because
+  its held drives of 1.0, 1.1 and 1.2 uA read Re Z of -52.9 to -25.9 kohm
+  (loads 3.794 to 3.999 pF), so the settled point now lies below 1.0 uA;
+  and the whole circuit at ff (dal bench) changed trip 3 times before branch
+  0 closed. So the trip chatter at ff does not come from XIN's bias level
+  alone. In the same run bottom_open_mv read 1525.7 (1591 before) and XIN's
+  DC shift over the ramp -129.5 mV (-93.2 before).

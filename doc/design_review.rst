@@ -251,8 +251,10 @@ that is not built or not met yet and is listed in ``signoff/pending``.
    * - 22
      - The start-up ratio is thinnest at ff.
      - serious
-     - The model decides: 0.92 at ff and 0.70 at tt, so the ratio misses.
-       Bringing gm at ff toward the 1.5 pF optimum is the next step.
+     - The model reads 0.77 at tt and 0.94 at ff, so the ratio misses. gm
+       below the 1.5 pF optimum is under way; the whole circuit at ff then
+       changed trip more than once (design notes, start-up ratio, attempts 3
+       and 4).
      - ``model.startup_ratio`` at every corner (open)
    * - 23
      - A warm restart clamps the pins on the ESD diodes for milliseconds.
