@@ -1080,10 +1080,11 @@ Failures met on this row:
   mV at ss. With XIN's bias 0.1 V higher, xlp started from vbn 0.1 V below
   XIN's bias, and the detector's margin (vth - vpk) read -70 to +53 mV
   from 0.40 to 0.50 ms while the pre-charged crystal swung XIN from -0.01
-  to 1.02 V (design run of the first 0.75 ms at ff). Presetting xlp to a diode-tied copy of the gain device in the start window
-  (design run of the first 0.75 ms at ff) set xlp at XIN's level, but after
-  the window xlp fell from 0.456 to 0.297 V while XIN's mean stayed near
-  0.49 V, and trip still changed three times. Where xlp goes after the
+  to 1.02 V (design run of the first 0.75 ms at ff). In the same window,
+  presetting xlp to a diode-tied copy of the gain device in the start window
+  set xlp at XIN's level, but after the window xlp fell from 0.456 to
+  0.297 V while XIN's mean stayed near 0.49 V, and trip still changed three
+  times. Where xlp goes after the
   window at this swing, perhaps through the follower's tail running out of
   headroom near the top of XIN, is not traced.
 - **Attempt 4, under way: 1.5 reference units at the reference's density.**
