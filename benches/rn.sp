@@ -41,10 +41,11 @@ Itest XOUT XIN dc 0 ac 1
 Vamp amp 0 dc 0 pwl(0 0 1m {drive1} 4m {drive1} 4.1m {drive2} 6.5m {drive2} 6.6m {drive3} 9m {drive3})
 Bdrive XOUT XIN I = 1e-6 * v(amp) * cos(6.283185307179586 * 32768 * time)
 
-* SPARSE here, in place of the KLU that signoff/komlet.toml gives every
-* deck: with KLU the operating point at tt failed ("singular matrix" at an
-* open unit's bottom plate, CI run of commit 1f155db), and SPARSE solves it.
-.option method=gear reltol=1e-4 itl1=1000 itl6=1000 sparse
+* rshunt puts 1e15 ohm from every node to ground, 1 fA a volt, far below the
+* leakage of an off switch. Without it KLU, which signoff/komlet.toml gives
+* every deck, finds the matrix singular at an open unit's floating bottom
+* plate and no operating point.
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e15
 .save v(XIN) v(XOUT) v(amp)
 
 .control

@@ -142,9 +142,9 @@ Benches
 - **Trapezoidal integration on the ESD diodes.** At 400 steps a cycle,
   trapezoidal integration rang on the internal node of the ESD diodes' series
   resistance (a time constant below 1 ps) and stopped the whole-circuit run.
-  Every bench with the crystal now uses Gear at 400 steps a cycle, with the
-  3.72 kohm that Gear adds to the crystal's arm there taken out of its series
-  resistor (``gear_loss``), which the ring-down test proves.
+  Every bench with the crystal uses Gear, with the loss that Gear adds to
+  the crystal's arm at the bench's step taken out of its series resistor
+  (``gear_loss``), which the ring-down test proves.
 - **Simulation time of the whole circuit.** The whole-circuit run takes about
   35 time points per microsecond and 12 ms of CPU per point, mostly in the
   bank transistors, so the ``dal`` bench runs for most of an hour a corner.
@@ -184,6 +184,37 @@ Benches
   The CI run of commit 7b1eee8 took 88 minutes of wall time and 581 CPU
   minutes (spec check 4192 s, planted faults 1021 s), with the dal bench at
   18, 17 and 18 minutes a corner.
+- **CI over its two hours, a second time.** The CI run of the submission at
+  commit 291dac9 did not finish within its 7200 s: the spec check alone took
+  6933 s, and the model bench at ss passed its 30-minute time-out. The
+  machine ran slower than in the CI run of commit 7b1eee8: a trip run took
+  8 minutes with two other runs beside it (design run), and 12 to 17
+  minutes in a local CI run of commit 626d818, against about 6. In that
+  local run the rn bench at ss, on SPARSE, was still running after 100
+  minutes (39 in the run of commit 7b1eee8), so it set the spec check's
+  length. Fix: (1) the rn bench on KLU, with ``rshunt`` (1e15 ohm from every
+  node to ground) so that KLU finds the operating point with the open units'
+  bottom plates floating; at ss it ran in 20.5 minutes beside six other
+  runs, with rn_3p7 488.71 kohm and cl_final 3.9265 pF (488.7 and 3.9266 in
+  the CI run of commit 7b1eee8), and at tt in 21.3 minutes against 25 on
+  SPARSE side by side, with the same cl_final, 3.7523 pF, and rn_1p5 961.49
+  against 961.23 kohm (design runs); (2) the benches with the crystal at 200
+  steps a cycle, with Gear's 30.1 kohm there allowed for: the dal deck at tt
+  ran in 17.5 against 22.2 minutes side by side, with trip at 0.7383 against
+  0.7307 ms, READY at 5.2735 against 5.2723 ms and the settled current
+  0.6053 against 0.6039 uA; at ss and ff it read READY at 5.3071 and
+  5.1476 ms, the settled current 0.352 and 0.953 uA and the open plates
+  1495.2 and 1591.4 mV, within 0.5% of the CI run of commit 7b1eee8, with
+  one trip edge at each corner, the rest bench at ss read no trip, no
+  branch and 26 warm edges, and the re-enable with half the current left
+  (phase 0) read 674.3 kohm against 666.8 to 673.0 (design runs); (3) the
+  model bench's time-out at 60 minutes.
+  Tried and not kept: the trip bench's ramp in a second run from rest, after
+  the search, in place of the 64 cycles held at the ramp start (6.2 against
+  8 minutes), because the threshold then read 257.7 against 223.7 mV at tt,
+  which is not traced yet (signoff/pending, trip_ramp_start); and ngspice's
+  default trtol in the trip bench (4.0 minutes), because trip then changed
+  3 times on the ramp at tt against once.
 - **Held-drive readings scattered by their window ends.** The first reading
   of the load at the settled amplitude used ngspice's ``meas avg`` over
   8-cycle windows, whose ends fall between time points; the load moved by up
@@ -1102,3 +1133,18 @@ Failures met on this row:
   0 closed. So the trip chatter at ff does not come from XIN's bias level
   alone. In the same run bottom_open_mv read 1525.7 (1591 before) and XIN's
   DC shift over the ramp -129.5 mV (-93.2 before).
+  A 0.75 ms window of the dal deck at ff on this circuit, with the
+  detector's nodes saved (design run, schematic), traced the chatter: trip
+  rose at 0.4388 ms, fell at 0.4552 ms and rose again at 0.4697 ms, while
+  the detector's start hold (node hold) was still falling, from 1.07 V at
+  the first edge to 0.3 V about 0.49 ms. Over those cycles vpk - vth swings
+  by 120 to 150 mV within each cycle and crosses zero (-116 to +8 mV in the
+  cycle from 0.427 ms, -96 to +29 mV in the next), so the comparator's
+  strobes fall on both sides of it. From 0.49 ms, with the hold near 0.2 V,
+  the whole cycle lies below zero and trip stays high. The trip at ff thus
+  comes inside the detector's own start window, which the squarer's window
+  that clears the comparator no longer covers there (design review, row
+  18). The committed circuit changes trip once at ff (CI of commit
+  7b1eee8); what in the lower gm tips it over is not traced. A blanking of
+  the comparator until the detector's hold has ended would remove the case,
+  and it is not built.

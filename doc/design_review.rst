@@ -67,11 +67,11 @@ that covers it. A run named as "to come" is not built yet and is listed in
        trip, and the growth rate reads 17% low.
      - serious
      - Every bench with the crystal includes one set of integration settings,
-       Gear at 400 steps a cycle with Gear's own loss taken out of the
+       Gear at 200 steps a cycle with Gear's own loss taken out of the
        crystal's series resistor, which the ring-down test proves.
      - ``tests/test_ringdown.tcl``: the crystal alone decays with 315 ms
-       within 2%, a coarse step is seen to fail, and the allowance is
-       Gear's own loss at T/400 within 3%
+       within 2%, the same step without its allowance is seen to fail, and
+       the allowance is Gear's own loss at T/200 within 3%
    * - 7
      - The whole-circuit run was budgeted at 180 cycles, but bias start-up,
        detector settling, blanking, synchroniser and the 128 ramp cycles need
@@ -236,7 +236,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        640 bank transistors.
      - moderate
      - One driver per index serves both pins' units, 384 bank transistors;
-       Gear at T/400 with its loss allowed for, and KLU.
+       Gear at T/200 with its loss allowed for, and KLU.
      - CPU time of ``dal`` in the README
    * - 20
      - The plan booked the pins' mutual capacitance in C0.
