@@ -88,22 +88,22 @@ Electrical characteristics
 --------------------------
 
 From the CI run of ``signoff run signoff/komlet.toml`` and ``signoff run
-signoff/komlet_core.toml`` on commit 7b1eee8 (clean clone).
+signoff/komlet_core.toml`` on commit 9aba790 (clean clone).
 
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
-|R_N| at 3.7 pF, kohm               599.6        488.7        705.2        at least 300          schematic
+|R_N| at 3.7 pF, kohm               599.7        488.7        705.2        at least 300          schematic
 |R_N| at 3.7 pF, MIM banks, kohm    598.2        495.8        698.1        at least 300          extracted
-|R_N| at 1.5 pF, kohm               961.2        987.7        837.4        at least 600          schematic
-Load with 64 branches closed, pF    3.7523       3.9266       3.4312       3.626 to 3.774 (tt)   schematic
+|R_N| at 1.5 pF, kohm               961.5        987.8        837.4        at least 600          schematic
+Load with 64 branches closed, pF    3.7523       3.9265       3.4311       3.626 to 3.774 (tt)   schematic
 XIN at the settling drive, mV       552.9        546.6        521.2        at least 375          schematic
 Trip amplitude, mV                  223.7        204.1        275.5        at most 300           schematic
 Trip over XIN at settling drive     0.4045       0.3734       0.5285       0.3 to 0.8            schematic
 Bias start-up, us                   299.1        368.6        180.5        at most 500           schematic
-READY after enable, ms              5.272        5.306        5.146                              schematic
-Settled supply current, uA          0.604        0.352        0.958        at most 1.5 (tt)      schematic
-Bias-line ripple over the ramp, mV  1.042        1.694        1.539        at most 2             schematic
+READY after enable, ms              5.274        5.307        5.148                              schematic
+Settled supply current, uA          0.605        0.352        0.953        at most 1.5 (tt)      schematic
+Bias-line ripple over the ramp, mV  1.045        1.695        1.526        at most 2             schematic
 Start-up ratio                      0.7743       0.6689       0.9353       at most 0.7           model
 Model growth error, %               +0.73        +0.02        +0.45        within 15             model
 =================================== ============ ============ ============ ===================== ===========================
@@ -125,7 +125,7 @@ motional current at 1.0, 1.1 and 1.2 uA until the pins' DC levels have
 settled, and interpolates the load to the drive at which Re Z equals -60
 kohm, the crystal's ESR. There XIN swings 620.7, 564.8 and 645.0 mV at tt,
 ss and ff (same CI run, schematic; the MIM at its worst and best case at ss
-and ff). An AC analysis at the bias point reads 3.2674, 3.6203 and 2.8589
+and ff). An AC analysis at the bias point reads 3.2677, 3.6204 and 2.8589
 pF, because there the core's full gm shifts the reactance that the crystal
 sees. At ss the holds still move by up to 2.4 fF in their last 0.25 ms, so
 the ss figure may read low by an estimated 0.01 to 0.02 pF.
@@ -148,8 +148,8 @@ Supply current
 --------------
 
 The settled current after READY, from the whole-circuit run with the
-crystal pre-charged to the 1.5 pF amplitude, is 0.604, 0.352 and 0.958 uA at
-tt, ss and ff (the dal bench in the CI run of commit 7b1eee8, schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
+crystal pre-charged to the 1.5 pF amplitude, is 0.605, 0.352 and 0.953 uA at
+tt, ss and ff (the dal bench in the CI run of commit 9aba790, schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
 of the schematic, before the core's slow release and the squarer's preset
 timer.
 
@@ -178,17 +178,17 @@ to 0.5 uA, drops EN for 0.4 ms in the middle of the ramp (2.6 ms after the
 first enable), and raises it again at points a quarter crystal cycle apart.
 In one set of cases the crystal keeps its current over the power-down; in
 the other it loses half, as over a long power-down. Figures at tt (CI run
-of commit 7b1eee8, schematic):
+of commit 9aba790, schematic):
 
 =========================================== ===================== ================
 Case                                        Figure                Limit
 =========================================== ===================== ================
-0.5 uA left, phases 0 and 2                 READY 5.02 and 5.12   READY, 64
+0.5 uA left, phases 0 and 2                 READY 5.02 and 5.13   READY, 64
                                             ms after the          branches
                                             re-enable, 64
                                             branches
 Half the current left, four phases          |R_N| seen by the     at least 300
-                                            crystal 667 to 673    kohm
+                                            crystal 668 to 674    kohm
                                             kohm
 Pins beyond the rails after the re-enable,  116 and 53 mV
 0.5 uA left
@@ -197,7 +197,7 @@ Pins beyond the rails after the re-enable,  116 and 53 mV
 The rest bench checks, at tt, ss and ff, that the controller neither trips
 nor closes a branch from rest, after a supply ramp with EN tied high, and on
 a warm restart with about 15 mV on XIN, and that CLK runs on the warm
-restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit 7b1eee8,
+restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit 9aba790,
 schematic). The restart from about the settled 3.7 pF motional current
 (1 uA, about 1 V peak on XIN at enable) is the ``make restart`` target; its
 results are in the README.

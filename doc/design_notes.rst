@@ -1147,4 +1147,9 @@ Failures met on this row:
   18). The committed circuit changes trip once at ff (CI of commit
   7b1eee8); what in the lower gm tips it over is not traced. A blanking of
   the comparator until the detector's hold has ended would remove the case,
-  and it is not built.
+  and it is not built. A first try, the squarer's window timer source
+  (M_dly_src) as an sg13_lv device of 0.15 by 160 um on the same gate line,
+  ended the window at 0.208 ms at ff (design run, 1.2 ms window), far
+  earlier than before, and trip changed five times: that line is set for
+  the thick-oxide devices, so a thin-oxide timer that tracks the
+  detector's needs the detector's own bias.
