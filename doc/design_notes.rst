@@ -1152,4 +1152,14 @@ Failures met on this row:
   ended the window at 0.208 ms at ff (design run, 1.2 ms window), far
   earlier than before, and trip changed five times: that line is set for
   the thick-oxide devices, so a thin-oxide timer that tracks the
-  detector's needs the detector's own bias.
+  detector's needs the detector's own bias. With the same device on vbp
+  (the detector's timer source is 0.15 by 80 um there), in 1.2 ms windows
+  of the dal deck with the netlist edited (design runs, schematic), the
+  window ended at 0.5997, 0.997 and after 1.2 ms at ff, tt and ss, against
+  the detector's hold below 0.3 V at 0.4889, 0.4781 and 0.7616 ms, and
+  trip rose once at ff (0.6004 ms) and at tt (1.0155 ms). The window so
+  ends after the hold at ff, but it is 1.3 times the hold's time from
+  enable at ff and 2.6 times at tt, and too long at ss for the trip bench's
+  1.2 ms start window; the squarer's release inverter (thick-oxide) and its
+  second timer still differ from the detector's, so the two timers do not
+  track yet.
