@@ -1163,3 +1163,12 @@ Failures met on this row:
   1.2 ms start window; the squarer's release inverter (thick-oxide) and its
   second timer still differ from the detector's, so the two timers do not
   track yet.
+  With the squarer's timer made a copy of the detector's in the same way
+  (source 0.15 by 104 um on vbp, clear and release inverter sg13_lv of the
+  detector's sizes, the same C_dly), the window ended at 0.7996, 0.5786
+  and 0.9415 ms at ff, tt and ss, after the hold in each (1.9, 1.3 and 1.3
+  times its time from enable), and trip rose once in each window, at
+  0.8057, 0.7043 and 0.954 ms (design runs, 1.2 ms windows of the dal
+  deck, netlist edited, schematic). This is the candidate for the next
+  step of attempt 4; the whole of each run and the other benches are not
+  run with it yet.
