@@ -70,8 +70,8 @@ that covers it. A run named as "to come" is not built yet and is listed in
        Gear at 200 steps a cycle with Gear's own loss taken out of the
        crystal's series resistor, which the ring-down test proves.
      - ``tests/test_ringdown.tcl``: the crystal alone decays with 315 ms
-       within 2%, the same step without its allowance is seen to fail, and
-       the allowance is Gear's own loss at T/200 within 3%
+       within 2%, a Gear step with no allowance is seen to fail, and the
+       allowance is Gear's own loss at T/200 within 3%
    * - 7
      - The whole-circuit run was budgeted at 180 cycles, but bias start-up,
        detector settling, blanking, synchroniser and the 128 ramp cycles need

@@ -45,12 +45,13 @@ test kick_sets_motional_current {
     near $first 100 3
 }
 
-# The same test must see the damping of the benches' Gear step when its loss
-# is not allowed for, or it proves nothing.
+# The same test must see the damping of a Gear step with no allowance, or it
+# proves nothing. The step is its own, not the benches', so that the case
+# stands apart from allowance_is_gear_loss below.
 test coarse_step_caught {
     set coarse [file join $ringdown_dir coarse.inc]
     set handle [open $coarse w]
-    puts $handle ".option method=gear reltol=1e-3\n.param tmax={1/(32768*200)}\n.param gear_loss=0"
+    puts $handle ".option method=gear reltol=1e-4\n.param tmax={1/(32768*300)}\n.param gear_loss=0"
     close $handle
     lassign [ringdown_tau $coarse 300] tau first
     expect {abs($tau - $expected_ms) > 0.05 * $expected_ms} {(tau $tau ms)}
