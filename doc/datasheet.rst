@@ -218,6 +218,8 @@ The list in ``signoff/pending`` is the authority. In short:
   and ff in the cycle before they close, against 20 mV; Rf lowered during the ramp is
   not built.
 - The start-up ratio misses 0.7 at tt and ff on the model.
+- The squarer and the comparator use sg13_hv on 44 of 49 and 5 of 44 MOS,
+  against the specification's sg13_lv for all MOS (schematic netlists).
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells. The drawn detector trips at 341.7 mV at tt, above the 300 mV
   ceiling, and fails the threshold row at ss: its trip comes above 0.8 of
