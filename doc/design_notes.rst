@@ -204,7 +204,7 @@ Benches
   0.7307 ms, READY at 5.2735 against 5.2723 ms and the settled current
   0.6053 against 0.6039 uA; at ss and ff it read READY at 5.3071 and
   5.1476 ms, the settled current 0.352 and 0.953 uA and the open plates
-  1495.2 and 1591.4 mV, within 0.5% of the CI run of commit 7b1eee8, with
+  1495.2 and 1591.4 mV, within 0.6% of the CI run of commit 7b1eee8, with
   one trip edge at each corner, the rest bench at ss read no trip, no
   branch and 26 warm edges, and the re-enable with half the current left
   (phase 0) read 674.3 kohm against 666.8 to 673.0 (design runs); (3) the

@@ -101,7 +101,7 @@ the CPU time of each run from above. The CI run of the submission at commit
 291dac9, with the rn bench on SPARSE and the crystal benches at T/400, did
 not finish within its two hours (design notes, CI over its two hours, a
 second time). Against the CI run of commit 7b1eee8 (T/400, rn on SPARSE)
-the figures agree within 0.5% except dal_trip_to_sample at tt, 17.09 us
+the figures agree within 1% except dal_trip_to_sample at tt, 17.09 us
 against 24.41 us, where trip rose 7.5 us later in the cycle (0.738 against
 0.731 ms).
 
