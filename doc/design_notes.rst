@@ -1118,7 +1118,8 @@ Failures met on this row:
   times. Where xlp goes after the
   window at this swing, perhaps through the follower's tail running out of
   headroom near the top of XIN, is not traced.
-- **Attempt 4, under way: 1.5 reference units at the reference's density.**
+- **Attempt 4, kept: 1.5 reference units at the reference's density, and
+  the squarer's window timer as a copy of the detector's.**
   The gain device 0.45 by 15 um and its source 1.5 PMOS units (1.5 by 8
   um, 165 nA), so that it runs at the reference's current density and XIN's
   bias stays at vbn (0.365, 0.393 and 0.346 V at tt, ss and ff), with gm of
@@ -1169,6 +1170,42 @@ Failures met on this row:
   and 0.9415 ms at ff, tt and ss, after the hold in each (1.9, 1.3 and 1.3
   times its time from enable), and trip rose once in each window, at
   0.8057, 0.7043 and 0.954 ms (design runs, 1.2 ms windows of the dal
-  deck, netlist edited, schematic). This is the candidate for the next
-  step of attempt 4; the whole of each run and the other benches are not
-  run with it yet.
+  deck, netlist edited, schematic).
+  The attempt then went into the schematics: xo_pierce with the gain device
+  0.45 by 15 um and its source 1.5 by 8 um, each one finger; xo_squarer
+  with the timer copy above, which takes four of its thick-oxide devices
+  out; the unit at 6.55 um; and the rn bench's held drives at 0.8, 0.9 and
+  1.0 uA, which span the settled point at every corner (0.960, 0.915 and
+  0.938 uA at tt, ss and ff). Design runs of these schematics (``signoff
+  sim``, one corner a run): cl_final 3.7193 pF at tt (rn); startup_ratio
+  0.6464 at tt (736.4 against 1139.2 ms) and 0.7266 at ff (585.8 against
+  806.3 ms; model). At ss the model bench stopped, because the static
+  start had not settled within its 2 s of model time (0.9148 uA at 1.80 s
+  against 0.9183 uA at 2.0 s); with the same table run for 3 s the ratio
+  read 0.6270 (982.2 against 1566.5 ms), so the bench now runs 3 s. The
+  dal bench changed trip once at tt, ss and ff; bottom_open_mv read
+  1354.0, 1503.3 and 1525.3 (1416, 1495 and 1591 before) and XIN's DC
+  shift over the ramp -176.9, -234.5 and -127.0 mV (-150.6, -223.3 and
+  -92.4 before), which is the rf_boost item of the pending list, printed
+  with no limit. The trip bench at tt read a threshold of 226.64 mV
+  (0.4566 of 496.37 mV) with one edge on the ramp. The drawn core with the
+  new table passed DRC and LVS and read rn_3p7_core 354.6 kohm at ss, its
+  lowest (``signoff run signoff/komlet_core.toml``, extracted). The row is
+  met at tt and ss and still missed at ff, by 0.027.
+  The rest bench at ff then read one false trip in its warm case, with no
+  branch closed. A rerun with the comparator's nodes saved showed the
+  flip-flop's slave latch go to its other state within one 11.5 ns step at
+  1.2288 ms, with CLK high, both clock phases steady and its input
+  unchanged, and come back 130 ns later, 150 ns before a falling CLK edge:
+  the spontaneous flip of the static flip-flop again (convergence of the
+  clock path, above). The committed circuit read no trip in the same case.
+  With the six flip-flop nodes at about 100 fF (MIM 8.2 by 8.2 um) the
+  warm case at ff read no trip, but the cold case at tt stopped with
+  "timestep too small" at 0.8088 ms, blamed on an ESD diode of XIN, at a
+  time when none of 21 saved nodes of the clock path moved; with the
+  committed 20 fF the same cold case ran through. With 100 fF on the slave
+  alone, and with about 40 fF on all six (5.2 by 5.2 um), both cases ran
+  through with no trip (design runs, the decks of the rest bench with the
+  cell netlist edited). The flip-flop's nodes now carry about 40 fF. These
+  stops and flips come from where the solver's steps fall, so a change
+  elsewhere in the circuit can bring them back.
