@@ -19,7 +19,7 @@ set enable_at 10e-6
 set start_cycles 40                  ;# describing-function drive from here, after the core has released the pins
 set delay_cycles 42                  ;# enable step and the release of the pins, before the growth is measured
 set growth_cycles 100
-set duration 3.0                     ;# s of model time: the static start at ss reaches 98% near 1.57 s and settles slowly
+set duration 2.0                     ;# s of model time
 
 set jobs {}
 proc fail {message} {

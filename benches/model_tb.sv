@@ -52,7 +52,7 @@ module model_tb;
         if (!$value$plusargs("dynamic=%s", dynamic_path) || !$value$plusargs("static=%s", static_path))
             $fatal(1, "model_tb: needs +dynamic=PATH and +static=PATH");
         if (!$value$plusargs("duration=%f", duration))
-            duration = 3.0;
+            duration = 2.0;
         dynamic_trace = $fopen(dynamic_path, "w");
         static_trace  = $fopen(static_path, "w");
         if (dynamic_trace == 0 || static_trace == 0)

@@ -37,7 +37,7 @@ Itest XOUT XIN dc 0 ac 1
 * 1 ms to the first level and then holds three levels around the settled
 * point, 3 ms the first and 2.5 ms the others, so that the pins' DC levels
 * have settled through Rf and the reading is that of the running oscillator.
-.param drive1=0.8 drive2=0.9 drive3=1.0
+.param drive1=1.0 drive2=1.1 drive3=1.2
 Vamp amp 0 dc 0 pwl(0 0 1m {drive1} 4m {drive1} 4.1m {drive2} 6.5m {drive2} 6.6m {drive3} 9m {drive3})
 Bdrive XOUT XIN I = 1e-6 * v(amp) * cos(6.283185307179586 * 32768 * time)
 

@@ -12,12 +12,12 @@ Xdetector VDD 0 XIN vbp vbn en_i vpk vth xo_detector
 
 * BANK STAND-INS
 * Each pin gets the fixed MIM of the bank and one MIM of the area of its 64
-* closed units (side 8 times the unit's 6.55 um in xschem/bank_unit.sch), so
+* closed units (side 8 times the unit's 6.37 um in xschem/bank_unit.sch), so
 * the crystal sees about the rated load without the bank switches.
 XC_fixed_in XIN 0 cap_cmim w=36.2u l=36.2u m=1
-XC_units_in XIN 0 cap_cmim w=52.4u l=52.4u m=1
+XC_units_in XIN 0 cap_cmim w=50.96u l=50.96u m=1
 XC_fixed_out XOUT 0 cap_cmim w=36.2u l=36.2u m=1
-XC_units_out XOUT 0 cap_cmim w=52.4u l=52.4u m=1
+XC_units_out XOUT 0 cap_cmim w=50.96u l=50.96u m=1
 
 * BOARD AND CRYSTAL SHUNT
 Xboard XIN XOUT VDD 0 board

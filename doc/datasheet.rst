@@ -39,10 +39,7 @@ xo_bias, xo_pierce and xo_detector are drawn in Magic. The banks, the squarer,
 the comparator and the controller are schematic or RTL. The squarer and the
 comparator use the kit's thick-oxide MOS (sg13_hv) for every device whose gate
 sits on a high-impedance node, because the thin-oxide gate current fed their
-outputs back into those nodes. The exception is the squarer's start-window
-timer, a thin-oxide copy of the detector's start timer on the same bias line,
-so that the window, and with it the comparator's clear, ends after the
-detector's start hold at every corner. The nodes that a CLK edge drives hard (the
+outputs back into those nodes. The nodes that a CLK edge drives hard (the
 squarer's last two buffer inputs, the comparator's local clock and trip)
 carry about 20 fF of MIM, with 2 um long drivers in the comparator, so that
 ngspice can follow their edges with the kit's model. The squarer's input is biased from a replica
@@ -124,7 +121,7 @@ reading.
 
 The load with 64 branches closed is the one at the oscillation's settled
 amplitude, which sets the frequency: the rn bench holds a sinusoidal
-motional current at 0.8, 0.9 and 1.0 uA until the pins' DC levels have
+motional current at 1.0, 1.1 and 1.2 uA until the pins' DC levels have
 settled, and interpolates the load to the drive at which Re Z equals -60
 kohm, the crystal's ESR. There XIN swings 620.7, 564.8 and 645.0 mV at tt,
 ss and ff (same CI run, schematic; the MIM at its worst and best case at ss
@@ -220,8 +217,8 @@ The list in ``signoff/pending`` is the authority. In short:
 - The open bottom plates of the banks reach 1.42, 1.50 and 1.59 V at tt, ss
   and ff in the cycle before they close, against 20 mV; Rf lowered during the ramp is
   not built.
-- The start-up ratio misses 0.7 at ff on the model.
-- The squarer and the comparator use sg13_hv on 40 of 49 and 5 of 44 MOS,
+- The start-up ratio misses 0.7 at tt and ff on the model.
+- The squarer and the comparator use sg13_hv on 44 of 49 and 5 of 44 MOS,
   against the specification's sg13_lv for all MOS (schematic netlists).
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells. The drawn detector trips at 341.7 mV at tt, above the 300 mV

@@ -1118,8 +1118,8 @@ Failures met on this row:
   times. Where xlp goes after the
   window at this swing, perhaps through the follower's tail running out of
   headroom near the top of XIN, is not traced.
-- **Attempt 4, kept: 1.5 reference units at the reference's density, and
-  the squarer's window timer as a copy of the detector's.**
+- **Attempt 4, under way: 1.5 reference units at the reference's density,
+  and the squarer's window timer as a copy of the detector's.**
   The gain device 0.45 by 15 um and its source 1.5 PMOS units (1.5 by 8
   um, 165 nA), so that it runs at the reference's current density and XIN's
   bias stays at vbn (0.365, 0.393 and 0.346 V at tt, ss and ff), with gm of
@@ -1206,6 +1206,28 @@ Failures met on this row:
   committed 20 fF the same cold case ran through. With 100 fF on the slave
   alone, and with about 40 fF on all six (5.2 by 5.2 um), both cases ran
   through with no trip (design runs, the decks of the rest bench with the
-  cell netlist edited). The flip-flop's nodes now carry about 40 fF. These
-  stops and flips come from where the solver's steps fall, so a change
-  elsewhere in the circuit can bring them back.
+  cell netlist edited). These stops and flips come from where the
+  solver's steps fall, so a change elsewhere in the circuit can bring them
+  back.
+  Commit 5ee26e2 carried the attempt with the flip-flop's nodes at about
+  40 fF, after the rest bench (every corner) and the clock bench (every
+  corner and amplitude) met their rows in design runs. Its CI run
+  (clean clone, empty HOME) was stopped after the dal, rn and trip benches,
+  because dal_trip_edges read 3 at tt, against exactly 1 (1 at ss and
+  ff), and the commit was reverted. The trip bench had met its rows at tt,
+  ss and ff (thresholds 226.64, 206.57 and 284.08 mV). A 0.76 ms window
+  of the same dal deck with the comparator's nodes saved (design run,
+  schematic) showed the squarer's window ending cleanly at 0.579 ms, and
+  then, while vpk - vth rippled across zero within each cycle (-7.0 mV at
+  0.70 ms, +6.5 mV at 0.72 ms), the comparator's decision d changed at
+  0.70457, 0.71512 and 0.72988 ms. The slave latch's node s1 changed at 0.70444 and 0.72982 ms, with
+  CLK high and the slave closed, 130 and 60 ns before d's edges at
+  0.70457 and 0.72988 ms, and trip followed it; the third edge, at the
+  falling CLK edge of 0.73837 ms, is the flip-flop's own. So the slave
+  flipped at the time points where d slewed, as in the flips above. The
+  design run of the whole circuit at tt with 20 fF had read trip_edges 1.
+  The flip-flop thus misses one row with 20 fF (the rest bench's warm case
+  at ff) and another with 40 fF (dal at tt), and these flips are not yet
+  removed by any capacitance tried. A flip-flop whose held state no solver
+  step can move, or a decision stage that does not slew inside a cycle,
+  is the next thing to try.

@@ -24,7 +24,7 @@ that covers it. A run named as "to come" is not built yet and is listed in
      - serious
      - The bias resistor is rppd, and the core device is a scaled copy of the
        reference device at the same current density, so gm follows 1/R alone
-       and stays within about 1.45 to 1.75 uS.
+       and stays within about 2.0 to 2.45 uS.
      - ``rn`` at ss and ff; ``model.startup_ratio`` (to come); the crossing
        runs (to come)
    * - 2
@@ -41,7 +41,7 @@ that covers it. A run named as "to come" is not built yet and is listed in
        1/A over the last part of growth and the final approach tends to
        2 Lm / ESR = 315 ms.
      - serious
-     - The core runs in moderate inversion at 165 nA, so that 2 I / gm reaches
+     - The core runs in moderate inversion at 220 nA, so that 2 I / gm reaches
        the drain's clip swing and the amplitude limit is sharp.
      - describing-function tables of the model bench and
        ``model.startup_ratio`` (both to come)
@@ -227,8 +227,8 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - moderate
      - They are kept as reset checks, and the warm case carries the false-trip
        rows. The comparator's flip-flop is cleared through the squarer's
-       start window, whose timer is a copy of the detector's, so it ends
-       after the detector's start hold at every corner.
+       start window, which ends after the detector's at tt and ss; at ff it
+       ends first (``dal_trip_edges`` open there).
      - ``rest`` cases 1 to 3 (all rows met at every corner, CI of commit
        eb993f0)
    * - 19
@@ -251,10 +251,11 @@ that is not built or not met yet and is listed in ``signoff/pending``.
    * - 22
      - The start-up ratio is thinnest at ff.
      - serious
-     - gm is brought below the 1.5 pF optimum (1.5 reference units), and the
-       squarer's window outlasts the detector's hold. The ratio is met at tt
-       and ss and missed at ff (design notes, start-up ratio, attempt 4).
-     - ``model.startup_ratio`` at every corner (open at ff)
+     - The model reads 0.77 at tt and 0.94 at ff, so the ratio misses. gm
+       below the 1.5 pF optimum is under way; the whole circuit at ff then
+       changed trip more than once (design notes, start-up ratio, attempts 3
+       and 4).
+     - ``model.startup_ratio`` at every corner (open)
    * - 23
      - A warm restart clamps the pins on the ESD diodes for milliseconds.
      - serious
@@ -273,7 +274,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - serious
      - Located in a diagnostic model copy: the channel gate current of input
        devices fed from high-impedance nodes feeds the output swing back. The
-       StrongARM latch is replaced and the flip-flop's nodes hold 40 fF.
+       StrongARM latch is replaced and the flip-flop's nodes hold 20 fF.
        In the fifth attempt every device whose gate sits on a
        high-impedance node in the squarer and comparator is thick-oxide,
        which has no gate current in the kit's model, and the clock path runs

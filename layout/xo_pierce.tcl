@@ -7,7 +7,7 @@ load $top
 # NMOS ROW
 # Drain, gate and source per device, sizes as in the schematic.
 set nmos {
-    {XM_gain         sg13_lv_nmos 0.45 15  1 XOUT      XIN      VSS}
+    {XM_gain         sg13_lv_nmos 0.6 15   2 XOUT      XIN      VSS}
     {XM_rfb_dio      sg13_lv_nmos 2.4 8    8 rf_bias   rf_bias  VSS}
     {XM_rf_tail1     sg13_lv_nmos 0.3 8    1 rf_tail   rf_bias  rf_t1}
     {XM_rf_tail2     sg13_lv_nmos 0.3 8    1 rf_t1     rf_bias  rf_t2}
@@ -44,7 +44,7 @@ strap low VSS 1.0 [expr {$y_nmos + 0.3}]
 
 # PMOS ROW, TIMER AND GATE CAPACITORS
 set pmos {
-    {XM_src          sg13_lv_pmos 1.5 8    1 XOUT      vbp       VDD}
+    {XM_src          sg13_lv_pmos 2   8    2 XOUT      vbp       VDD}
     {XM_rfb_src      sg13_lv_pmos 1   64   1 rf_bias   vbp       VDD}
     {XM_tmr_src      sg13_lv_pmos 0.3 16   1 timer     vbp       VDD}
     {XM_lift_sense_p sg13_lv_pmos 0.3 32   1 pre_off   pre_gate  VDD}

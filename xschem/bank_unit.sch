@@ -16,8 +16,8 @@ C {capa.sym} 860 300 0 0 {name=Cw_bottom_in value=1f m=1}
 C {capa.sym} 1300 300 0 0 {name=Cw_bottom_out value=1f m=1}
 C {capa.sym} 700 510 0 0 {name=Cw_close value=2f m=1}
 C {capa.sym} 1280 470 0 0 {name=Cw_lift value=2f m=1}
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=C_in w=6.55u l=6.55u model=cap_cmim spiceprefix=X m=1}
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C_out w=6.55u l=6.55u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=C_in w=6.37u l=6.37u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C_out w=6.37u l=6.37u model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 340 0 1 {name=M_switch_in w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 340 0 0 {name=M_switch_out w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 280 0 0 {name=M_close_n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -41,7 +41,7 @@ closed. The two units' currents
 are in antiphase, so it carries
 little} 680 255 0 0 0.18 0.18 {}
 T {unit MIM of about 62 fF, top plate on the pin.
-The closed bank reads 3.72 pF at the settled
+The closed bank reads 3.75 pF at the settled
 amplitude (rn bench, tt), within 2% of 3.7 pF;
 a smaller unit raises the start-up ratio} 860 -70 0 0 0.18 0.18 {}
 T {same unit on XOUT} 1330 195 0 0 0.18 0.18 {}

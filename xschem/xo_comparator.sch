@@ -65,12 +65,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 7580 220 0 0 {name=M_op w=0.3u l=2u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 7580 380 0 0 {name=M_on w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3940 220 0 0 {name=M_m2pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3740 500 0 1 {name=M_m2nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3020 500 0 0 {name=C_m1 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3560 500 0 0 {name=C_m2 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4060 500 0 1 {name=C_m3 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5580 500 0 0 {name=C_s1 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 6120 500 0 1 {name=C_s2 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 6820 500 0 0 {name=C_s3 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 500 0 0 {name=C_m1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3560 500 0 0 {name=C_m2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4060 500 0 1 {name=C_m3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5580 500 0 0 {name=C_s1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6120 500 0 1 {name=C_s2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6820 500 0 0 {name=C_s3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -520 0 0 {name=M_run_pa w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M_run_pb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=M_run_na w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -79,7 +79,7 @@ T {MOS junction areas and perimeters are left at 0, so the kit subcircuit comput
 T {A low-current preamplifier and gain stage compare vpk with vth continuously, and a static master-slave flip-flop samples the result on the falling edge of CLK. trip is asserted when vpk is below vth and changes only just after a falling CLK edge.} 100 -860 0 0 0.25 0.25 {}
 T {No dynamic node and no regenerative latch decides on the analog input: the flip-flop sees a settled logic level in every cycle but the one in which the input crosses.} 100 -820 0 0 0.25 0.25 {}
 T {The preamplifier's inputs and the gates fed from the high-impedance nodes o1 and o2 are thick-oxide (sg13_hv), which has no gate tunnelling current, so the output swing cannot feed back into those nodes.} 100 -780 0 0 0.25 0.25 {}
-T {The flip-flop's nodes carry about 40 fF of MIM each. With only their 2 fF of wiring, and still with 20 fF, a transient step where the squarer slews could land a holding latch in its other state, which showed up as trip pulses of 1 to 300 ns.} 100 -740 0 0 0.25 0.25 {}
+T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} 100 -740 0 0 0.25 0.25 {}
 T {run, the NOR of en_b and the squarer's start window (hold), clears both latches, so trip stays low until the first CLK edge after the window: in a supply ramp with EN tied high the flip-flop powered up set.} 100 -700 0 0 0.25 0.25 {}
 T {local clock, 2 um long: with
 C_ckb its edge is slow enough
@@ -133,19 +133,19 @@ T {master input, open
 while CLK is high} 2600 190 0 0 0.18 0.18 {}
 T {wire load
 estimate} 2840 430 0 0 0.18 0.18 {}
-T {about 40 fF, holds the latch state} 2660 540 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 2660 540 0 0 0.18 0.18 {}
 T {master} 3140 110 0 0 0.18 0.18 {}
 T {master} 3140 460 0 0 0.18 0.18 {}
 T {wire load
 estimate} 3460 430 0 0 0.18 0.18 {}
-T {about 40 fF, holds the latch state} 3220 540 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 3220 540 0 0 0.18 0.18 {}
 T {NAND with en_i, clears
 the master while
 disabled} 3640 70 0 0 0.18 0.18 {}
 T {NAND with run} 3810 350 0 0 0.18 0.18 {}
 T {NAND with run} 3780 540 0 0 0.18 0.18 {}
 T {NAND with run} 4000 110 0 0 0.18 0.18 {}
-T {about 40 fF, holds the latch state} 4080 540 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 4080 540 0 0 0.18 0.18 {}
 T {wire load
 estimate} 4200 430 0 0 0.18 0.18 {}
 T {master loop, closed
@@ -158,20 +158,20 @@ T {slave input, open
 while CLK is low} 5160 190 0 0 0.18 0.18 {}
 T {wire load
 estimate} 5400 430 0 0 0.18 0.18 {}
-T {about 40 fF, holds the latch state} 5220 540 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 5220 540 0 0 0.18 0.18 {}
 T {NAND with en_i, clears
 trip while disabled} 5700 70 0 0 0.18 0.18 {}
 T {NAND with run} 5870 350 0 0 0.18 0.18 {}
 T {NAND with run} 5840 540 0 0 0.18 0.18 {}
 T {NAND with run} 6060 110 0 0 0.18 0.18 {}
-T {about 40 fF, holds the latch state} 6140 540 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 6140 540 0 0 0.18 0.18 {}
 T {wire load
 estimate} 6260 430 0 0 0.18 0.18 {}
 T {slave feedback} 6400 110 0 0 0.18 0.18 {}
 T {slave feedback} 6400 460 0 0 0.18 0.18 {}
 T {wire load
 estimate} 6640 430 0 0 0.18 0.18 {}
-T {about 40 fF, holds the latch state} 6460 540 0 0 0.18 0.18 {}
+T {about 20 fF, holds the latch state} 6460 540 0 0 0.18 0.18 {}
 T {slave loop, closed
 while CLK is high} 6900 360 0 0 0.18 0.18 {}
 T {slave loop, closed

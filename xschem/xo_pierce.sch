@@ -14,8 +14,8 @@ C {ipin.sym} 100 980 0 0 {name=p5 lab=en_i}
 C {capa.sym} 1660 920 0 0 {name=Cw_xin value=20f m=1}
 C {capa.sym} 3300 620 0 0 {name=Cw_xout value=20f m=1}
 C {capa.sym} 1000 160 0 0 {name=Cw_vbp value=5f m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 860 0 0 {name=M_gain w=0.45u l=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 100 0 1 {name=M_src w=1.5u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 860 0 0 {name=M_gain w=0.6u l=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 100 0 1 {name=M_src w=2u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 100 0 0 {name=M_rfb_src w=1u l=64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 560 0 0 {name=M_rfb_dio w=2.4u l=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2010 400 0 0 {name=M_rf_tail1 w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -82,10 +82,10 @@ T {tail unit in series} 2140 690 0 0 0.18 0.18 {}
 T {tail unit in series} 2140 790 0 0 0.18 0.18 {}
 T {wire load estimate} 1680 960 0 0 0.18 0.18 {}
 T {wire load estimate} 3320 660 0 0 0.18 0.18 {}
-T {1.5 PMOS units, 165 nA} 2520 160 0 0 0.18 0.18 {}
-T {1.5 reference units, same
-current density, so gm = 1.5
-gm_ref, near the 1.5 pF optimum} 2420 790 0 0 0.18 0.18 {}
+T {two PMOS units, 220 nA} 2520 160 0 0 0.18 0.18 {}
+T {two reference units as fingers,
+same current density, so gm = 2
+gm_ref} 2420 790 0 0 0.18 0.18 {}
 T {lifts hold_src while enabled} 1300 900 0 0 0.18 0.18 {}
 T {grounds hold_src while
 disabled} 1390 1240 0 0 0.18 0.18 {}

@@ -25,15 +25,15 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 1 {name=M_lbn_off w=0.3u l=0.45u ng=1 m
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 220 0 0 {name=M_lbp_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=M_en_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 380 0 0 {name=M_en_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 220 0 0 {name=M_dly_src w=0.15u l=104u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 380 0 0 {name=M_dly_clr w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 220 0 0 {name=M_dly_src w=0.3u l=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 380 0 0 {name=M_dly_clr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1380 480 0 0 {name=C_dly model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 220 0 0 {name=M_rel_p w=0.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 380 0 0 {name=M_rel_n w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 220 0 0 {name=M_rel_p w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 380 0 0 {name=M_rel_n w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3940 330 0 0 {name=M_short w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 900 0 0 {name=M_sdly_src w=0.3u l=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {a thirtieth of the unit
-on vbph} 1160 800 0 0 0.18 0.18 {}
+T {as M_dly_src: the same
+current on both timers} 1160 800 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1060 0 0 {name=M_sdly_clr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {clears sdly while
 disabled} 1160 1110 0 0 0.18 0.18 {}
@@ -43,10 +43,10 @@ preset ends about 0.1 ms after
 enable at ss, before the core's
 slow release lets XIN swing} 1400 1050 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1520 900 0 0 {name=M_sr_p w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long channel limits the
-crowbar current on the ramp} 1560 800 0 0 0.18 0.18 {}
+T {as M_rel_p: long channel limits
+the crowbar current on the ramp} 1560 800 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 1060 0 0 {name=M_sr_n w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {as M_sr_p} 1560 1110 0 0 0.18 0.18 {}
+T {as M_rel_n} 1560 1110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 3560 300 1 0 {name=C_in model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 100 0 0 {name=M_rp_src w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=M_rp w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -84,7 +84,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3320 220 0 1 {name=M_vgd_off w=0.3u l=0.45u ng=1 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 380 0 0 {name=M_vgn_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -360 0 0 0.25 0.25 {}
 T {Two matched starved inverters and a three-inverter driver. CLK is the inverse of XIN.} 100 -320 0 0 0.25 0.25 {}
-T {Every device whose gate sits on a high-impedance node, but for the window timer, a thin-oxide copy of the detector's, is thick-oxide (sg13_hv), which has no gate tunnelling current: the thin-oxide gate current fed the stage outputs back into their gigaohm inputs and stopped the transient.} 100 -280 0 0 0.25 0.25 {}
+T {Every device whose gate sits on a high-impedance node is thick-oxide (sg13_hv), which has no gate tunnelling current: the thin-oxide gate current fed the stage outputs back into their gigaohm inputs and stopped the transient.} 100 -280 0 0 0.25 0.25 {}
 T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr and M_rnr in series: M_rnr bounds the current that flows from in1 toward vrep and M_rpr the current back, so in1 stays centred on vrep at any swing; M_short presets in1 from its own short timer, about 0.1 ms after enable at ss: it lets in1 go while the core still ties the pins, so a crystal that rings at enable leaves in1 centred. The longer window, as the output hold, keeps the comparator's flip-flop cleared until it ends.} 100 -240 0 0 0.25 0.25 {}
 T {enable inverter} 120 110 0 0 0.18 0.18 {}
 T {16 nA from vbp into the
@@ -97,14 +97,13 @@ while disabled} 630 560 0 0 0.18 0.18 {}
 T {unit for every PMOS
 source below} 680 110 0 0 0.18 0.18 {}
 T {about 16 nA from vbn} 690 450 0 0 0.18 0.18 {}
-T {a copy of the detector's
-timer, 104 um long against
-its 80: the window ends
-after the detector's hold
-at every corner (about
-0.58 ms at tt), so the
-first CLK edges find vpk
-and vth settled} 1160 -10 0 0 0.18 0.18 {}
+T {a thirtieth of the unit
+charges C_dly: the window
+ends after the detector's
+hold (about 0.47 ms at
+tt), so the first CLK
+edges find vpk and vth
+settled} 1160 -10 0 0 0.18 0.18 {}
 T {1.35 pF} 1400 530 0 0 0.18 0.18 {}
 T {long channel limits the crowbar
 current on the slow dly ramp} 1480 110 0 0 0.18 0.18 {}
@@ -236,6 +235,7 @@ N 960 -40 5120 -40 {}
 N 920 250 920 300 {}
 N 1140 220 1140 190 {}
 N 1140 190 1140 170 {}
+N 1100 -40 1100 220 {}
 N 1140 380 1140 410 {}
 N 1140 410 1140 430 {}
 N 1100 640 1100 380 {}
@@ -399,7 +399,6 @@ C {lab_pin.sym} 780 170 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 430 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 170 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 860 300 0 0 {name=l9 sig_type=std_logic lab=vbph}
-C {lab_pin.sym} 1100 220 0 0 {name=l9a sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1140 170 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 430 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 510 0 1 {name=l12 sig_type=std_logic lab=VSS}

@@ -73,8 +73,7 @@ The threshold ratio is taken against the same reading.
 
 The clock bench's twelve cases run clean with the kit's model since the
 squarer and the comparator use thick-oxide devices on every high-impedance
-gate but the squarer's window timer, a thin-oxide copy of the detector's
-(design notes, attempt 5). Over 16 amplitudes at each corner (48
+gate (design notes, attempt 5). Over 16 amplitudes at each corner (48
 design runs) the bench ran without a stop and with 33 edges in every run
 once the clock path's hard-driven nodes carried 20 fF; before, it stopped
 once, at ss and 0.3 V (design notes, convergence of the clock path). In the CI run of commit e3e448a two of the 20 mismatch
