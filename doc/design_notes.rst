@@ -1231,3 +1231,25 @@ Failures met on this row:
   removed by any capacitance tried. A flip-flop whose held state no solver
   step can move, or a decision stage that does not slew inside a cycle,
   is the next thing to try.
+  A first such flip-flop, on cell netlists edited in copies of the run
+  folders (design runs, schematic): the stages that close each latch's
+  loop, the master's NAND with run (M_m2p, M_m2n, M_m2pb and M_m2nb) and
+  the slave's feedback inverter (M_s2p and M_s2n), 8 um long in place of
+  0.13 um, so that each latch holds through a weak keeper, which the
+  transmission gate overrides when it opens. With the nodes at 20 fF and
+  at 40 fF, the 0.76 ms window of the dal deck at tt changed trip once,
+  at the falling CLK edge of 0.70756 ms, while d still changed three
+  times, and the rest bench's warm case at ff read no trip. With the
+  circuit of commit 5ee26e2 and this flip-flop at 20 fF (worktree,
+  ``signoff sim``, schematic), the rest bench met its rows at tt, ss and
+  ff; the dal bench changed trip once at tt, ss and ff (at 0.7076, 0.9542
+  and 0.8059 ms) and met every row but the listed dal_bottom_open (1354.0,
+  1503.3 and 1525.3 mV), with XIN's DC shift -176.8, -234.5 and -127.0 mV;
+  the trip bench met its rows at tt, ss and ff (thresholds 226.64, 206.57
+  and 284.02 mV, ratios 0.4566, 0.3994 and 0.5141, one trip edge on each
+  ramp); and the clock bench gave 33 CLK edges in all 12 cases, with
+  trip_edges 0 in the six below the threshold and 1 in the six above. The
+  model bench at ss, which no comparator enters, read startup_ratio 0.6270
+  (982.18 against 1566.50 ms) and growth_error_pct +0.99 in its 3 s of
+  model time. The re-enable cases and the trip bench's mismatch samples
+  were not run on it.
