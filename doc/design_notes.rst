@@ -1251,5 +1251,9 @@ Failures met on this row:
   trip_edges 0 in the six below the threshold and 1 in the six above. The
   model bench at ss, which no comparator enters, read startup_ratio 0.6270
   (982.18 against 1566.50 ms) and growth_error_pct +0.99 in its 3 s of
-  model time. The re-enable cases and the trip bench's mismatch samples
-  were not run on it.
+  model time. The re-enable case with half the current left, at phase 0
+  and tt, stopped with "timestep too small" at 5.425 ms, 2.4 ms after the
+  re-enable (ngspice recorded no cause), so it gave no figure; the case
+  with the current kept had not ended when the session did. The trip
+  bench's mismatch samples were not run on it. The stop is not traced yet,
+  and the attempt stays uncommitted until it is and a CI run passes.
