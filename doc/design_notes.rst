@@ -1254,6 +1254,7 @@ Failures met on this row:
   model time. The re-enable case with half the current left, at phase 0
   and tt, stopped with "timestep too small" at 5.425 ms, 2.4 ms after the
   re-enable (ngspice recorded no cause), so it gave no figure; the case
-  with the current kept had not ended when the session did. The trip
+  with the current kept (phase 0, tt) read READY 4.990 ms after the
+  re-enable with 64 branches closed. The trip
   bench's mismatch samples were not run on it. The stop is not traced yet,
   and the attempt stays uncommitted until it is and a CI run passes.
