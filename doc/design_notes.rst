@@ -1182,7 +1182,8 @@ Failures met on this row:
   806.3 ms; model). At ss the model bench stopped, because the static
   start had not settled within its 2 s of model time (0.9148 uA at 1.80 s
   against 0.9183 uA at 2.0 s); with the same table run for 3 s the ratio
-  read 0.6270 (982.2 against 1566.5 ms), so the bench now runs 3 s. The
+  read 0.6270 (982.2 against 1566.5 ms), so commit 5ee26e2 ran the bench
+  for 3 s; the reverted bench runs 2 s again. The
   dal bench changed trip once at tt, ss and ff; bottom_open_mv read
   1354.0, 1503.3 and 1525.3 (1416, 1495 and 1591 before) and XIN's DC
   shift over the ramp -176.9, -234.5 and -127.0 mV (-150.6, -223.3 and
@@ -1220,7 +1221,8 @@ Failures met on this row:
   schematic) showed the squarer's window ending cleanly at 0.579 ms, and
   then, while vpk - vth rippled across zero within each cycle (-7.0 mV at
   0.70 ms, +6.5 mV at 0.72 ms), the comparator's decision d changed at
-  0.70457, 0.71512 and 0.72988 ms. The slave latch's node s1 changed at 0.70444 and 0.72982 ms, with
+  0.70457, 0.71512 and 0.72988 ms. The slave latch's node s1 changed at
+  0.70444 and 0.72982 ms, with
   CLK high and the slave closed, 130 and 60 ns before d's edges at
   0.70457 and 0.72988 ms, and trip followed it; the third edge, at the
   falling CLK edge of 0.73837 ms, is the flip-flop's own. So the slave
@@ -1257,4 +1259,5 @@ Failures met on this row:
   with the current kept (phase 0, tt) read READY 4.990 ms after the
   re-enable with 64 branches closed. The trip
   bench's mismatch samples were not run on it. The stop is not traced yet,
-  and the attempt stays uncommitted until it is and a CI run passes.
+  and the weak-keeper flip-flop stays out of the cells until it is and a
+  CI run passes.
