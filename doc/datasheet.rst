@@ -36,18 +36,19 @@ The squarer's start window also clears the comparator's flip-flop, so trip
 stays low until the first CLK edge after the window.
 
 xo_bias, xo_pierce and xo_detector are drawn in Magic. The banks, the squarer,
-the comparator and the controller are schematic or RTL. The squarer and the
-comparator use the kit's thick-oxide MOS (sg13_hv) for every device whose gate
-sits on a high-impedance node, because the thin-oxide gate current fed their
-outputs back into those nodes. The nodes that a CLK edge drives hard (the
-squarer's last two buffer inputs, the comparator's local clock and trip)
-carry about 20 fF of MIM, with 2 um long drivers in the comparator, so that
-ngspice can follow their edges with the kit's model. The squarer's input is biased from a replica
-of its first stage through a thick-oxide PMOS and a thin-oxide NMOS in
-series, each bounding the current of one direction, so that the input stays
-centred on the replica's level at any swing. Its preset ends on a short timer of its
-own, about 0.1 ms after enable at ss, while the core still ties the pins, so
-a crystal that rings at enable leaves the input centred.
+the comparator and the controller are schematic or RTL. Every MOS is sg13_lv.
+Its gate current loads the high-impedance nodes, so the squarer's switches
+that pull its bias nodes and stage outputs while disabled are 40 um long and
+the comparator's gates on its gain-stage nodes are minimum-width. The nodes
+that a CLK edge drives hard (the squarer's buffer inputs, the comparator's
+local clock, its flip-flop and trip) carry about 20 fF of MIM, with 1 to
+2 um long drivers, and each latch of the flip-flop holds through an 8 um
+long keeper, so that ngspice can follow their edges with the kit's model.
+The squarer's input is biased from a replica of its first stage through a
+PMOS and an NMOS in series, each bounding the current of one direction, so
+that the input stays centred on the replica's level at any swing. Its preset
+ends on a short timer of its own, about 0.1 ms after enable at ss, while the
+core still ties the pins, so a crystal that rings at enable leaves the input centred.
 
 Ports
 -----
@@ -218,8 +219,6 @@ The list in ``signoff/pending`` is the authority. In short:
   and ff in the cycle before they close, against 20 mV; Rf lowered during the ramp is
   not built.
 - The start-up ratio misses 0.7 at tt and ff on the model.
-- The squarer and the comparator use sg13_hv on 44 of 49 and 5 of 44 MOS,
-  against the specification's sg13_lv for all MOS (schematic netlists).
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells. The drawn detector trips at 341.7 mV at tt, above the 300 mV
   ceiling, and fails the threshold row at ss: its trip comes above 0.8 of

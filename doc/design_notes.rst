@@ -513,6 +513,65 @@ Convergence of the clock path
     settled current at tt went from 0.600 to 0.607 uA, and the clock bench
     read 0 trip edges below the threshold and 1 above it in all 12 cases.
 
+Thin-oxide squarer and comparator
+---------------------------------
+
+The squarer (44 of 49 MOS) and the comparator (5 of 44) were built on the
+kit's thick-oxide devices, against the specification's sg13_lv for every MOS.
+All 184 MOS of the shipped cells are now sg13_lv, which tests/test_mos_lv.tcl
+counts. No attempt below keeps an sg13_hv device. Each was run on the
+clock bench's 12 cases, and all but the first on the rest bench's 9
+(``signoff sim``, schematic, kit model as it is).
+
+- **Attempt 1: the same sizes on thin oxide.** The clock bench gave 33 CLK
+  edges in all 12 cases, but at tt and 70 mV trip rose at 0.3294 ms and fell
+  7 us later. A rerun with the comparator's nodes saved showed the slave
+  latch go to its other state within one time step while CLK was high and
+  its input did not change, the solver flip described above.
+- **Attempt 2: 8 um keepers in the flip-flop.** The stages that close each
+  latch's loop (M_m2p, M_m2n, M_m2pb and M_m2nb in the master's NAND with
+  run, M_s2p and M_s2n in the slave's feedback inverter) are 8 um long in
+  place of 0.13 um, so each latch holds through a weak keeper that its
+  transmission gate overrides, and its 20 fF node is no longer swamped by
+  tens of microsiemens in one step. The rest bench's warm case at ff then
+  gave no CLK edge (20 needed), and the clock bench at tt and 70 mV stopped
+  at 13.5 us, as out2 fell after enable. At ff 70 C the thin-oxide switches
+  that pull out1, vrep, vgp and vgn to VSS while disabled (0.3 by 0.45 um)
+  leaked nanoamperes while off: in the operating point M_src1 carried
+  40.5 nA against 36.0 nA in M_sink1, M_rdp 8.3 nA against 5.6 nA from
+  M_irn, and out1 sat at 1.233 V against vrep at 1.099 V, where stage 1 has
+  little gain. The crystal's 20 mV of swing on XIN moved out1 by 38 mV.
+- **Attempt 3: long switches, small gates.** Every such switch became 0.15
+  by 40 um (a 0.15 by 4 um switch still leaked 2.0 nA out of out1), the
+  stage-1, stage-2 and replica devices 1 and 0.3 um wide, and the buffers,
+  the driver and the comparator's inverter on o2 (M_d_p, M_d_n) 1 to 2 um
+  long, near the drive of the thick-oxide devices that they replace; M_g_p
+  is a minimum device. The rest bench met its rows in all 9 cases (26 warm
+  edges at ff), but the clock bench stopped at tt and ss at 0.7 V, at
+  0.563 and 0.778 ms, as out1 rose through stage 2's threshold.
+- **Attempt 4, kept: the stage devices back at 5 and 1 um wide.** With the
+  stage and replica devices at their former widths (5 um PMOS, 1 um NMOS,
+  0.5 um long) and the rest of attempt 3, and the squarer's window timer
+  made a copy of the detector's (source 0.15 by 104 um on vbp, clear and
+  release inverter of the detector's sizes), the clock bench gave 33 edges
+  in all 12 cases, with trip_edges 0 at 45 and 70 mV and 1 at 0.7 and 1 V,
+  and the rest bench met its rows in all 9. At ff 70 C out1 then sits at
+  1.169 V against vrep at 1.113 V (operating point). In 1.3 ms windows of
+  the clock bench at 45 mV the window ended at 0.435, 0.785 and 0.670 ms at
+  tt, ss and ff, after the detector's hold (0.331, 0.601 and 0.345 ms), and
+  in1's preset ended at 0.068, 0.094 and 0.049 ms (enable at 10 us).
+  Design runs of attempt 4 (``signoff sim``, schematic): the trip bench read
+  threshold ratios of 0.4050, 0.3713 and 0.5284 at tt, ss and ff (223.41,
+  202.29 and 274.37 mV, one edge on each ramp) and 0.3624 to 0.4233 over
+  its 20 mismatch samples at tt; the dal bench changed trip once and closed
+  64 branches at every corner, with bottom_open 1417.2, 1496.0 and
+  1590.5 mV (still the listed miss); the rn bench read cl_final 3.7548 pF
+  at tt, rn_3p7 595.6, 484.7 and 706.0 kohm and rn_1p5 959.0, 978.6 and
+  843.3 kohm; and the re-enable cases reached READY 5.111 and 5.065 ms
+  after the re-enable with 64 branches (phases 0 and 2), and read 666.9 to
+  671.5 kohm with half the current left. Every row that held on the
+  thick-oxide cells holds.
+
 Bias lines
 ----------
 

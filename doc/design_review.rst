@@ -175,9 +175,9 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - The whole-circuit run stops with "timestep too small" in the squarer's
        second stage as it snaps against its starved keeper.
      - serious
-     - The keeper is gone. The two starved stages are thick-oxide, with
-       20 fF on each output, and stage 1 is biased from a replica through
-       a pair that bounds the current both ways.
+     - The keeper is gone. The two starved stages have 20 fF on each
+       output, and stage 1 is biased from a replica through a pair that
+       bounds the current both ways.
      - ``clock`` bench at every corner and amplitude (met); ``dal`` to READY
        (met at every corner, sim)
    * - 13
@@ -275,10 +275,10 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - Located in a diagnostic model copy: the channel gate current of input
        devices fed from high-impedance nodes feeds the output swing back. The
        StrongARM latch is replaced and the flip-flop's nodes hold 20 fF.
-       In the fifth attempt every device whose gate sits on a
-       high-impedance node in the squarer and comparator is thick-oxide,
-       which has no gate current in the kit's model, and the clock path runs
-       clean in all 12 cases. The nodes that a CLK edge drives hard (out3,
+       All devices are thin-oxide: the squarer's disable switches are
+       40 um long, the comparator's gates on o1 and o2 minimum-width, and
+       each latch holds through an 8 um keeper; the clock path runs clean
+       in all 12 cases. The nodes that a CLK edge drives hard (out3,
        out4, ckb, ckd and trip) carry 20 fF, with 2 um drivers on the last
        three, which cut the Newton iterates thrown more than 50 V from 1566
        to 62 in eight clock-bench cases (design notes).

@@ -26,19 +26,19 @@ C {capa.sym} 6240 390 0 0 {name=Cw_s2 value=2f m=1}
 C {capa.sym} 6620 390 0 0 {name=Cw_s3 value=2f m=1}
 C {capa.sym} 7680 360 0 0 {name=Cw_trip value=2f m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M_tail w=0.15u l=75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 380 0 0 {name=M_in_pk w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 380 0 1 {name=M_in_th w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 380 0 0 {name=M_in_pk w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 380 0 1 {name=M_in_th w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 220 0 1 {name=M_ld1 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 220 0 0 {name=M_ld2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 220 0 0 {name=M_o1_off w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 220 0 0 {name=M_en_p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 380 0 0 {name=M_en_n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 100 0 0 {name=M_g_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=M_g_p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 220 0 0 {name=M_g_lim w=0.15u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 380 0 0 {name=M_g_sink w=0.15u l=150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 420 0 0 {name=M_o2_off w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2140 220 0 0 {name=M_d_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2140 380 0 0 {name=M_d_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 220 0 0 {name=M_d_p w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 380 0 0 {name=M_d_n w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=M_c1p w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M_c1n w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=M_c2p w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -47,8 +47,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=M_t1n w=0.15u l=0.13u ng=1 m=1
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 300 2 0 {name=M_t1p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 220 0 0 {name=M_m1p w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 380 0 0 {name=M_m1n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 220 0 0 {name=M_m2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 380 0 0 {name=M_m2n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 220 0 0 {name=M_m2p w=0.15u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 380 0 0 {name=M_m2n w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4840 300 0 1 {name=M_t2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 300 2 1 {name=M_t2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5280 300 0 1 {name=M_t3n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -57,14 +57,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 5760 220 0 0 {name=M_s1pa w=0.15u l=0.13u ng=1 m=
 C {sg13g2_pr/sg13_lv_pmos.sym} 6000 220 0 0 {name=M_s1pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5760 380 0 0 {name=M_s1na w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5800 500 0 1 {name=M_s1nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6460 220 0 0 {name=M_s2p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6460 380 0 0 {name=M_s2n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6460 220 0 0 {name=M_s2p w=0.15u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 380 0 0 {name=M_s2n w=0.15u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6960 300 0 0 {name=M_t4n w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7280 300 2 0 {name=M_t4p w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7580 220 0 0 {name=M_op w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7580 380 0 0 {name=M_on w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3940 220 0 0 {name=M_m2pb w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3740 500 0 1 {name=M_m2nb w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3940 220 0 0 {name=M_m2pb w=0.15u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 500 0 1 {name=M_m2nb w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3020 500 0 0 {name=C_m1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3560 500 0 0 {name=C_m2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4060 500 0 1 {name=C_m3 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
@@ -78,8 +78,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 460 -280 0 1 {name=M_run_nb w=0.15u l=0.13u ng=1 
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -900 0 0 0.25 0.25 {}
 T {A low-current preamplifier and gain stage compare vpk with vth continuously, and a static master-slave flip-flop samples the result on the falling edge of CLK. trip is asserted when vpk is below vth and changes only just after a falling CLK edge.} 100 -860 0 0 0.25 0.25 {}
 T {No dynamic node and no regenerative latch decides on the analog input: the flip-flop sees a settled logic level in every cycle but the one in which the input crosses.} 100 -820 0 0 0.25 0.25 {}
-T {The preamplifier's inputs and the gates fed from the high-impedance nodes o1 and o2 are thick-oxide (sg13_hv), which has no gate tunnelling current, so the output swing cannot feed back into those nodes.} 100 -780 0 0 0.25 0.25 {}
-T {The flip-flop's nodes carry about 20 fF of MIM each. With only their 2 fF of wiring, a transient step across a CLK edge could land the latch in its other state for one time point, which showed up as trip pulses of 1 to 300 ns.} 100 -740 0 0 0.25 0.25 {}
+T {The gates on the high-impedance nodes o1 and o2 are minimum-width devices, so their gate current stays far below the stage currents. M_d_p and M_d_n are 1 and 2 um long, so that the edge on d stays slow enough for the solver.} 100 -780 0 0 0.25 0.25 {}
+T {The flip-flop's nodes carry about 20 fF of MIM each, and each latch closes its loop through 8 um long devices (M_m2p, M_m2n, M_m2pb, M_m2nb, M_s2p and M_s2n), which the transmission gates override. With 0.13 um devices there, one time step could land a latch in its other state while its clock phase held it, which showed up as trip pulses of 1 ns to 7 us.} 100 -740 0 0 0.25 0.25 {}
 T {run, the NOR of en_b and the squarer's start window (hold), clears both latches, so trip stays low until the first CLK edge after the window: in a supply ramp with EN tied high the flip-flop powered up set.} 100 -700 0 0 0.25 0.25 {}
 T {local clock, 2 um long: with
 C_ckb its edge is slow enough
@@ -139,9 +139,8 @@ T {master} 3140 460 0 0 0.18 0.18 {}
 T {wire load
 estimate} 3460 430 0 0 0.18 0.18 {}
 T {about 20 fF, holds the latch state} 3220 540 0 0 0.18 0.18 {}
-T {NAND with en_i, clears
-the master while
-disabled} 3640 70 0 0 0.18 0.18 {}
+T {NAND with run, 8 um
+long: a weak keeper} 3640 70 0 0 0.18 0.18 {}
 T {NAND with run} 3810 350 0 0 0.18 0.18 {}
 T {NAND with run} 3780 540 0 0 0.18 0.18 {}
 T {NAND with run} 4000 110 0 0 0.18 0.18 {}
@@ -167,7 +166,8 @@ T {NAND with run} 6060 110 0 0 0.18 0.18 {}
 T {about 20 fF, holds the latch state} 6140 540 0 0 0.18 0.18 {}
 T {wire load
 estimate} 6260 430 0 0 0.18 0.18 {}
-T {slave feedback} 6400 110 0 0 0.18 0.18 {}
+T {slave keeper,
+8 um long} 6400 110 0 0 0.18 0.18 {}
 T {slave feedback} 6400 460 0 0 0.18 0.18 {}
 T {wire load
 estimate} 6640 430 0 0 0.18 0.18 {}

@@ -18,23 +18,23 @@ C {capa.sym} 4760 360 0 0 {name=Cw_out1 value=1f m=1}
 C {capa.sym} 5720 360 0 0 {name=Cw_out2 value=1f m=1}
 C {capa.sym} 6140 360 0 0 {name=Cw_out3 value=1f m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 220 0 0 {name=M_lbn_src w=0.3u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 380 0 0 {name=M_lbn_dio w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 380 0 0 {name=M_lbn_dio w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 380 0 0 {name=M_lbp_snk w=0.3u l=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 220 0 0 {name=M_lbp_dio w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 1 {name=M_lbn_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 220 0 0 {name=M_lbp_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=M_en_p w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 380 0 0 {name=M_en_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 220 0 0 {name=M_dly_src w=0.3u l=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 380 0 0 {name=M_dly_clr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 220 0 0 {name=M_lbp_dio w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 1 {name=M_lbn_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=M_lbp_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=M_en_p w=0.3u l=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M_en_n w=0.3u l=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 220 0 0 {name=M_dly_src w=0.15u l=104u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 380 0 0 {name=M_dly_clr w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1380 480 0 0 {name=C_dly model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1520 220 0 0 {name=M_rel_p w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 380 0 0 {name=M_rel_n w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 220 0 0 {name=M_rel_p w=0.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 380 0 0 {name=M_rel_n w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3940 330 0 0 {name=M_short w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 900 0 0 {name=M_sdly_src w=0.3u l=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {as M_dly_src: the same
-current on both timers} 1160 800 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1060 0 0 {name=M_sdly_clr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 900 0 0 {name=M_sdly_src w=0.3u l=120u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a thirtieth of the unit
+on vbph} 1160 800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1060 0 0 {name=M_sdly_clr w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clears sdly while
 disabled} 1160 1110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 1000 0 0 {name=C_sdly model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
@@ -42,68 +42,67 @@ T {0.22 pF, a sixth of C_dly: in1's
 preset ends about 0.1 ms after
 enable at ss, before the core's
 slow release lets XIN swing} 1400 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1520 900 0 0 {name=M_sr_p w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {as M_rel_p: long channel limits
-the crowbar current on the ramp} 1560 800 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 1060 0 0 {name=M_sr_n w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {as M_rel_n} 1560 1110 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 900 0 0 {name=M_sr_p w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long channel limits the
+crowbar current on the ramp} 1560 800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1060 0 0 {name=M_sr_n w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M_sr_p} 1560 1110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 3560 300 1 0 {name=C_in model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 100 0 0 {name=M_rp_src w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=M_rp w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 380 0 0 {name=M_rn w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 500 0 0 {name=M_rn_sink w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 500 0 1 {name=M_irn w=0.3u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 220 0 1 {name=M_rdp w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3720 220 0 0 {name=M_rpr w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4180 100 0 0 {name=M_src1 w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4180 220 0 0 {name=M_p1 w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4180 380 0 0 {name=M_n1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4180 500 0 0 {name=M_sink1 w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 100 0 0 {name=M_rp_src w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 220 0 0 {name=M_rp w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 380 0 0 {name=M_rn w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 500 0 0 {name=M_rn_sink w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 500 0 1 {name=M_irn w=0.3u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 220 0 1 {name=M_rdp w=3u l=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 220 0 0 {name=M_rpr w=0.3u l=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4180 100 0 0 {name=M_src1 w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4180 220 0 0 {name=M_p1 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 380 0 0 {name=M_n1 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 500 0 0 {name=M_sink1 w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4640 360 0 0 {name=C_out1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 100 0 0 {name=M_src2 w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 220 0 0 {name=M_p2 w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5140 380 0 0 {name=M_n2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5140 500 0 0 {name=M_sink2 w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5140 100 0 0 {name=M_src2 w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5140 220 0 0 {name=M_p2 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5140 380 0 0 {name=M_n2 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5140 500 0 0 {name=M_sink2 w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5600 360 0 0 {name=C_out2 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5840 180 0 0 {name=M_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6020 220 0 0 {name=M_buf1_p w=0.3u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6020 380 0 0 {name=M_buf1_n w=0.3u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6260 220 0 0 {name=M_buf2_p w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6260 380 0 0 {name=M_buf2_n w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6500 220 0 0 {name=M_drv_p w=1.2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6500 380 0 0 {name=M_drv_n w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4880 420 0 0 {name=M_out1_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 440 0 0 {name=M_rep_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2320 420 0 1 {name=M_vgp_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 220 0 0 {name=M_isp w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3160 220 0 0 {name=M_pd w=0.3u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3160 500 0 0 {name=M_irn2 w=0.3u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5840 180 0 0 {name=M_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6020 220 0 0 {name=M_buf1_p w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6020 380 0 0 {name=M_buf1_n w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6260 220 0 0 {name=M_buf2_p w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6260 380 0 0 {name=M_buf2_n w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 220 0 0 {name=M_drv_p w=0.6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 380 0 0 {name=M_drv_n w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4880 420 0 0 {name=M_out1_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 440 0 0 {name=M_rep_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 420 0 1 {name=M_vgp_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 220 0 0 {name=M_isp w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 220 0 0 {name=M_pd w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 500 0 0 {name=M_irn2 w=0.3u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 380 0 0 {name=M_rdn w=3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 380 0 0 {name=M_rnr w=0.3u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3320 220 0 1 {name=M_vgd_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 380 0 0 {name=M_vgn_off w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 220 0 1 {name=M_vgd_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 380 0 0 {name=M_vgn_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -360 0 0 0.25 0.25 {}
 T {Two matched starved inverters and a three-inverter driver. CLK is the inverse of XIN.} 100 -320 0 0 0.25 0.25 {}
-T {Every device whose gate sits on a high-impedance node is thick-oxide (sg13_hv), which has no gate tunnelling current: the thin-oxide gate current fed the stage outputs back into their gigaohm inputs and stopped the transient.} 100 -280 0 0 0.25 0.25 {}
+T {The switches that pull the bias nodes, out1, out2 and sdly while disabled are 40 um long: at ff 70 C a 4 um switch leaked about 2 nA out of out1, vrep, vgp and vgn, which put stage 1 off its replica's bias point and stopped CLK on a 10 mV swing. The buffers and the driver are 1 to 2 um long, so that their edges into 20 fF stay slow enough for the solver.} 100 -280 0 0 0.25 0.25 {}
 T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr and M_rnr in series: M_rnr bounds the current that flows from in1 toward vrep and M_rpr the current back, so in1 stays centred on vrep at any swing; M_short presets in1 from its own short timer, about 0.1 ms after enable at ss: it lets in1 go while the core still ties the pins, so a crystal that rings at enable leaves in1 centred. The longer window, as the output hold, keeps the comparator's flip-flop cleared until it ends.} 100 -240 0 0 0.25 0.25 {}
 T {enable inverter} 120 110 0 0 0.18 0.18 {}
-T {16 nA from vbp into the
-local thick-oxide NMOS
-line} 400 110 0 0 0.18 0.18 {}
+T {about 19 nA from vbp into
+the local NMOS line} 400 110 0 0 0.18 0.18 {}
 T {unit for every NMOS
 source below} 400 450 0 0 0.18 0.18 {}
 T {local lines off
 while disabled} 630 560 0 0 0.18 0.18 {}
 T {unit for every PMOS
 source below} 680 110 0 0 0.18 0.18 {}
-T {about 16 nA from vbn} 690 450 0 0 0.18 0.18 {}
-T {a thirtieth of the unit
-charges C_dly: the window
-ends after the detector's
-hold (about 0.47 ms at
-tt), so the first CLK
-edges find vpk and vth
-settled} 1160 -10 0 0 0.18 0.18 {}
+T {about 64 nA from vbn} 690 450 0 0 0.18 0.18 {}
+T {a copy of the detector's
+timer, 104 um long against
+its 80: the window ends
+after the detector's hold
+at every corner, so the
+first CLK edges find vpk
+and vth settled} 1160 -10 0 0 0.18 0.18 {}
 T {1.35 pF} 1400 530 0 0 0.18 0.18 {}
 T {long channel limits the crowbar
 current on the slow dly ramp} 1480 110 0 0 0.18 0.18 {}
@@ -114,7 +113,7 @@ T {ten times M_rpr's W/L, so M_rpr carries
 at most about a tenth of M_irn's current
 toward in1; well on vrep, so no body
 effect} 2000 40 0 0 0.18 0.18 {}
-T {about 1.1 nA at tt sets
+T {about 5 nA at tt sets
 M_rdp's source-gate
 voltage} 2060 570 0 0 0.18 0.18 {}
 T {mirrors M_irn2 into M_rdn,
@@ -123,10 +122,7 @@ here matches what M_irn
 draws from it} 2560 150 0 0 0.18 0.18 {}
 T {diode on vrep: vgn one
 gate-source voltage
-above it; thin oxide,
-since a thick-oxide NMOS
-would need more than VDD
-on vgn at ss; 8 um long,
+above it; 8 um long,
 so that about 90 mV at
 ff 70 C keeps it in
 saturation} 2560 440 0 0 0.18 0.18 {}
@@ -141,7 +137,7 @@ T {mirror
 diode, as
 M_isp} 3200 240 0 0 0.18 0.18 {}
 T {a copy of M_irn,
-about 1.1 nA} 3200 570 0 0 0.18 0.18 {}
+about 5 nA} 3200 570 0 0 0.18 0.18 {}
 T {vgd to VDD while
 disabled} 3360 150 0 0 0.18 0.18 {}
 T {97 fF coupling, top plate on in1} 3480 250 0 0 0.18 0.18 {}
@@ -151,16 +147,11 @@ mid into in1 when in1 is below
 vrep} 3760 150 0 0 0.18 0.18 {}
 T {wire load estimate} 3860 400 0 0 0.18 0.18 {}
 T {start-window preset
-of in1; thin oxide,
-because its gate is
-driven by hold, not
-by a high-impedance
-node} 3980 420 0 0 0.18 0.18 {}
-T {one unit, about 16 nA a stage} 4300 40 0 0 0.18 0.18 {}
+of in1} 3980 420 0 0 0.18 0.18 {}
+T {one unit, about 23 nA a stage} 4300 40 0 0 0.18 0.18 {}
 T {five times the NMOS width: the
-thick-oxide PMOS is the weaker, and both
-must carry the stage current at ss 1.08
-V} 4300 190 0 0 0.18 0.18 {}
+PMOS is the weaker, and both must carry
+the stage current at ss 1.08 V} 4300 190 0 0 0.18 0.18 {}
 T {20 fF: slows the
 stage edge to about
 1 V/us, which the
@@ -235,7 +226,6 @@ N 960 -40 5120 -40 {}
 N 920 250 920 300 {}
 N 1140 220 1140 190 {}
 N 1140 190 1140 170 {}
-N 1100 -40 1100 220 {}
 N 1140 380 1140 410 {}
 N 1140 410 1140 430 {}
 N 1100 640 1100 380 {}
@@ -399,6 +389,7 @@ C {lab_pin.sym} 780 170 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 430 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 170 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 860 300 0 0 {name=l9 sig_type=std_logic lab=vbph}
+C {lab_pin.sym} 1100 220 0 0 {name=l9a sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1140 170 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 430 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 510 0 1 {name=l12 sig_type=std_logic lab=VSS}

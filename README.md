@@ -71,12 +71,11 @@ settled through the slow Rf, so it lies below the steady-state amplitude
 (held drives gave about 25% more at ss and 12% more at ff, design runs).
 The threshold ratio is taken against the same reading.
 
-The clock bench's twelve cases run clean with the kit's model since the
-squarer and the comparator use thick-oxide devices on every high-impedance
-gate (design notes, attempt 5). Over 16 amplitudes at each corner (48
-design runs) the bench ran without a stop and with 33 edges in every run
-once the clock path's hard-driven nodes carried 20 fF; before, it stopped
-once, at ss and 0.3 V (design notes, convergence of the clock path). In the CI run of commit e3e448a two of the 20 mismatch
+The clock bench's twelve cases run clean with the kit's model, with every
+MOS sg13_lv (design notes, thin-oxide squarer and comparator). A sweep over
+16 amplitudes at each corner (48 design runs) ran without a stop on the
+former cells, whose squarer and comparator used thick-oxide devices on their
+high-impedance gates; it has not been rerun on the thin-oxide cells. In the CI run of commit e3e448a two of the 20 mismatch
 samples of the trip bench read a threshold ratio of 0: the squarer's input
 bias clamped in1's peak after a large swing, so CLK stopped (design notes,
 convergence of the clock path). With in1's bias bounded both ways, the
