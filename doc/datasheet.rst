@@ -89,15 +89,15 @@ Electrical characteristics
 --------------------------
 
 From the CI run of ``signoff run signoff/komlet.toml`` and ``signoff run
-signoff/komlet_core.toml`` on commit 9aba790 (clean clone).
+signoff/komlet_core.toml`` on commit 44affce (clean clone).
 
 =================================== ============ ============ ============ ===================== ===========================
 Parameter                           tt           ss           ff           Limit                 Source
 =================================== ============ ============ ============ ===================== ===========================
-|R_N| at 3.7 pF, kohm               599.7        488.7        705.2        at least 300          schematic
+|R_N| at 3.7 pF, kohm               595.6        484.7        706.0        at least 300          schematic
 |R_N| at 3.7 pF, MIM banks, kohm    598.2        495.8        698.1        at least 300          extracted
-|R_N| at 1.5 pF, kohm               961.5        987.8        837.4        at least 600          schematic
-Load with 64 branches closed, pF    3.7523       3.9265       3.4311       3.626 to 3.774 (tt)   schematic
+|R_N| at 1.5 pF, kohm               959.0        978.6        843.3        at least 600          schematic
+Load with 64 branches closed, pF    3.7548       3.9215       3.4357       3.626 to 3.774 (tt)   schematic
 XIN at the settling drive, mV       552.9        546.6        521.2        at least 375          schematic
 Trip amplitude, mV                  223.7        204.1        275.5        at most 300           schematic
 Trip over XIN at settling drive     0.4045       0.3734       0.5285       0.3 to 0.8            schematic
@@ -149,12 +149,12 @@ Supply current
 --------------
 
 The settled current after READY, from the whole-circuit run with the
-crystal pre-charged to the 1.5 pF amplitude, is 0.605, 0.352 and 0.953 uA at
-tt, ss and ff (the dal bench in the CI run of commit 9aba790, schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
+crystal pre-charged to the 1.5 pF amplitude, is 0.689, 0.401 and 1.198 uA at
+tt, ss and ff (the dal bench in the CI run of commit 44affce, schematic). xo_bias and xo_pierce together draw 468 nA at tt in a design run
 of the schematic, before the core's slow release and the squarer's preset
 timer.
 
-XIN and CLK over the load ramp at tt, from the CI run of commit edc659b
+XIN and CLK over the load ramp at tt, from the CI run of commit 44affce
 (schematic):
 
 .. image:: dal_ramp.png
@@ -179,26 +179,26 @@ to 0.5 uA, drops EN for 0.4 ms in the middle of the ramp (2.6 ms after the
 first enable), and raises it again at points a quarter crystal cycle apart.
 In one set of cases the crystal keeps its current over the power-down; in
 the other it loses half, as over a long power-down. Figures at tt (CI run
-of commit 9aba790, schematic):
+of commit 44affce, schematic):
 
 =========================================== ===================== ================
 Case                                        Figure                Limit
 =========================================== ===================== ================
-0.5 uA left, phases 0 and 2                 READY 5.02 and 5.13   READY, 64
+0.5 uA left, phases 0 and 2                 READY 5.11 and 5.06   READY, 64
                                             ms after the          branches
                                             re-enable, 64
                                             branches
 Half the current left, four phases          |R_N| seen by the     at least 300
-                                            crystal 668 to 674    kohm
+                                            crystal 667 to 671    kohm
                                             kohm
-Pins beyond the rails after the re-enable,  116 and 53 mV
+Pins beyond the rails after the re-enable,  116 and 52 mV
 0.5 uA left
 =========================================== ===================== ================
 
 The rest bench checks, at tt, ss and ff, that the controller neither trips
 nor closes a branch from rest, after a supply ramp with EN tied high, and on
 a warm restart with about 15 mV on XIN, and that CLK runs on the warm
-restart (26 edges from 1.2 to 2 ms at every corner, CI run of commit 9aba790,
+restart (26, 26 and 27 edges from 1.2 to 2 ms at tt, ss and ff, CI run of commit 44affce,
 schematic). The restart from about the settled 3.7 pF motional current
 (1 uA, about 1 V peak on XIN at enable) is the ``make restart`` target; its
 results are in the README.
@@ -219,6 +219,9 @@ The list in ``signoff/pending`` is the authority. In short:
   and ff in the cycle before they close, against 20 mV; Rf lowered during the ramp is
   not built.
 - The start-up ratio misses 0.7 at tt and ff on the model.
+- Over a sweep of 16 amplitudes at each corner the clock bench stopped once
+  in 48 runs (ss, 0.15 V), with "timestep too small" at a squarer edge; its
+  own four amplitudes run clean.
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells. The drawn detector trips at 341.7 mV at tt, above the 300 mV
   ceiling, and fails the threshold row at ss: its trip comes above 0.8 of

@@ -571,6 +571,21 @@ clock bench's 12 cases, and all but the first on the rest bench's 9
   after the re-enable with 64 branches (phases 0 and 2), and read 666.9 to
   671.5 kohm with half the current left. Every row that held on the
   thick-oxide cells holds.
+  Over the clock sweep (16 amplitudes from 45 mV to 1.1 V at each corner,
+  5 ms each, design runs) 47 of 48 runs gave 33 edges, with trip_edges 0
+  up to 0.2 V and 1 from 0.3 V. The run at ss and 0.15 V stopped with
+  "timestep too small" at 2.992 ms, as out2 rose at about 0.7 V/us into the
+  first buffer's threshold, the edge of the earlier stops. The thick-oxide
+  cells ran all 48. The stop is not traced yet and is listed in
+  ``signoff/pending`` (clock_sweep).
+  The CI run of commit 44affce read the same trip, dal, rn, rest, clock
+  and re-enable figures as these design runs. The settled current after
+  READY rose from 0.605, 0.352 and 0.953 uA to 0.689, 0.401 and 1.198 uA
+  at tt, ss and ff (dal bench; the 1.5 uA limit holds at tt). In the
+  squarer's operating point at tt each stage and the replica carry
+  22.6 nA against 17.6 nA and M_irn and M_irn2 5.2 nA against 1.1 nA,
+  about 23 nA more in all; where the rest of the rise comes from is not
+  traced.
 
 Bias lines
 ----------

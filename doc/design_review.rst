@@ -179,7 +179,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        output, and stage 1 is biased from a replica through a pair that
        bounds the current both ways.
      - ``clock`` bench at every corner and amplitude (met); ``dal`` to READY
-       (met at every corner, sim)
+       (met at every corner, CI of commit 44affce)
    * - 13
      - Closing a branch dumps C_u times the open bottom plate's level into
        the pin.
@@ -212,15 +212,15 @@ that is not built or not met yet and is listed in ``signoff/pending``.
      - 1.35 pF of kit MIM on each of vbp and vbn inside xo_bias, and 3 pF
        more on each at the top level.
      - ``dal.bias_ripple_mv`` on the dal run (met at every corner, CI of
-       commit edc659b, 1.687 mV at ss)
+       commit 44affce, 1.674 mV at ss)
    * - 17
      - trip pulses at CLK's rising edges, the controller's sampling edge.
      - serious
      - trip comes from a static flip-flop clocked on CLK's falling edge.
      - ``dal.trip_edges`` and ``dal.trip_to_sample_us`` (met at every
-       corner, CI of commit edc659b); on the ``trip`` bench's slow ramp
+       corner, CI of commit 44affce); on the ``trip`` bench's slow ramp
        ``trip_ramp_edges`` and ``trip_ramp_to_sample`` (met at every
-       corner, sim); the clock bench prints trip's edges
+       corner, CI of commit 44affce); the clock bench prints trip's edges
    * - 18
      - The rest bench's cold and ramp cases cannot fail, because no clock
        runs there.
@@ -283,7 +283,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        three, which cut the Newton iterates thrown more than 50 V from 1566
        to 62 in eight clock-bench cases (design notes).
      - ``clock`` rows (met at every corner and amplitude); ``dal`` to
-       READY at every corner (met, CI of commit edc659b, schematic);
+       READY at every corner (met, CI of commit 44affce, schematic);
        ``make diagnostics`` on a SWIGATE-free copy
    * - 26
      - A trip_edges row over the whole dal run fails on a correct comparator.
@@ -292,7 +292,7 @@ that is not built or not met yet and is listed in ``signoff/pending``.
        bench carries the same rows.
      - ``dal_trip_edges`` and ``dal_trip_to_sample`` on the dal run, and
        ``trip_ramp_edges`` and ``trip_ramp_to_sample`` on the trip bench's
-       ramp (the trip bench's pair met at every corner, sim)
+       ramp (both pairs met at every corner, CI of commit 44affce)
    * - 27
      - XIN's DC shift mixes the core's self-bias with the bank kick.
      - serious

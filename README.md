@@ -39,30 +39,30 @@ flip-flop, so trip stays low until the first CLK edge after it.
 
 The figures come from the schematic netlists (xschem, with estimated wire
 loads) unless a row says extracted or model. Each names its run: "CI" is
-`.ci/run` in a clean clone of commit 9aba790, and "sim" is `signoff sim
+`.ci/run` in a clean clone of commit 44affce, and "sim" is `signoff sim
 signoff/komlet.toml BENCH --corner C` on the committed cells. Rows that are not met are listed in
 `signoff/pending` with their reasons.
 
 | Row | Figure | tt | ss | ff | Limit | Run, state |
 |---|---|---|---|---|---|---|
-| rn_3p7 | rn.rn_3p7_kohm | 599.7 | 488.7 | 705.2 | at least 300 kohm | CI, met |
-| rn_1p5 | rn.rn_1p5_kohm | 961.5 | 987.8 | 837.4 | at least 600 kohm | CI, met |
-| load_final | rn.cl_final_pf | 3.7523 | 3.9265 | 3.4311 | 3.626 to 3.774 pF at tt | CI, met (at the settled amplitude; small-signal 3.2677, 3.6204 and 2.8589) |
+| rn_3p7 | rn.rn_3p7_kohm | 595.6 | 484.7 | 706.0 | at least 300 kohm | CI, met |
+| rn_1p5 | rn.rn_1p5_kohm | 959.0 | 978.6 | 843.3 | at least 600 kohm | CI, met |
+| load_final | rn.cl_final_pf | 3.7548 | 3.9215 | 3.4357 | 3.626 to 3.774 pF at tt | CI, met (at the settled amplitude; small-signal 3.2738, 3.6236 and 2.8658) |
 | bias_startup | bias.start_us | 299.1 | 368.6 | 180.5 | at most 500 us | CI, met |
 | bias_loop | bias.loop_gain | 0.497 | 0.494 | 0.509 | at most 0.7 | CI, met |
-| threshold, threshold_floor | trip.threshold_ratio | 0.4045 | 0.3734 | 0.5285 | 0.3 to 0.8 | CI, met |
-| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 223.7, 552.9 | 204.1, 546.6 | 275.5, 521.2 | at most 300, at least 375 mV | CI, met |
-| zero_margin | trip.zero_margin_mv | 151.0 | 140.9 | 162.0 | at least 0 mV | CI, met |
-| trip_ramp_edges, trip_ramp_to_sample | trip.trip_edges, trip.trip_to_sample_us | 1, 16.10 | 1, 16.71 | 1, 9.62 | exactly 1, at least 5 us | CI, met |
-| threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3626 to 0.4226 | | | 0.3 to 0.8 | CI, met |
+| threshold, threshold_floor | trip.threshold_ratio | 0.4050 | 0.3713 | 0.5284 | 0.3 to 0.8 | CI, met |
+| threshold_ceiling, settled_minimum | trip.threshold_mv, trip.settled_mv | 223.4, 551.7 | 202.3, 544.9 | 274.4, 519.2 | at most 300, at least 375 mV | CI, met |
+| zero_margin | trip.zero_margin_mv | 151.0 | 140.9 | 161.9 | at least 0 mV | CI, met |
+| trip_ramp_edges, trip_ramp_to_sample | trip.trip_edges, trip.trip_to_sample_us | 1, 15.84 | 1, 17.64 | 1, 13.33 | exactly 1, at least 5 us | CI, met |
+| threshold_mismatch, threshold_floor_mismatch | 20 samples at tt | ratio 0.3624 to 0.4233 | | | 0.3 to 0.8 | CI, met |
 | startup_ratio | model.startup_ratio | 0.7743 | 0.6689 | 0.9353 | at most 0.7 | model, CI; not met at tt and ff |
 | growth_agreement | model.growth_error_pct | +0.73 | +0.02 | +0.45 | within 15% | model against transistors, CI; met |
-| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.2%, 0% | 33 edges, 100.5 to 100.6%, 0% | 33 edges, 100.1%, 0% | 32 or 33 edges, 90% and 10% of VDD | CI, met in all 12 cases |
-| main_function_typ, dal rows | dal bench | trip 0.738 ms, ramp from 1.428 ms, READY at 5.274 ms, 64 branches | trip 0.708 ms, ramp from 1.461 ms, READY at 5.307 ms, 64 branches | trip 0.439 ms, ramp from 1.302 ms, READY at 5.148 ms, 64 branches | trip and 64 branches | CI, met |
-| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 17.09, 1.045, 1416, 0.605 | 1, 14.65, 1.695, 1495, 0.352 | 1, 9.16, 1.526, 1591, 0.953 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; bottom_open missed at every corner, the others met |
-| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -150.6 | -223.3 | -92.4 | none | CI (dal post log) |
-| rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 20 edges | CI, met |
-| reenable rows | reenable bench, EN low for 0.4 ms in the ramp | READY 5.020 and 5.127 ms after the re-enable with 0.5 uA left, 64 branches (phases 0 and 2); 668.4 to 674.3 kohm with half the current left (four phases) | | | READY, 64 branches; at least 300 kohm (tt) | CI, met |
+| clock rows | clock bench at 45 mV, 70 mV, 0.7 V and 1 V | 33 edges, 100.2%, 0% | 33 edges, 100.3 to 100.4%, 0% | 33 edges, 100.0%, 0% | 32 or 33 edges, 90% and 10% of VDD | CI, met in all 12 cases |
+| main_function_typ, dal rows | dal bench | trip 0.707 ms, ramp from 1.397 ms, READY at 5.242 ms, 64 branches | trip 0.953 ms, ramp from 1.368 ms, READY at 5.214 ms, 64 branches | trip 0.805 ms, ramp from 1.363 ms, READY at 5.209 ms, 64 branches | trip and 64 branches | CI, met |
+| dal project rows | trip_edges, trip_to_sample_us, bias_ripple_mv, bottom_open_mv, idd_settled_ua | 1, 16.33, 1.048, 1417, 0.689 | 1, 18.77, 1.674, 1496, 0.401 | 1, 9.61, 1.529, 1591, 1.198 | 1, at least 5, at most 2, at most 20, at most 1.5 (tt) | CI; bottom_open missed at every corner, the others met |
+| XIN's DC shift over the ramp (printed, no limit) | dal.xin_shift_mv | -149.9 | -220.8 | -90.2 | none | CI (dal post log) |
+| rest rows | rest bench, three cases | no trip, no branch, 26 warm edges | no trip, no branch, 26 warm edges | no trip, no branch, 27 warm edges | no trip, no branch, 20 edges | CI, met |
+| reenable rows | reenable bench, EN low for 0.4 ms in the ramp | READY 5.111 and 5.065 ms after the re-enable with 0.5 uA left, 64 branches (phases 0 and 2); 666.9 to 671.5 kohm with half the current left (four phases) | | | READY, 64 branches; at least 300 kohm (tt) | CI, met |
 | rn_3p7_core | rn_core.rn_3p7_kohm, extracted | 598.2 | 495.8 | 698.1 | at least 300 kohm | CI (`signoff/komlet_core.toml`), met, SIGNOFF PASS |
 
 trip.settled_mv is the XIN amplitude that the trip bench's search for
@@ -72,37 +72,38 @@ settled through the slow Rf, so it lies below the steady-state amplitude
 The threshold ratio is taken against the same reading.
 
 The clock bench's twelve cases run clean with the kit's model, with every
-MOS sg13_lv (design notes, thin-oxide squarer and comparator). A sweep over
-16 amplitudes at each corner (48 design runs) ran without a stop on the
-former cells, whose squarer and comparator used thick-oxide devices on their
-high-impedance gates; it has not been rerun on the thin-oxide cells. In the CI run of commit e3e448a two of the 20 mismatch
+MOS sg13_lv (design notes, thin-oxide squarer and comparator). Over 16
+amplitudes at each corner (48 design runs) the bench gave 33 edges in 47
+runs and stopped once, at ss and 0.15 V, which is listed in
+`signoff/pending`; the former cells, with thick-oxide devices on the
+squarer's and comparator's high-impedance gates, ran all 48. In the CI run of commit e3e448a two of the 20 mismatch
 samples of the trip bench read a threshold ratio of 0: the squarer's input
 bias clamped in1's peak after a large swing, so CLK stopped (design notes,
 convergence of the clock path). With in1's bias bounded both ways, the
 whole circuit also reaches READY at tt.
 
-The CI run of commit 9aba790 (clean clone, empty HOME, run here) exited 0
-in 101 minutes of wall time on 8 cores and 680 CPU minutes (user time),
+The CI run of commit 44affce (clean clone, empty HOME, run here) exited 0
+in 61 minutes of wall time on 8 cores and 402 CPU minutes (user time),
 within the two hours that CI allows and over the review's aim of 150 CPU
 minutes. The whole circuit reached READY with 64 branches at tt, ss and ff,
 and every figure in the table above comes from it. signoff/komlet.toml
-ended in SIGNOFF OPEN with 39 of its 41 spec items passed (4874 s):
+ended in SIGNOFF OPEN with 39 of its 41 spec items passed (2896 s):
 startup_ratio and dal_bottom_open miss and are listed in `signoff/pending`.
-All three planted faults were caught (1137 s).
-signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave 197 passed,
+All three planted faults were caught (744 s).
+signoff/komlet_core.toml ended in SIGNOFF PASS. The tests gave 204 passed,
 0 failed. Wall times from each run's first file to its last: the dal bench
-18.6, 17.9 and 19.4 minutes at tt, ss and ff, the rn bench with its held
-drive 22.9, 21.4 and 24.3, the model bench 13.4, 26.3 and 13.9, the
-re-enable cases 31.6 and 33.5 (to READY) and 21 to 24 (half the current
-left), the trip bench about 9 a run over its 23 runs, a rest case 3 to 7 and
-a clock case about 3.5. ngspice runs on one thread, so these wall times bound
-the CPU time of each run from above. The CI run of the submission at commit
-291dac9, with the rn bench on SPARSE and the crystal benches at T/400, did
-not finish within its two hours (design notes, CI over its two hours, a
-second time). Against the CI run of commit 7b1eee8 (T/400, rn on SPARSE)
-the figures agree within 1% except dal_trip_to_sample at tt, 17.09 us
-against 24.41 us, where trip rose 7.5 us later in the cycle (0.738 against
-0.731 ms).
+11.8, 11.9 and 12.1 minutes at tt, ss and ff, the rn bench with its held
+drive 13.8, 14.6 and 13.6, the model bench 6.8, 17.4 and 6.8, the
+re-enable cases 19.2 and 18.4 (to READY) and 12.6 to 12.8 (half the current
+left), the trip bench 5.5 to 6.3 a run, a rest case 1.5 to 3.6 and a clock
+case about 2.5. ngspice runs on one thread, so these wall times bound the
+CPU time of each run from above. The CI run of commit 9aba790, on the former
+cells, took 101 minutes of wall time and 680 CPU minutes on the same kind of
+machine; the benches' own time points were not compared, so how much of the
+difference is the cells and how much the machine's load is not known. The
+CI run of the submission at commit 291dac9, with the rn bench on SPARSE and
+the crystal benches at T/400, did not finish within its two hours (design
+notes, CI over its two hours, a second time).
 
 The layout-rule script (`make rules`) reads no LU.b and no wide-spacing
 violation on the three drawn cells. On a copy of the kit's models with the
@@ -160,7 +161,7 @@ listed in `signoff/pending`, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (schematics and symbols); the wired schematics were drawn from the placements in `xschem/draft/` by `scripts/draft_schematic.tcl`, which reads a cell's earlier label-joined schematic for its devices; the squarer and the comparator were drawn again that way for their new devices; the squarer's preset timer was added to its schematic directly, so its draft lacks those five devices, and the other cells are edited directly |
+| `xschem/` | leaf cells (schematics and symbols); the wired schematics were drawn from the placements in `xschem/draft/` by `scripts/draft_schematic.tcl`, which reads a cell's earlier label-joined schematic for its devices; the squarer and the comparator were drawn again that way for their new devices; the squarer's preset timer was added to its schematic directly, so its draft lacks those five devices, and its window timer's gate was moved from vbph to vbp there directly; the other cells are edited directly |
 | `spice/` | the bank (typed out by `spice/gen_bank.tcl`), the controller's mixed-signal wrapper (typed out by `spice/gen_dal_ctrl.tcl`) and the top level `komlet` |
 | `rtl/` | the controller `dal_ctrl` in SystemVerilog |
 | `model/` | the real-number model of the oscillator's envelope |
