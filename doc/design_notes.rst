@@ -548,7 +548,8 @@ clock bench's 12 cases, and all but the first on the rest bench's 9
   long, near the drive of the thick-oxide devices that they replace; M_g_p
   is a minimum device. The rest bench met its rows in all 9 cases (26 warm
   edges at ff), but the clock bench stopped at tt and ss at 0.7 V, at
-  0.563 and 0.778 ms, as out1 rose through stage 2's threshold.
+  0.563 and 0.778 ms. The stop at tt came as out1 rose through stage 2's
+  threshold; the one at ss was not traced.
 - **Attempt 4, kept: the stage devices back at 5 and 1 um wide.** With the
   stage and replica devices at their former widths (5 um PMOS, 1 um NMOS,
   0.5 um long) and the rest of attempt 3, and the squarer's window timer

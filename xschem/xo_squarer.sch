@@ -84,7 +84,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3320 220 0 1 {name=M_vgd_off w=0.15u l=40u ng=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 380 0 0 {name=M_vgn_off w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MOS junction areas and perimeters are left at 0, so the kit subcircuit computes them from w and ng.} 100 -360 0 0 0.25 0.25 {}
 T {Two matched starved inverters and a three-inverter driver. CLK is the inverse of XIN.} 100 -320 0 0 0.25 0.25 {}
-T {The switches that pull the bias nodes, out1, out2 and sdly while disabled are 40 um long: at ff 70 C a 4 um switch leaked about 2 nA out of out1, vrep, vgp and vgn, which put stage 1 off its replica's bias point and stopped CLK on a 10 mV swing. The buffers and the driver are 1 to 2 um long, so that their edges into 20 fF stay slow enough for the solver.} 100 -280 0 0 0.25 0.25 {}
+T {The switches that pull the bias nodes, out1, out2 and sdly while disabled are 40 um long: at ff 70 C shorter switches leaked nanoamperes out of out1, vrep, vgp and vgn (2 nA out of out1 at 4 um), which put stage 1 off its replica's bias point and stopped CLK on a 10 mV swing. The buffers and the driver are 1 to 2 um long, so that their edges into 20 fF stay slow enough for the solver.} 100 -280 0 0 0.25 0.25 {}
 T {in1 is biased from vrep, the input of a diode-connected replica of stage 1, through M_rpr and M_rnr in series: M_rnr bounds the current that flows from in1 toward vrep and M_rpr the current back, so in1 stays centred on vrep at any swing; M_short presets in1 from its own short timer, about 0.1 ms after enable at ss: it lets in1 go while the core still ties the pins, so a crystal that rings at enable leaves in1 centred. The longer window, as the output hold, keeps the comparator's flip-flop cleared until it ends.} 100 -240 0 0 0.25 0.25 {}
 T {enable inverter} 120 110 0 0 0.18 0.18 {}
 T {about 19 nA from vbp into
