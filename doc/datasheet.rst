@@ -48,7 +48,8 @@ The squarer's input is biased from a replica of its first stage through a
 PMOS and an NMOS in series, each bounding the current of one direction, so
 that the input stays centred on the replica's level at any swing. Its preset
 ends on a short timer of its own, about 0.1 ms after enable at ss, while the
-core still ties the pins, so a crystal that rings at enable leaves the input centred.
+core still ties the pins, so a crystal that rings at enable leaves the input
+centred.
 
 Ports
 -----
@@ -220,8 +221,8 @@ The list in ``signoff/pending`` is the authority. In short:
   not built.
 - The start-up ratio misses 0.7 at tt and ff on the model.
 - Over a sweep of 16 amplitudes at each corner the clock bench stopped once
-  in 48 runs (ss, 0.15 V), with "timestep too small" at a squarer edge; its
-  own four amplitudes run clean.
+  in 48 runs (ss, 0.15 V), with "timestep too small" at a squarer edge
+  (design runs, schematic); its own four amplitudes run clean.
 - The whole-circuit configuration still simulates the schematic of the drawn
   cells. The drawn detector trips at 341.7 mV at tt, above the 300 mV
   ceiling, and fails the threshold row at ss: its trip comes above 0.8 of

@@ -537,7 +537,8 @@ clock bench's 12 cases, and all but the first on the rest bench's 9
   gave no CLK edge (20 needed), and the clock bench at tt and 70 mV stopped
   at 13.5 us, as out2 fell after enable. At ff 70 C the thin-oxide switches
   that pull out1, vrep, vgp and vgn to VSS while disabled (0.3 by 0.45 um)
-  leaked nanoamperes while off: in the operating point M_src1 carried
+  leaked nanoamperes while off: in the operating point (a scratch deck of
+  the bias cell and the squarer alone at ff 70 C, schematic) M_src1 carried
   40.5 nA against 36.0 nA in M_sink1, M_rdp 8.3 nA against 5.6 nA from
   M_irn, and out1 sat at 1.233 V against vrep at 1.099 V, where stage 1 has
   little gain. The crystal's 20 mV of swing on XIN moved out1 by 38 mV.
@@ -557,7 +558,7 @@ clock bench's 12 cases, and all but the first on the rest bench's 9
   release inverter of the detector's sizes), the clock bench gave 33 edges
   in all 12 cases, with trip_edges 0 at 45 and 70 mV and 1 at 0.7 and 1 V,
   and the rest bench met its rows in all 9. At ff 70 C out1 then sits at
-  1.169 V against vrep at 1.113 V (operating point). In 1.3 ms windows of
+  1.169 V against vrep at 1.113 V (the same operating-point deck). In 1.3 ms windows of
   the clock bench at 45 mV the window ended at 0.435, 0.785 and 0.670 ms at
   tt, ss and ff, after the detector's hold (0.331, 0.601 and 0.345 ms), and
   in1's preset ended at 0.068, 0.094 and 0.049 ms (enable at 10 us).

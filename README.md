@@ -73,7 +73,7 @@ The threshold ratio is taken against the same reading.
 
 The clock bench's twelve cases run clean with the kit's model, with every
 MOS sg13_lv (design notes, thin-oxide squarer and comparator). Over 16
-amplitudes at each corner (48 design runs) the bench gave 33 edges in 47
+amplitudes at each corner (48 design runs, schematic) the bench gave 33 edges in 47
 runs and stopped once, at ss and 0.15 V, which is listed in
 `signoff/pending`; the former cells, with thick-oxide devices on the
 squarer's and comparator's high-impedance gates, ran all 48. In the CI run of commit e3e448a two of the 20 mismatch
